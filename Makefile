@@ -1,0 +1,126 @@
+# ratioweight-cells: every catalogue cell, its views, then `signoff run`.
+# Each variable has its default here; set any on the command line,
+# e.g. `make cells JOBS=2` or `make drc SIGNOFF_FLAGS=-v`.
+
+# Python 3.11 or newer with klayout.db: runs the package, scripts/make_lef.py and pytest.
+PYTHON ?= python3
+# KLayout binary that runs scripts/make_cell.py in batch (-zz).
+KLAYOUT ?= klayout
+# The sign-off command; the project needs it and does not ship it.
+SIGNOFF ?= signoff
+# Sign-off configuration of the library; it includes the locked limits file.
+CONFIG ?= signoff/ratioweight.toml
+# Extra flags for `signoff run`, such as -v (passed items too) or -j 2.
+SIGNOFF_FLAGS ?=
+# Folder of what make builds (GDS, LEF, device cache); never committed. Sign-off reads
+# the paths that $(CONFIG) names and writes its own under build/.
+BUILD ?= build
+# Characterisation corners, as named in signoff/ratioweight.limits.toml.
+CORNERS ?= typ slow
+# Parallel jobs of the per-cell rules (cells, lef).
+JOBS ?= $(shell nproc 2>/dev/null || echo 2)
+
+# Library cell names, one a line from ratioweight/catalogue.py.
+CELLS := $(shell $(PYTHON) -m ratioweight.catalogue)
+CATALOGUE_STATUS := $(.SHELLSTATUS)
+
+# Everything a cell's layout is made from.
+SOURCES := $(shell find ratioweight -name '*.py') scripts/make_cell.py
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
+
+SIGNOFF_RUN = $(strip $(SIGNOFF) run $(CONFIG) $(SIGNOFF_FLAGS))
+PYTEST_RUN = $(PYTHON) -m pytest -q tests
+
+# Runs the command in variable $(2), then prints "time $(1): N s"; keeps its exit status.
+define timed
+echo '$($(2))'; t0=$$(date +%s); $($(2)); rc=$$?; \
+echo "time $(1): $$(( $$(date +%s) - t0 )) s"; exit $$rc
+endef
+
+.DEFAULT_GOAL := all
+.DELETE_ON_ERROR:
+.PHONY: all deps catalogue cells gds lef lef-views lef-commit drc lvs pex signoff test clean help
+
+# Top-level targets run one after another (sign-off runs share one report folder);
+# only the per-cell rules, in the sub-makes of cells and lef, run in parallel.
+ifndef PER_CELL
+.NOTPARALLEL:
+endif
+
+all: deps cells lef signoff
+
+# True when $(PYTHON) has pytest, klayout.db and this checkout installed editable with
+# the requirements that pyproject.toml names now (-P: the installed one, not ./*.egg-info).
+DEPS_CHECK = import json, tomllib, importlib.metadata as m, pytest, klayout.db; \
+  d = m.distribution("ratioweight"); p = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+  want = set(p["dependencies"]) | {f"{r};extra==\"{e}\"" for e, rs in p["optional-dependencies"].items() for r in rs}; \
+  here = json.loads(d.read_text("direct_url.json") or "{}").get("url") == "file://$(CURDIR)"; \
+  raise SystemExit(not (here and {r.replace(" ", "") for r in d.requires or []} == want))
+
+deps:
+	@$(PYTHON) -P -c '$(DEPS_CHECK)' 2>/dev/null || \
+	  { echo "$(PYTHON) -m pip install -q -e '.[test]'"; \
+	    PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q -e '.[test]'; }
+
+catalogue:
+	@test "$(CATALOGUE_STATUS)" = 0 && test -n "$(strip $(CELLS))" || \
+	  { echo "make: '$(PYTHON) -m ratioweight.catalogue' gave no cells (exit $(CATALOGUE_STATUS))" >&2; exit 1; }
+
+cells: catalogue
+	$(MAKE) --no-print-directory -j$(JOBS) PER_CELL=1 gds
+	$(PYTHON) -m ratioweight.dev report
+
+gds: $(GDS)
+	@:
+
+$(GDS): $(BUILD)/gds/%.gds: $(SOURCES)
+	@mkdir -p $(@D)
+	$(KLAYOUT) -zz -r scripts/make_cell.py -rd cell=$* -rd out=$(BUILD)/
+	@test -s $@ || { echo "make: scripts/make_cell.py wrote no $@" >&2; exit 1; }
+
+lef: cells
+	$(MAKE) --no-print-directory -j$(JOBS) PER_CELL=1 lef-views
+
+lef-views: $(LEF)
+	@:
+
+$(LEF): $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds scripts/make_lef.py $(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/make_lef.py $* $< $@
+	@test -s $@ || { echo "make: scripts/make_lef.py wrote no $@" >&2; exit 1; }
+
+# The committed abstracts; sign-off's [[rebuilt]] compares lef/ with $(BUILD)/lef/.
+lef-commit: lef
+	@mkdir -p lef
+	cp $(LEF) lef/
+
+drc: lef
+	$(SIGNOFF_RUN) --only drc,abutment
+
+lvs: lef
+	$(SIGNOFF_RUN) --only lvs
+
+pex: cells
+	$(SIGNOFF) extract $(CONFIG)
+
+signoff: lef
+	@$(call timed,signoff,SIGNOFF_RUN)
+
+test: deps lef
+	@$(call timed,pytest,PYTEST_RUN)
+	@$(call timed,signoff,SIGNOFF_RUN)
+
+clean:
+	test -n '$(strip $(BUILD))' && rm -rf -- '$(strip $(BUILD))'
+
+help:
+	@echo 'make            deps, cells, lef, then signoff run whole'
+	@echo 'make deps       pip install -e .[test] into $(PYTHON)'
+	@echo 'make cells      $(BUILD)/gds/CELL.gds for: $(CELLS)'
+	@echo 'make lef        $(BUILD)/lef/CELL.lef; make lef-commit copies them to lef/'
+	@echo 'make drc lvs    signoff run --only drc,abutment / --only lvs'
+	@echo 'make pex        signoff extract: $(BUILD)/extracted/CELL.spice'
+	@echo 'make signoff    signoff run $(CONFIG), whole'
+	@echo 'make test       pytest, then signoff run whole'
+	@echo 'make clean      removes $(BUILD)'

@@ -1,0 +1,5 @@
+"""One module a cell family; each declares its PCell for the library "ratioweight"."""
+
+from .mux import Mux2
+
+PCELLS = {"mux2": Mux2}

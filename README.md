@@ -1,0 +1,67 @@
+# ratioweight-cells
+
+A Python package of KLayout PCells for IHP SG13G2 (the kit in `$PDK_ROOT/ihp-sg13g2`).
+Magic's sg13g2 device generators draw every transistor and MIM capacitor; the package's
+own klayout.db code places and wires them. The anchor is the self-timed threshold logic
+(STTL) gate and the shared-capacitor Minnick (7,3) parallel counter of "A Compact (m,n)
+Parallel Counter Circuit Based on Self-Timed Threshold Logic" (Celinski et al.), with the
+multiplexers and tri-state drivers that steer the counter's inputs and put its outputs on
+a column bus. The goal is least area; every figure is measured on SG13G2.
+
+## Set-up
+
+    make            # every cell, its views, then `signoff run` whole
+    make test       # pytest, then `signoff run` whole (what .ci/run calls)
+
+Each installs what it needs first (`make deps`: `pip install -e '.[test]'` into
+`python3`, which must be Python 3.11 or newer with the klayout module). Magic, KLayout,
+ngspice, Netgen and the kit are expected on the machine.
+
+`signoff` is a tool the project needs and does not ship: on this machine it is
+`/usr/local/bin/signoff`. The project runs no DRC, LVS or extraction of its own; `make
+drc lvs pex` call `signoff`. Its last line decides: only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Usage
+
+    python -m ratioweight.dev sg13_lv_nmos w=0.74u l=0.13u nf=2
+    klayout -zz -r scripts/make_cell.py -rd cell=mux2_x1 -rd out=build/
+    make drc lvs pex
+
+`python -m ratioweight.dev DEVICE key=value...` draws one device with Magic's generator
+(w is the width of one finger, in um) and caches its GDS under `build/devices/`.
+`scripts/make_cell.py` builds one catalogue cell into `build/gds/CELL.gds`.
+
+From Python, inside KLayout or with the klayout module (parameters are strings):
+
+    import ratioweight                       # registers the PCell library "ratioweight"
+    ly.create_cell("mux2", "ratioweight", {"drive": "1"})
+
+| target | does |
+|---|---|
+| `make` | deps, cells, lef, then signoff |
+| `make deps` | `pip install -e '.[test]'` into `$(PYTHON)` |
+| `make cells` | `build/gds/CELL.gds` for every cell of `python -m ratioweight.catalogue`, in parallel (`JOBS`), then `build/devices/report.json` |
+| `make lef` | `build/lef/CELL.lef`; `make lef-commit` copies them to `lef/` |
+| `make drc`, `make lvs` | `signoff run signoff/ratioweight.toml --only drc,abutment` / `--only lvs` |
+| `make pex` | `signoff extract signoff/ratioweight.toml`: `build/extracted/CELL.spice` |
+| `make signoff` | `signoff run signoff/ratioweight.toml`, whole |
+| `make test` | pytest, then `signoff run` whole |
+| `make clean` | removes `build/` |
+
+Variables, each with its default at the top of the Makefile: `PYTHON`, `KLAYOUT`,
+`SIGNOFF`, `CONFIG`, `SIGNOFF_FLAGS`, `BUILD`, `CORNERS`, `JOBS`.
+
+## Folders
+
+    ratioweight/      the package: tech.py, template.py, dev.py, pcells/, catalogue.py, lef.py
+    scripts/          make_cell.py (the KLayout entry), make_lef.py
+    cells/            schematics (CELL.spice) and Verilog models (CELL.v)
+    lef/              committed LEF abstracts, compared by sign-off with build/lef/
+    signoff/          ratioweight.toml, the locked ratioweight.limits.toml, pending
+    tests/            pytest; tests/cases (inputs we wrote), tests/fixtures (taken from elsewhere)
+    docs/             template, cells, budget.md, review.md
+    .ci/run           CI: install, cells, lef, then `make test`, each stage timed
+    build/            everything built; never committed
+
+`docs/review.md` lists the design review's findings and the test or run that holds each.
