@@ -50,18 +50,9 @@ endif
 
 all: deps cells lef signoff
 
-# True when $(PYTHON) has pytest, klayout.db and this checkout installed editable with
-# the requirements that pyproject.toml names now (-P: the installed one, not ./*.egg-info).
-DEPS_CHECK = import json, tomllib, importlib.metadata as m, pytest, klayout.db; \
-  d = m.distribution("ratioweight"); p = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
-  want = set(p["dependencies"]) | {f"{r};extra==\"{e}\"" for e, rs in p["optional-dependencies"].items() for r in rs}; \
-  here = json.loads(d.read_text("direct_url.json") or "{}").get("url") == "file://$(CURDIR)"; \
-  raise SystemExit(not (here and {r.replace(" ", "") for r in d.requires or []} == want))
-
+# The package (editable) and pytest, into $(PYTHON).
 deps:
-	@$(PYTHON) -P -c '$(DEPS_CHECK)' 2>/dev/null || \
-	  { echo "$(PYTHON) -m pip install -q -e '.[test]'"; \
-	    PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q -e '.[test]'; }
+	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q -e '.[test]'
 
 catalogue:
 	@test "$(CATALOGUE_STATUS)" = 0 && test -n "$(strip $(CELLS))" || \

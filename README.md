@@ -32,7 +32,9 @@ drc lvs pex` call `signoff`. Its last line decides: only `SIGNOFF PASS` is signe
 (w is the width of one finger, in um) and caches its GDS under `build/devices/`.
 `scripts/make_cell.py` builds one catalogue cell into `build/gds/CELL.gds`.
 
-From Python, inside KLayout or with the klayout module (parameters are strings):
+From Python, inside KLayout or with the klayout module (parameters are strings), with the
+project root on the path (`PYTHONPATH` for python3 and `$PYTHON_EXE`, `KLAYOUT_PYTHONPATH`
+for `klayout -zz`; `make deps` installs it into python3):
 
     import ratioweight                       # registers the PCell library "ratioweight"
     ly.create_cell("mux2", "ratioweight", {"drive": "1"})
