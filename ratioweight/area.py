@@ -21,26 +21,19 @@ class AreaError(Exception):
 
 
 def gds_outline(gds_path, cell: str) -> tuple[float, float]:
-    """Width and height (um) of CELL's prBoundary; exactly one rectangle is required."""
-    import klayout.db as db
+    """Width and height (um) of CELL's prBoundary: one rectangle at the origin (lef.boundary)."""
+    from . import lef
 
-    path = Path(gds_path)
-    if not path.is_file():
-        raise AreaError(f"{path}: no such GDS")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as err:
-        raise AreaError(f"{path}: unreadable GDS ({err})") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise AreaError(f"{path}: no cell {cell}")
+        layout, top = lef.read_cell(gds_path, cell)
+        box = lef.boundary(layout, top, row=False)
+    except lef.LefError as err:
+        raise AreaError(str(err)) from None
     index = layout.find_layer(*LAYERS["prBoundary"])
-    boxes = [] if index is None else [s.bbox() for s in top.shapes(index).each() if not s.is_text()]
-    if len(boxes) != 1:
-        raise AreaError(f"{path}: {cell} has {len(boxes)} prBoundary shapes, not one")
-    scale = layout.dbu
-    return round(boxes[0].width() * scale, 3), round(boxes[0].height() * scale, 3)
+    count = sum(1 for shape in top.shapes(index).each() if not shape.is_text())
+    if count != 1:
+        raise AreaError(f"{gds_path}: {cell} has {count} prBoundary shapes, not one")
+    return round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3)
 
 
 def lef_size(lef_path, cell: str) -> tuple[float, float]:

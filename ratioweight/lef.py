@@ -89,7 +89,7 @@ def _where(point: db.Point) -> str:
     return f"({um(point.x)}, {um(point.y)})"
 
 
-def _read(gds_path, cell_name: str) -> tuple[db.Layout, db.Cell]:
+def read_cell(gds_path, cell_name: str) -> tuple[db.Layout, db.Cell]:
     path = Path(gds_path)
     if not path.is_file():
         raise LefError(f"{path}: GDS file not found")
@@ -106,7 +106,7 @@ def _read(gds_path, cell_name: str) -> tuple[db.Layout, db.Cell]:
     return layout, cell
 
 
-def _boundary(layout: db.Layout, cell: db.Cell, row: bool) -> db.Box:
+def boundary(layout: db.Layout, cell: db.Cell, row: bool) -> db.Box:
     """The cell box from prBoundary: one rectangle with its lower left at the origin."""
     region = _region(cell, _layer(layout, "prBoundary"))
     if region.is_empty():
@@ -194,8 +194,8 @@ def _geometry(lines: list[str], by_metal: dict[str, list[db.Polygon]], indent: s
 def abstract(gds_path, cell: str, directions: dict, row: bool = True, site: str = SITE_NAME,
              symmetry: str | None = None) -> str:
     """The LEF text of one cell (see write_lef)."""
-    layout, top = _read(gds_path, cell)
-    box = _boundary(layout, top, row)
+    layout, top = read_cell(gds_path, cell)
+    box = boundary(layout, top, row)
     pins, obs = _pins(layout, top)
 
     given = {}

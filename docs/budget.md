@@ -23,16 +23,21 @@ more cells are added.
 
 ## Last measured split
 
-Run: not yet measured.
+Run: `.ci/run` on a clean clone of commit 56a3f2b with a copy of shared/ beside it,
+`taskset -c 0,1` (2 of the host's 8 cores), empty environment but PATH and PDK_ROOT;
+times from `build/ci-times.txt`. One cell (mux2_x1) in the library.
 
 | stage | what runs | time | cores |
 |---|---|---|---|
-| install | apt and tool checks, `make deps` | not yet measured | |
-| cells | `make cells`: make_cell.py per cell, device report | not yet measured | |
-| lef | `make lef` | not yet measured | |
-| pex | `make pex` (`signoff extract`) | not yet in `.ci/run` | |
+| install | tool checks, `make deps` | 13 s | 2 |
+| cells | `make cells`: make_cell.py per cell, device report | 8 s | 2 |
+| lef | `make lef` | 3 s | 2 |
+| pex | `signoff extract` | inside `signoff run` (pex 2 s) | 2 |
 | characterisation | `make lib`, both corners | not yet in `.ci/run` | |
 | block | `make block` | not yet in `.ci/run` | |
-| pytest | `python3 -m pytest -q tests` (in `make test`) | not yet measured | |
-| signoff | `signoff run signoff/ratioweight.toml`, whole (in `make test`) | not yet measured | |
-| total | | not yet measured | |
+| pytest | `python3 -m pytest -q tests`, 199 tests (in `make test`) | 56 s | 2 |
+| signoff | `signoff run signoff/ratioweight.toml`, whole (in `make test`) | 43 s | 2 |
+| total | `.ci/run`, wall | 135 s | 2 |
+
+Of sign-off's 43 s, drc took 38 s and abutment 42 s (run side by side), logic 27 s; the
+rest is under 3 s each. The same commit on all 8 cores: 90 s in all, sign-off 19 s.
