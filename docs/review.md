@@ -9,7 +9,7 @@ project now ("in place") or arrives with a named part ("coming with ...").
 | R1 | Reset switches on the sense enable: layer 2's EB kept the shared I1 tied to VDD while the plates stepped, and I1 carried five switches against one on each I2. Now one PMOS reset switch a summing node, all on the counter's RB. | cnt73_vectors at typ and slow; a test counting reset switches per summing node in the extracted cnt73 | coming with sttl_sense and cnt73 |
 | R2 | The deepest common mode is y0 at v = 0 (I1 = VDD - 7U), not gate 2+; U near 100 mV left the pair too low at the slow corner. Now U is sized from 7U and the pair for 5 sigma of offset. | docs/study.md: common mode and margin in mV per gate, y0 at v = 0 and v = 1 at slow; en_margin at slow | coming with sttl_sense and cnt73 |
 | R3 | The MIM capacitors take footprint (MIM.b, MIM.c, MIM.f, TopMetal1 width and space), so cnt73's area bar could fail by construction. Now capnet's footprint is budgeted from tech.py before drawing. | a test of the budget function against hand arithmetic; spec row cnt73_area; a pending row while unmet | coming with capnet |
-| R4 | `w=0.74u` reached Magic's generator as a string and failed; Magic's w is per finger, SG13_dev's is total. Now dev.py turns values into plain um, w per finger. | tests/test_dev.py: w=0.74u, w=0.74e-6 and w=0.74 give one cache key and equal GDS (XOR empty); the drawn finger width equals w | in place |
+| R4 | `w=0.74u` reached Magic's generator as a string and failed; Magic's w is per finger, SG13_dev's is total. Now dev.py turns values into plain um, w per finger. | tests/test_dev.py: w=0.74u, w=0.74e-6 and w=0.74 give one cache key and equal GDS (XOR empty); the drawn finger width equals w; tests/test_extracted_w.py: each transistor of mux2_x1 in `signoff extract`'s netlist has the asked w per finger | in place |
 | R5 | A generator failing at its limit was silent: cap_cmim at 1.2 um drew MIM with no Vmim, and a Tcl error exited 0. Now the check runs first, and a Tcl error, feedback or a missing layer fails the run. | tests/test_dev.py: cap_cmim at 1.2 um falls back with its reason; a stub with a Tcl error fails; a stub with a missing layer fails | in place |
 | R6 | Template bands broke Gat.d, pSD.i and pSD.j (NMOS Activ from y 0.36, PMOS to 3.42). Now NMOS gate Activ 0.48 to 1.44 um, PMOS 2.06 to 3.30 um, gate contacts between the bands. | tests/test_template.py: bands derived from rule values, template measured again from the kit; `signoff run --only drc` on every cell | in place |
 | R7 | CI over 60 minutes on 2 cores, mostly from a bisection over 128-vector transients. Now one real-enable pass a corner, bisection on the four slowest vectors, faults remake only their own cell. | .ci/run prints each stage's time into build/ci-times.txt; docs/budget.md keeps the last measured split with its run | in place |
