@@ -13,7 +13,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .tech import DBU, LAYERS
+from .tech import DBU
 
 
 class AreaError(Exception):
@@ -29,10 +29,6 @@ def gds_outline(gds_path, cell: str) -> tuple[float, float]:
         box = lef.boundary(layout, top, row=False)
     except lef.LefError as err:
         raise AreaError(str(err)) from None
-    index = layout.find_layer(*LAYERS["prBoundary"])
-    count = sum(1 for shape in top.shapes(index).each() if not shape.is_text())
-    if count != 1:
-        raise AreaError(f"{gds_path}: {cell} has {count} prBoundary shapes, not one")
     return round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3)
 
 

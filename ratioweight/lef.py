@@ -112,8 +112,10 @@ def boundary(layout: db.Layout, cell: db.Cell, row: bool) -> db.Box:
     if region.is_empty():
         raise LefError(f"{cell.name}: no prBoundary {LAYERS['prBoundary']} shape")
     box = region.bbox()
-    if region.count() != 1 or not region.is_box():
-        raise LefError(f"{cell.name}: prBoundary is not one rectangle (bbox {box})")
+    index = _layer(layout, "prBoundary")
+    drawn = sum(1 for shape in cell.shapes(index).each() if not shape.is_text())
+    if drawn != 1 or region.count() != 1 or not region.is_box():
+        raise LefError(f"{cell.name}: prBoundary is not one rectangle ({drawn} shapes, bbox {box})")
     if box.left != 0 or box.bottom != 0:
         raise LefError(
             f"{cell.name}: prBoundary lower left is {_where(box.p1)}, expected the origin")

@@ -293,6 +293,12 @@ def test_no_prboundary(tmp_path):
     fails(tmp_path, d, "no prBoundary")
 
 
+def test_two_prboundary_shapes_even_on_one_place(tmp_path):
+    d = row_cell()
+    d.box("prBoundary", 0, 0, 1.44, 3.78)
+    fails(tmp_path, d, "not one rectangle")
+
+
 def test_prboundary_off_origin(tmp_path):
     d = row_cell()
     d.cell.shapes(d.layer("prBoundary")).clear()
