@@ -3,7 +3,10 @@
 Importing the package registers the KLayout library "ratioweight" with its PCells:
 
     import ratioweight
-    ly.create_cell("mux2", "ratioweight", {"drive": "1"})
+    ratioweight.create_cell(ly, "mux2", {"drive": "1"})
+
+ratioweight.create_cell checks the parameters first: KLayout's own ly.create_cell turns
+an error in the PCell into an empty cell and a printed ERROR line.
 """
 
 LIBRARY = "ratioweight"
@@ -31,6 +34,25 @@ def register():
             self.register(LIBRARY)
 
     return RatioweightLibrary()
+
+
+def create_cell(layout, pcell: str, params: dict):
+    """The variant of PCELL with PARAMS (strings) in LAYOUT; a ValueError for an unknown PCell,
+    an unknown parameter or a value outside its declared choices, before KLayout draws."""
+    declaration = register().layout().pcell_declaration(pcell)
+    if declaration is None:
+        names = ", ".join(sorted(register().layout().pcell_names()))
+        raise ValueError(f"unknown PCell '{pcell}' in {LIBRARY}; PCells: {names}")
+    declared = {p.name: p for p in declaration.get_parameters()}
+    for name, value in params.items():
+        if name not in declared:
+            known = ", ".join(declared)
+            raise ValueError(f"{pcell}: unknown parameter '{name}'; parameters: {known}")
+        choices = declared[name].choice_values()
+        if choices and value not in choices:
+            allowed = ", ".join(str(c) for c in choices)
+            raise ValueError(f"{pcell}: {name} {value!r} is not drawn; {name}s: {allowed}")
+    return layout.create_cell(pcell, LIBRARY, params)
 
 
 _library = register()

@@ -1,10 +1,17 @@
-"""LEF abstracts from a cell's GDS: SIZE from prBoundary, pins from labelled metal, OBS.
+"""LEF abstracts from a cell's GDS: SIZE from prBoundary, pins from labelled metal, antenna
+areas, OBS.
 
-A pin is a text on a metal's .text layer (Metal1.text 8/25, ...) in the top cell; its net
+A pin is a text on a metal's .text layer (Metal1.text 8/25, ...) in the top cell; its port
 is every merged polygon of that metal touched by the text's point or by a .pin shape
-(Metal1.pin 8/2, ...) that holds the point. The PIN PORT lists the whole net so a router
-can reach any of it; every other shape of every metal in tech.METALS goes under OBS.
-Metal is read through the hierarchy, labels from the top cell only.
+(Metal1.pin 8/2, ...) that holds the point. The PIN PORT lists that metal so a router can
+reach any of it; every other shape of every metal in tech.METALS goes under OBS. Metal is
+read through the hierarchy, labels from the top cell only.
+
+Antenna areas come from the pin's whole net, traced along the kit's LVS connections: GatPoly
+and source/drain Activ through Cont to Metal1, and up the metals through Via1 ... TopVia1.
+ANTENNAGATEAREA is GatPoly over Activ on the net, ANTENNADIFFAREA the Activ outside
+GatPoly on the net (um2, per port layer); a signal pin gets each only where it is not
+zero, supply pins get none, as in the kit's LEF. Two labels on one traced net are a short.
 
     python -m ratioweight.lef GDS CELL OUT [--row | --block] [--dir A0=INPUT,X=OUTPUT]
 """
@@ -17,7 +24,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .tech import DBU, LAYERS, METALS
+from .tech import DBU, LAYERS, METALS, VIAS
 from .template import ROW_H, SITE_NAME, SITE_W
 
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT", "OUTPUT TRISTATE", "FEEDTHRU")
@@ -89,6 +96,14 @@ def _where(point: db.Point) -> str:
     return f"({um(point.x)}, {um(point.y)})"
 
 
+def um2(area: int) -> str:
+    """An area in square database units as um2, exact (at most 6 decimals), no trailing zeros."""
+    whole, frac = divmod(int(area), 1_000_000)
+    if frac == 0:
+        return f"{whole}"
+    return f"{whole}.{frac:06d}".rstrip("0")
+
+
 def read_cell(gds_path, cell_name: str) -> tuple[db.Layout, db.Cell]:
     path = Path(gds_path)
     if not path.is_file():
@@ -132,12 +147,14 @@ def boundary(layout: db.Layout, cell: db.Cell, row: bool) -> db.Box:
 
 
 def _pins(layout: db.Layout, cell: db.Cell):
-    """Pin nets and the remaining metal, per metal layer.
+    """Pin ports and the remaining metal, per metal layer.
 
-    Returns (pins, obs): pins maps name -> {metal: [polygons]}, obs maps metal -> [polygons].
+    Returns (pins, obs, anchors): pins maps name -> {metal: [polygons]}, obs maps metal ->
+    [polygons], anchors maps name -> [(metal, label point)].
     """
     pins: dict[str, dict[str, list[db.Polygon]]] = {}
     obs: dict[str, list[db.Polygon]] = {}
+    anchors: dict[str, list[tuple[str, db.Point]]] = {}
     for metal in METALS:
         polygons = list(_region(cell, _layer(layout, metal)).each())
         owner: dict[int, str] = {}  # polygon index -> label name
@@ -155,6 +172,7 @@ def _pins(layout: db.Layout, cell: db.Cell):
                     raise LefError(
                         f"{cell.name}: label {name} at {_where(point)} touches no {metal} "
                         f"{LAYERS[metal]}")
+                anchors.setdefault(name, []).append((metal, point))
                 for k, pin_shape in enumerate(pin_shapes):
                     if pin_shape.inside(point):
                         claimed_pin_shapes.add(k)
@@ -181,7 +199,70 @@ def _pins(layout: db.Layout, cell: db.Cell):
                 obs.setdefault(metal, []).append(polygon)
             else:
                 pins.setdefault(name, {}).setdefault(metal, []).append(polygon)
-    return pins, obs
+    return pins, obs, anchors
+
+
+class _Nets:
+    """The cell's nets, flat, traced as the kit's LVS connects its layers (see the module)."""
+
+    def __init__(self, layout: db.Layout, cell: db.Cell):
+        activ = _region(cell, _layer(layout, "Activ"))
+        self.gatpoly = _region(cell, _layer(layout, "GatPoly"))
+        self.gate = activ & self.gatpoly
+        self.diffusion = activ - self.gatpoly
+        cont = _region(cell, _layer(layout, "Cont"))
+        self.metal = {m: _region(cell, _layer(layout, m)) for m in METALS}
+        vias = [_region(cell, _layer(layout, v)) for v in VIAS]
+        self.name = cell.name
+        self.l2n = db.LayoutToNetlist(cell.name, layout.dbu)
+        stack = [self.gatpoly, self.diffusion, cont, *self.metal.values(), *vias]
+        for k, region in enumerate(stack):
+            self.l2n.register(region, f"l{k}")
+            self.l2n.connect(region)
+        self.l2n.connect(self.gatpoly, cont)
+        self.l2n.connect(self.diffusion, cont)
+        self.l2n.connect(cont, self.metal["Metal1"])
+        for lower, via, upper in zip(METALS, vias, METALS[1:]):
+            self.l2n.connect(self.metal[lower], via)
+            self.l2n.connect(via, self.metal[upper])
+        self.l2n.extract_netlist()
+
+    def at(self, metal: str, point: db.Point):
+        """The net of the metal under point (a label's anchor)."""
+        net = self.l2n.probe_net(self.metal[metal], point)
+        if net is None:
+            raise LefError(f"{self.name}: no {metal} net at {_where(point)}")
+        return net
+
+    def areas(self, nets) -> tuple[int, int]:
+        """(gate area, diffusion area) of the given nets together, in square database units."""
+        gate, diffusion = db.Region(), db.Region()
+        for net in nets:
+            gate += self.l2n.shapes_of_net(net, self.gatpoly, True) & self.gate
+            diffusion += self.l2n.shapes_of_net(net, self.diffusion, True)
+        return gate.merged().area(), diffusion.merged().area()
+
+
+def antenna(layout: db.Layout, cell: db.Cell, anchors: dict) -> dict[str, tuple[int, int]]:
+    """Gate and diffusion area (square database units) on each labelled pin's net.
+
+    Raises LefError when two different labels lie on one net traced through Cont and vias.
+    """
+    nets = _Nets(layout, cell)
+    owner: dict[int, str] = {}
+    result = {}
+    for name in sorted(anchors):
+        found = {}
+        for metal, point in anchors[name]:
+            net = nets.at(metal, point)
+            other = owner.setdefault(net.cluster_id, name)
+            if other != name:
+                raise LefError(
+                    f"{cell.name}: labels {other} and {name} are on one net through Cont or "
+                    f"vias (short), {name}'s label at {_where(point)} on {metal}")
+            found[net.cluster_id] = net
+        result[name] = nets.areas(found.values())
+    return result
 
 
 def _geometry(lines: list[str], by_metal: dict[str, list[db.Polygon]], indent: str) -> None:
@@ -193,12 +274,23 @@ def _geometry(lines: list[str], by_metal: dict[str, list[db.Polygon]], indent: s
             lines.append(f"{indent}  {kind} {' '.join(um(c) for c in coords)} ;")
 
 
+def _antenna_lines(lines: list[str], areas: tuple[int, int], layers: list[str]) -> None:
+    """The kit's antenna statements of one pin: diffusion, then the OXIDE1 gate area."""
+    gate, diffusion = areas
+    if diffusion:
+        lines += [f"    ANTENNADIFFAREA {um2(diffusion)} LAYER {m} ;" for m in layers]
+    if gate:
+        lines.append("    ANTENNAMODEL OXIDE1 ;")
+        lines += [f"      ANTENNAGATEAREA {um2(gate)} LAYER {m} ;" for m in layers]
+
+
 def abstract(gds_path, cell: str, directions: dict, row: bool = True, site: str = SITE_NAME,
              symmetry: str | None = None) -> str:
     """The LEF text of one cell (see write_lef)."""
     layout, top = read_cell(gds_path, cell)
     box = boundary(layout, top, row)
-    pins, obs = _pins(layout, top)
+    pins, obs, anchors = _pins(layout, top)
+    areas = antenna(layout, top, anchors)
 
     given = {}
     for port, direction in directions.items():
@@ -238,6 +330,8 @@ def abstract(gds_path, cell: str, directions: dict, row: bool = True, site: str 
         lines.append(f"    USE {SUPPLIES.get(name, 'SIGNAL')} ;")
         if row and name in SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
+        if name not in SUPPLIES:
+            _antenna_lines(lines, areas[name], [m for m in METALS if m in pins[name]])
         lines.append("    PORT")
         _geometry(lines, pins[name], "      ")
         lines.append("    END")

@@ -25,10 +25,13 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Via2": (29, 0),
     "Metal3": (30, 0),
     "NWell": (31, 0),
     "MIM": (36, 0),
+    "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Via4": (66, 0),
     "Metal5": (67, 0),
     "Metal5.pin": (67, 2),
     "Metal5.text": (67, 25),
@@ -42,6 +45,9 @@ LAYERS = {
 
 # Metal layers that a LEF abstract reports, bottom up (name, drawing layer key).
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+# The cut that joins each metal of METALS to the next one up, as the kit's LVS connects them.
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
 # Rule values (um, or um2 where named so).
 RULES = {

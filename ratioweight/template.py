@@ -1,6 +1,6 @@
 """The row template: site, rails, taps, wells, implants and device bands, in um.
 
-One place for these numbers (architecture section 3; drawing in docs/template.md). The
+One place for these numbers (architecture section 3; drawing in doc/template.md). The
 rails, taps, NWell and pSD match the kit's sg13g2_stdcell (tests/test_template.py measures
 them again); the device bands follow from the rule values in tech.py.
 """

@@ -20,9 +20,7 @@ def build(cell_name: str, out: str) -> str:
     entry = catalogue.lookup(cell_name)
     layout = db.Layout()
     layout.dbu = 0.001
-    variant = layout.create_cell(entry["pcell"], ratioweight.LIBRARY, dict(entry["params"]))
-    if variant is None:
-        raise RuntimeError(f"PCell {entry['pcell']} is not in the library {ratioweight.LIBRARY}")
+    variant = ratioweight.create_cell(layout, entry["pcell"], dict(entry["params"]))
     top = layout.create_cell(cell_name)
     top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
     top.flatten(-1, True)

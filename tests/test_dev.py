@@ -19,7 +19,7 @@ from ratioweight.devices import DrawError
 from ratioweight.devices import cap_cmim as cmim_drawer
 
 ROOT = Path(__file__).resolve().parent.parent
-STUBS = Path(__file__).resolve().parent / "stubs"
+STUBS = Path(__file__).resolve().parent / "cases"
 
 # Parameters used inside cells (architecture section 4) and two more sets.
 NMOS_SETS = [

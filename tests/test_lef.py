@@ -1,7 +1,10 @@
-"""ratioweight.lef on synthetic layouts drawn here, on error cases, and on the kit's sg13g2_inv_1."""
+"""ratioweight.lef on synthetic layouts drawn here, on error cases, on the kit's sg13g2_inv_1,
+and its antenna areas against hand arithmetic on mux2_x1 and the kit's LEF on every kit cell."""
 
+import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +13,8 @@ import klayout.db as db
 import pytest
 
 from ratioweight import lef
-from ratioweight.tech import LAYERS
+from ratioweight.pcells import mux
+from ratioweight.tech import LAYERS, LMIN, RULES
 
 ROOT = Path(__file__).resolve().parents[1]
 DIRS = {"A": "INPUT", "Y": "OUTPUT"}
@@ -402,6 +406,144 @@ def test_wrong_dbu(tmp_path):
     fails(tmp_path, d, "database unit")
 
 
+# --- antenna areas ---------------------------------------------------------------------
+
+def antenna_lines(text, pin):
+    """The ANTENNA statements of one pin, stripped, in order."""
+    return [l.strip() for l in section(text, f"  PIN {pin}", f"  END {pin}")
+            if l.strip().startswith("ANTENNA")]
+
+
+def transistor(d, x_gate, pad_top=1.85):
+    """An NMOS drawn by hand under A's pin (Metal1 0.31..0.625 x 1.52..1.85) and Y's metal.
+
+    Activ 0.30..1.10 x 0.50..1.10 (W 0.60); a GatPoly column 0.13 wide from x_gate, joined
+    to a pad 0.30..0.62 x 1.30..pad_top; the gate contact 0.40..0.56 x 1.60..1.76 under A's
+    pin; the drain's Cont under Y's Metal1 (0.855..1.085).
+    """
+    d.box("Activ", 0.30, 0.50, 1.10, 1.10)
+    d.box("GatPoly", x_gate, 0.32, x_gate + 0.13, 1.30)
+    d.box("GatPoly", 0.30, 1.30, 0.62, pad_top)
+    d.box("Cont", 0.40, 1.60, 0.56, 1.76)
+    d.box("Cont", 0.89, 0.70, 1.05, 0.86)
+
+
+def test_gate_and_diffusion_areas_by_hand(tmp_path):
+    d = row_cell()
+    transistor(d, 0.60)
+    text = write(tmp_path, d)
+    # gate 0.13 x 0.60; drain Activ from the gate's right edge 0.73 to 1.10: 0.37 x 0.60
+    assert antenna_lines(text, "A") == [
+        "ANTENNAMODEL OXIDE1 ;", "ANTENNAGATEAREA 0.078 LAYER Metal1 ;"]
+    assert antenna_lines(text, "Y") == ["ANTENNADIFFAREA 0.222 LAYER Metal1 ;"]
+    assert antenna_lines(text, "VSS") == antenna_lines(text, "VDD") == []
+
+
+def test_cell_without_devices_writes_no_antenna(tmp_path):
+    text = write(tmp_path, row_cell())
+    assert "ANTENNA" not in text            # no zero areas
+
+
+def test_gate_just_past_activ(tmp_path):
+    d = row_cell()
+    transistor(d, 0.60)
+    d.cell.shapes(d.layer("Activ")).clear()
+    d.box("Activ", 0.73, 0.50, 1.10, 1.10)                       # touches the poly's edge
+    text = write(tmp_path, d)
+    assert antenna_lines(text, "A") == []
+    d.cell.shapes(d.layer("Activ")).clear()
+    d.box("Activ", 0.729, 0.50, 1.10, 1.10)                      # 0.001 under the poly
+    text = write(tmp_path, d)
+    assert antenna_lines(text, "A")[1] == "ANTENNAGATEAREA 0.0006 LAYER Metal1 ;"
+
+
+def test_gate_contact_just_off_the_poly(tmp_path):
+    d = row_cell()
+    transistor(d, 0.60, pad_top=1.599)       # pad ends 0.001 under the gate contact
+    assert antenna_lines(write(tmp_path, d), "A") == []
+    d = row_cell()
+    transistor(d, 0.60, pad_top=1.601)       # pad overlaps the contact by 0.001
+    assert "ANTENNAGATEAREA 0.078 LAYER Metal1 ;" in antenna_lines(write(tmp_path, d), "A")
+
+
+def test_gate_reached_through_metal2(tmp_path):
+    """A pin on Metal2 only, down a Via1 to Metal1, Cont, GatPoly: its area on Metal2."""
+    d = row_cell()
+    transistor(d, 0.60)
+    d.box("Via1", 0.40, 1.59, 0.59, 1.78)
+    d.pin("Metal2", "B", 0.30, 1.50, 1.20, 1.90)
+    labels = d.cell.shapes(d.layer("Metal1.text"))
+    for shape in list(labels.each()):
+        if shape.text.string == "A":
+            labels.erase(shape)
+    pins = d.cell.shapes(d.layer("Metal1.pin"))
+    for shape in list(pins.each()):
+        if shape.bbox().left == 310:
+            pins.erase(shape)
+    text = write(tmp_path, d, {"B": "INPUT", "Y": "OUTPUT"})
+    assert antenna_lines(text, "B") == [
+        "ANTENNAMODEL OXIDE1 ;", "ANTENNAGATEAREA 0.078 LAYER Metal2 ;"]
+
+
+def test_pin_on_two_layers_gets_a_line_for_each(tmp_path):
+    d = row_cell()
+    transistor(d, 0.60)
+    d.box("Via1", 0.40, 1.59, 0.59, 1.78)
+    d.pin("Metal2", "A", 0.30, 1.50, 0.70, 1.90)
+    text = write(tmp_path, d)
+    assert antenna_lines(text, "A") == [
+        "ANTENNAMODEL OXIDE1 ;", "ANTENNAGATEAREA 0.078 LAYER Metal1 ;",
+        "ANTENNAGATEAREA 0.078 LAYER Metal2 ;"]
+
+
+def test_short_through_a_via(tmp_path):
+    d = row_cell()
+    d.box("Via1", 0.40, 1.59, 0.59, 1.78)                        # on A
+    d.box("Via1", 0.90, 2.80, 1.09, 2.99)                        # on Y
+    d.box("Metal2", 0.30, 1.50, 1.20, 3.10)
+    fails(tmp_path, d, "labels A and Y are on one net through Cont or vias")
+
+
+def test_short_through_gatpoly(tmp_path):
+    d = row_cell()
+    transistor(d, 0.60)
+    d.box("GatPoly", 0.60, 2.40, 1.00, 2.60)                     # poly from A's gate ...
+    d.box("GatPoly", 0.60, 1.85, 0.73, 2.40)
+    d.box("Cont", 0.82, 2.42, 0.98, 2.58)                        # ... up to Y's Metal1
+    fails(tmp_path, d, "labels A and Y are on one net through Cont or vias")
+
+
+def test_truncated_gds_fails(tmp_path):
+    d = row_cell()
+    transistor(d, 0.60)
+    whole = d.write(tmp_path / "whole.gds").read_bytes()
+    cut = tmp_path / "cut.gds"
+    cut.write_bytes(whole[: len(whole) // 2])
+    with pytest.raises(lef.LefError, match="cannot read"):
+        lef.write_lef(cut, "CELL", tmp_path / "x.lef", DIRS)
+    assert not (tmp_path / "x.lef").exists()
+
+
+def test_um2_format():
+    assert [lef.um2(v) for v in (0, 202800, 1, 530400, 2_000_000, 1_000_001)] == \
+        ["0", "0.2028", "0.000001", "0.5304", "2", "1.000001"]
+
+
+def test_mux2_x1_antenna_by_hand(built):
+    """A0: the gates of XP2 and XN3; X: the end drains of XP5 and XN5."""
+    _, lef_path = built("mux2_x1")
+    text = lef_path.read_text()
+    a0_gate = round((mux.W_P + mux.W_N) * LMIN, 6)                     # 0.2028 um2
+    end_drain = RULES["Cnt.f"] + RULES["Cnt.a"] + RULES["Cnt.c"]       # 0.34 um
+    x_diff = round(end_drain * (mux.W_P + mux.W_N), 6)                 # 0.5304 um2
+    assert (a0_gate, x_diff) == (0.2028, 0.5304)
+    assert antenna_lines(text, "A0") == [
+        "ANTENNAMODEL OXIDE1 ;", "ANTENNAGATEAREA 0.2028 LAYER Metal1 ;",
+        "ANTENNAGATEAREA 0.2028 LAYER Metal2 ;"]
+    assert antenna_lines(text, "X") == ["ANTENNADIFFAREA 0.5304 LAYER Metal1 ;"]
+    assert antenna_lines(text, "VDD") == antenna_lines(text, "VSS") == []
+
+
 # --- command line ----------------------------------------------------------------------
 
 def run_cli(*args):
@@ -495,3 +637,82 @@ def test_kit_inv_1_against_kit_lef(tmp_path):
         theirs = region(rects(section(kit, f"  PIN {pin}", f"  END {pin}"), "Metal1"))
         assert (mine ^ theirs).is_empty(), pin
     assert "  OBS" not in ours and "  OBS" not in kit
+
+
+def kit_antenna(lines):
+    """{pin: (gate, diff)} from one kit MACRO's lines; a missing statement is 0."""
+    out, pin = {}, None
+    for line in lines:
+        words = line.split()
+        if re.match(r"^  PIN \S+$", line):
+            pin = words[1]
+            out[pin] = [0.0, 0.0]
+        elif words[:1] == ["ANTENNAGATEAREA"]:
+            out[pin][0] = float(words[1])
+        elif words[:1] == ["ANTENNADIFFAREA"]:
+            out[pin][1] = float(words[1])
+    return out
+
+
+def test_antenna_areas_of_every_kit_cell_against_kit_lef():
+    """Second measurement: our areas on the kit's GDS against the kit's LEF, every signal pin
+    of every cell, within the kit's rounding to 4 decimals."""
+    gds, kit_lef = kit_stdcell()
+    layout = db.Layout()
+    layout.read(str(gds))
+    text = kit_lef.read_text()
+    names = re.findall(r"^MACRO (\S+)$", text, re.M)
+    compared, differ = 0, []
+    for name in names:
+        cell = layout.cell(name)
+        assert cell is not None, name
+        _, _, anchors = lef._pins(layout, cell)
+        ours = lef.antenna(layout, cell, anchors)
+        for pin, (gate, diff) in kit_antenna(macro(text, name)).items():
+            if pin in lef.SUPPLIES:
+                continue
+            got = tuple(v * 1e-6 for v in ours[pin])
+            compared += 1
+            if abs(got[0] - gate) > 0.50001e-4 or abs(got[1] - diff) > 0.50001e-4:
+                differ.append((name, pin, (gate, diff), got))
+    assert compared > 250 and differ == []
+
+
+OPENROAD_READ = """
+import json, sys
+from openroad import Tech
+tech = Tech()
+for path in sys.argv[1:]:
+    tech.readLef(path)
+areas = {}
+for lib in tech.getDB().getLibs():
+    master = lib.findMaster("mux2_x1")
+    for term in master.getMTerms() if master else []:
+        model = term.getDefaultAntennaModel() if term.hasDefaultAntennaModel() else None
+        areas[term.getName()] = {
+            "gate": [[a, l.getName()] for a, l in (model.getGateArea() if model else [])],
+            "diff": [[a, l.getName()] for a, l in term.getDiffArea()]}
+print("AREAS " + json.dumps(areas, sort_keys=True))
+"""
+
+
+def test_openroad_reads_mux2_x1_antenna(built, tmp_path):
+    """OpenROAD's database, which its antenna check and repair read, gets the hand figures."""
+    openroad = shutil.which("openroad")
+    assert openroad, "openroad is not on PATH"
+    _, lef_path = built("mux2_x1")
+    kit_lefs = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef"
+    script = tmp_path / "read.py"
+    script.write_text(OPENROAD_READ)
+    done = subprocess.run([openroad, "-python", "-no_init", "-exit", str(script),
+                           str(kit_lefs / "sg13g2_tech.lef"),
+                           str(kit_lefs / "sg13g2_stdcell.lef"), str(lef_path)],
+                          cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "WARNING" not in done.stdout + done.stderr
+    found = [l for l in done.stdout.splitlines() if l.startswith("AREAS ")]
+    assert len(found) == 1, done.stdout
+    areas = json.loads(found[0][6:])
+    assert areas["A0"] == {"gate": [[0.2028, "Metal1"], [0.2028, "Metal2"]], "diff": []}
+    assert areas["X"] == {"gate": [], "diff": [[0.5304, "Metal1"]]}
+    assert areas["VDD"] == areas["VSS"] == {"gate": [], "diff": []}

@@ -53,3 +53,62 @@ def test_undrawn_drive_is_an_error():
     layout = db.Layout()
     with pytest.raises(ValueError, match="drive '7'"):
         mux.draw(layout.create_cell("m"), "7")
+
+
+def test_drive_choices_are_the_drawn_drives():
+    import ratioweight
+    from ratioweight.pcells import mux
+
+    declaration = ratioweight.register().layout().pcell_declaration("mux2")
+    drive = next(p for p in declaration.get_parameters() if p.name == "drive")
+    assert drive.choice_values() == list(mux.SITES)
+    assert drive.choice_descriptions() == [f"x{d}" for d in mux.SITES]
+
+
+def test_create_cell_draws_a_drawn_drive():
+    import klayout.db as db
+
+    import ratioweight
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = ratioweight.create_cell(layout, "mux2", {"drive": "1"})
+    assert cell.bbox().width() == 4320          # 8 sites plus NWell 0.24 um past each side
+
+
+@pytest.mark.parametrize("drive", ["3", "1 ", "01"])
+def test_create_cell_rejects_an_undrawn_drive(drive):
+    import klayout.db as db
+
+    import ratioweight
+
+    with pytest.raises(ValueError, match=r"mux2: drive '.*' is not drawn; drives: 1$"):
+        ratioweight.create_cell(db.Layout(), "mux2", {"drive": drive})
+
+
+@pytest.mark.parametrize("pcell, params, message", [
+    ("mux2", {"nokit_param": "1"}, "mux2: unknown parameter 'nokit_param'; parameters: drive"),
+    ("nokit_cell", {"drive": "1"}, "unknown PCell 'nokit_cell' in ratioweight; PCells: mux2"),
+])
+def test_create_cell_rejects_unknown_names(pcell, params, message):
+    import klayout.db as db
+
+    import ratioweight
+
+    with pytest.raises(ValueError, match=message):
+        ratioweight.create_cell(db.Layout(), pcell, params)
+
+
+def test_klayout_create_cell_hides_an_undrawn_drive(capfd):
+    """KLayout's own create_cell prints an ERROR line and returns a cell with no shapes on
+    any drawn layer, hence ratioweight.create_cell."""
+    import klayout.db as db
+
+    import ratioweight
+
+    layout = db.Layout()
+    drawn = ratioweight.create_cell(layout, "mux2", {"drive": "1"})
+    empty = layout.create_cell("mux2", "ratioweight", {"drive": "3"})
+    assert "ERROR: ValueError: mux2: drive '3' is not drawn" in capfd.readouterr().err
+    assert any(not drawn.shapes(li).is_empty() for li in layout.layer_indexes())
+    assert all(empty.shapes(li).is_empty() for li in layout.layer_indexes())

@@ -132,7 +132,8 @@ class Mux2(db.PCellDeclarationHelper):
 
     def __init__(self):
         super().__init__()
-        self.param("drive", self.TypeString, "Drive strength", default="1")
+        self.param("drive", self.TypeString, "Drive strength", default="1",
+                   choices=[(f"x{d}", d) for d in SITES])
 
     def display_text_impl(self):
         return f"mux2_x{self.drive}"

@@ -1,0 +1,281 @@
+Design review: findings and what holds them
+===========================================
+
+The plan's design review found R1 to R10 in its first round and S1 to S5 in its second (the
+STTL gate); a second reading of the plan and the specification found C1 to C4. Each row
+gives the failing case, its severity, the fix (or the reason for none) and the test or run
+that holds the fix, with its status: *in place* (the test or run exists and passes now) or
+*open* (it arrives with the part named, and the part's row stands on ``signoff/pending``).
+
+Severity:
+
+- **critical**: the design answers wrong, or cannot pass sign-off, by construction.
+- **major**: a figure, margin or budget is missed, or a check would pass a broken design.
+- **minor**: a unit or wording; no result changes.
+
+First round (R)
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 24 27 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that holds it
+     - status
+   * - R1
+     - sttl_sense reset its summing nodes on its own EB; layer 2's EB follows the completion
+       enable, so the shared I1 stayed tied to VDD while the plates stepped: every vector
+       wrong. I1 also carried five reset switches against one on each I2 (10 to 20 mV of
+       injection offset).
+     - critical
+     - One PMOS reset switch per summing node, all of one size, all gated by the counter's
+       RB; sttl_sense has port RB and parameter reset = "both" or "i2"; E and EB are the
+       sense enable alone.
+     - cnt73_vectors at typ and slow; a test counting reset switches per summing node in the
+       extracted netlist (each gate with sttl_gate, then cnt73).
+     - open: sttl_sense, sttl_gate, cnt73 (``brief:sttl_sense``, ``brief:sttl_gate``,
+       ``brief:cnt73``)
+   * - R2
+     - The deepest decision is y0 at v = 0 (I1 = VDD - 7U), not gate 2+ at 5.5U. With U near
+       100 mV the pair sits at 0.3 to 0.4 V at 1.08 V, 125 C: y0 slow or wrong at the slow
+       corner.
+     - major
+     - U sized from 7U (60 to 80 mV at 1.08 V); the pair sized for 5 sigma of offset; its gate
+       capacitance as ballast.
+     - doc/study.md: common mode and margin in mV per gate, y0 at v = 0 and v = 1 at slow;
+       en_margin at slow.
+     - open: sttl_sense, cnt73 (``brief:study_cnt73``, ``brief:en_margin``)
+   * - R3
+     - MIM.a, MIM.b, MIM.c, MIM.f and TopMetal1 width and space put the capnets near 190 to
+       250 um2 at the smallest MIM, beside rows near 240 um2: the binding 168.6 um2 bar
+       (cnt73_area) fails by construction.
+     - major
+     - capnet's footprint budgeted from tech.py's rule values before drawing; one Metal5
+       plate per plate net; gate capacitance as I2 ballast; cnt73's footprint is the larger
+       of rows and capnets. The bar is not eased: cnt73_area stays a binding row, on
+       ``signoff/pending`` while unmet.
+     - A test of the budget function against hand arithmetic; spec row cnt73_area.
+     - open: capnet (``brief:capnet``), cnt73 (``ratioweight:spec:cnt73_area``)
+   * - R4
+     - ``w=0.74u`` reached sg13g2::sg13_lv_nmos_draw as a string ("can't use non-numeric
+       string"); Magic's w is per finger while SG13_dev's is the total.
+     - major
+     - dev.py turns every value into plain um; w is documented per finger.
+     - tests/test_dev.py: test_units_give_one_key_and_one_layout (0.74u, 0.74e-6 and 0.74:
+       one key, XOR-empty GDS), test_finger_width_is_w (nf = 2 and 3 on the GDS);
+       tests/test_extracted_w.py: test_each_finger_has_the_asked_width (mux2_x1 in
+       ``signoff extract``'s netlist, nf = 1).
+     - in place; nf = 2 after extraction comes with the first two-finger cell
+       (``brief:r4_extracted_nf2``)
+   * - R5
+     - cap_cmim at w = l = 1.2 um drew MIM with no Vmim (an open top plate), its check clamped
+       to 2 um and a Tcl error exited 0: no fallback fired and the cache test passed on a
+       broken device.
+     - major
+     - DEVICE_check runs first and a changed value means a fallback; a Tcl error, a non-zero
+       feedback count or a missing expected layer fails the run; only the fallbacks that
+       tech.py lists are allowed.
+     - tests/test_dev.py: test_cmim_under_2um_falls_back_with_reason,
+       test_unlisted_fallback_stops, test_failed_run_stops (Tcl stubs in tests/cases/: a Tcl
+       error, a missing layer, feedback, an early exit).
+     - in place
+   * - R6
+     - NMOS Activ from y 0.36 put its gate 0.18 um from the tap's pSD (pSD.j 0.30) and its end
+       cap 0.03 um from tap Activ (Gat.d 0.07); PMOS Activ to 3.42 broke pSD.i 0.30.
+     - major
+     - NMOS gate Activ within y 0.48 to 1.44 um, PMOS within 2.06 to 3.30 um, gate contacts
+       between the bands.
+     - tests/test_template.py: test_bands_derived_from_rules,
+       test_gate_end_caps_clear_tap_activ, test_band_nudged_fails; ``signoff run --only
+       drc`` on every cell.
+     - in place
+   * - R7
+     - en_margin as a bisection over 128-vector transients (about 32 passes of 2.8
+       core-minutes) with DRC, characterisation and the block: about 93 minutes of CI on
+       2 cores against 60.
+     - major
+     - One real-enable pass per corner for the completion times; bisection on single-cycle
+       decks of the four slowest vectors; two confirming passes; a fault's build remakes
+       only its own cell.
+     - .ci/run prints each stage's time into build/ci-times.txt; doc/budget.md keeps the
+       last measured split with its run.
+     - in place for the stage times; en_margin's own time comes with cnt73
+       (``brief:en_margin``)
+   * - R8
+     - 5 x 5 setup and hold of seven inputs at two corners with an 8-step bisection: about
+       11,000 runs, 6 core-hours of cnt73 characterisation.
+     - major
+     - The slowest vector per output chosen once per corner; 5 x 5 delay tables on that
+       vector; scalar setup and hold; a 10-minute budget of its own.
+     - cnt73's characterisation time in doc/budget.md; sign-off's arcs.
+     - open: cnt73 characterisation (``brief:cnt73``)
+   * - R9
+     - ``precharge = "E"`` lets inputs rise during evaluation; an input rising after layer 1
+       latched reaches layer 2 alone (v from 1 to 2 gives 011, neither 001 nor 010).
+     - critical
+     - No precharge key; an ff group clocked on !E, preset while E is high; hold measured up
+       to the layer-2 decision; a 'tool:' row if sign-off cannot judge the preset.
+     - A bench case that moves one input between the layer-1 and layer-2 decisions (with
+       sttl_gate first, then cnt73).
+     - open: sttl_gate, cnt73 (``brief:sttl_gate``, ``brief:cnt73``)
+   * - R10
+     - The platform's MACRO_PLACE_HALO of 40 um with cut rows stops the followpins short of
+       cnt73, whose only supply is its Metal1 rails: routed LVS fails.
+     - critical
+     - MACRO_PLACE_HALO 0 in x, rows cut exactly at its edges, cnt73 on the row grid.
+     - ``signoff run``'s routed check: cnt73's VDD and VSS on the grid's nets.
+     - open: the block with cnt73 (``brief:block``, ``ratioweight:routed``)
+
+Also minor in that round: Liberty units were written as mA and uW; they are the kit's
+(1ns, 1pF, 1V, 1uA, 1pW). Held by sign-off's liberty check on lib/ratioweight_typ.lib and
+lib/ratioweight_slow.lib; open until the Liberty files exist (``ratioweight:liberty``).
+
+Second round: the STTL gate (S)
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 24 27 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that holds it
+     - status
+   * - S1
+     - With the tail off the pair adds about 3 fF to I1, not 15 fF, and its channel charge
+       arrives as kickback at the sense enable. In cnt73, I1 carries five pairs, three
+       enabled together: at v = 6, 6+'s margin goes from +28 to -148 mV and 8 of 24 layer-1
+       decisions are wrong; a single-gate bench passes the same design.
+     - critical
+     - Every summing node sees the same switched gate charge at each enable (pair-size dummy
+       gates on each I2), or the pairs' channels stay on through the plate step; the choice
+       is measured.
+     - Bench layer1_shared: 2+, 4+ and 6+ on one I1 with the two layer-2 pairs present, all
+       128 vectors at typ and slow; then cnt73_vectors.
+     - open: sttl_sense, sttl_gate (``brief:sttl_sense``, ``brief:layer1_shared``)
+   * - S2
+     - Gate 6+ with C(I1) = 30.1 fF: a scaled threshold asks 0.54 fF, under the smallest MIM;
+       at v = 5 (false) I1 - I2 goes from -37 mV at the enable to +23 mV 100 ps later and the
+       answer is wrong.
+     - critical
+     - C(I2) trimmed to C(I1) in every gate, extracted parasitics included; no scaled I2
+       capacitors.
+     - A test: C(I1) and C(I2) of each gate from the extracted netlist agree within 3%;
+       capcount.
+     - open: sttl_gate, capnet (``brief:sttl_gate``, ``brief:capnet``,
+       ``brief:capcount``)
+   * - S3
+     - margin_mv read at the enable edge: trimmed 6+ at v = 6 reads +34.7 mV there and +25 mV
+       at 100 ps; a 27.5 mV row passes on 34.7, and S2's wrong vector reads a healthy 37 mV.
+     - major
+     - margin_mv is the least signed I1 - I2 from the sense enable until A - B reaches VDD/2,
+       at each gate's critical vectors on both sides of its threshold.
+     - gate_vectors and layer1_shared print that margin; the margin picker's tests (unequal
+       values in both orders, 0.1 mV under the row, a garbled log).
+     - open: sttl_gate (``brief:gate_vectors``, ``brief:layer1_shared``)
+   * - S4
+     - At v = 6 (slow) the pair is in strong inversion and the loads' offsets come back to the
+       input: 15 mV on mirror M2 alone flips the answer. Mirrors about 25 mV, latch 19 mV,
+       pair 5.5 mV: about 32 mV in all against a 25 to 35 mV margin, about 1 sigma.
+     - critical
+     - The whole amplifier's input-referred offset budgeted device by device at each
+       critical common mode (root sum of squares); sizing meets 5 sigma of it or the miss is
+       listed.
+     - doc/study.md's offset budget; a bench case planting 5 sigma of the total against the
+       answer at the critical vectors at slow.
+     - open: sttl_sense (``brief:sttl_sense``)
+   * - S5
+     - The draft had ENB low once done: the next stage stays in precharge after completion
+       and evaluates with its resets closed during precharge; a model written from the same
+       sentence passes logic.
+     - critical
+     - ENB = NAND(Q, QB), high once done; EN, its inverse, the next stage's enable, falls
+       once every watched gate is done.
+     - gate_vectors checks EN on every vector.
+     - open: sttl_en, sttl_gate (``brief:sttl_en``, ``brief:gate_vectors``)
+
+Cases from a second reading of the plan (C)
+-------------------------------------------
+
+Found by reading the plan and the specification; the parts are not built, so nothing was
+simulated for them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 24 27 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that holds it
+     - status
+   * - C1
+     - Y2 is gate 4+'s Q, which also steps y1's 4-unit capacitor and feeds completion; a load
+       on Y2 stretches Q's fall while the layer-2 enable stays fixed, so at v = 2 layer 2
+       can latch y1 = 0. No row loads Y2.
+     - critical
+     - Y0..Y2 buffered from the internal Q that drives capacitors and completion.
+     - cnt73_vectors and en_margin with every output at its Liberty maximum load.
+     - open: cnt73 (``brief:case_y_load``)
+   * - C2
+     - en_margin against one common enable time hides a fast vector whose own enable
+       arrives early: its margin can be under 25 ps while the slowest vector's reads 100 ps.
+     - major
+     - margin = least over the 128 vectors of (that vector's layer-2 enable arrival) - (its
+       own earliest working enable time).
+     - A 128-vector pass with each vector's enable at its own arrival minus the margin.
+     - open: en_margin (``brief:case_en_margin_per_vector``)
+   * - C3
+     - Nothing bounds E's high phase: a short precharge leaves I1 more than half a unit from
+       VDD after R's step, or R not yet risen, and the next count is wrong while OpenSTA
+       passes.
+     - major
+     - E's minimum high width characterised at both corners on worst-case vector pairs and
+       written to Liberty as min_pulse_width_high.
+     - The block's timing check of that width; cnt73_vectors run at that width.
+     - open: cnt73 Liberty, the block (``brief:case_e_min_high``)
+   * - C4
+     - The E rise that captures the outputs also presets them; OpenSTA leaves preset and clear
+       arcs off by default, so a late capture clock can store the preset 1 unreported.
+     - major
+     - The block's timing run enables preset/clear arcs and checks hold from E rising
+       through Y and the bus to every capture flip-flop.
+     - The block's OpenSTA run, which fails when any such path is not reported.
+     - open: the block with cnt73 (``brief:case_capture_hold``)
+
+Weaknesses found after the first landing (W)
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 24 27 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that holds it
+     - status
+   * - W1
+     - lef.py found shorts one metal at a time: two labels joined through a via, a contact
+       or GatPoly gave a LEF with two pins on one net.
+     - major
+     - lef.py traces each pin's net as the kit's LVS connects it (GatPoly and Activ through
+       Cont, the metals through Via1 ... TopVia1) and stops on two labels of one net.
+     - tests/test_lef.py: test_short_through_a_via, test_short_through_gatpoly.
+     - in place
+   * - W2
+     - R4's test after extraction covers nf = 1 only (mux2_x1); a two-finger device's width
+       per finger is checked on the GDS alone.
+     - minor
+     - None yet: no cell uses two fingers. The test gains nf = 2 with the first cell that
+       does.
+     - tests/test_extracted_w.py, extended then.
+     - open (``brief:r4_extracted_nf2``)

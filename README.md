@@ -37,7 +37,19 @@ project root on the path (`PYTHONPATH` for python3 and `$PYTHON_EXE`, `KLAYOUT_P
 for `klayout -zz`; `make deps` installs it into python3):
 
     import ratioweight                       # registers the PCell library "ratioweight"
-    ly.create_cell("mux2", "ratioweight", {"drive": "1"})
+    ratioweight.create_cell(ly, "mux2", {"drive": "1"})
+
+`ratioweight.create_cell` raises ValueError for an unknown PCell, an unknown parameter or a
+drive that is not drawn (today mux2 draws drive "1"). KLayout's own
+`ly.create_cell("mux2", "ratioweight", {...})` works too, but turns such an error into an
+empty cell and a printed ERROR line; its PCell dialog offers only the drawn drives.
+
+LEF abstracts (`python -m ratioweight.lef`, `make lef`) carry the kit's antenna statements,
+measured on the layout: `ANTENNAGATEAREA` (GatPoly over Activ on the pin's net, under
+`ANTENNAMODEL OXIDE1`) and `ANTENNADIFFAREA` (Activ outside GatPoly on the net), in um2,
+one line for each layer of the pin's port, only where not zero; supply pins get none, as in
+the kit's LEF. The net is traced through Cont and Via1 ... TopVia1, and two labels on one
+net stop the writer as a short.
 
 | target | does |
 |---|---|
@@ -61,9 +73,11 @@ Variables, each with its default at the top of the Makefile: `PYTHON`, `KLAYOUT`
     cells/            schematics (CELL.spice) and Verilog models (CELL.v)
     lef/              committed LEF abstracts, compared by sign-off with build/lef/
     signoff/          ratioweight.toml, the locked ratioweight.limits.toml, pending
-    tests/            pytest; tests/cases (inputs we wrote), tests/fixtures (taken from elsewhere)
-    docs/             template, cells, budget.md, review.md
+    tests/            pytest; tests/cases (inputs we wrote: Magic Tcl stubs), tests/fixtures
+                      (files taken from elsewhere; none yet)
+    doc/              template.md, cells.md, budget.md, design_review.rst
     .ci/run           CI: install, cells, lef, then `make test`, each stage timed
     build/            everything built; never committed
 
-`docs/review.md` lists the design review's findings and the test or run that holds each.
+`doc/design_review.rst` is the design review's table: each finding's failing case,
+severity, fix and the test or run that holds it (R1 to R10, S1 to S5, C1 to C4, W1, W2).

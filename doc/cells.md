@@ -21,6 +21,14 @@ Sb's Metal2 is OBS.
 Pins and their access points (x = 0.48 k, y on the 0.42 um track): S (0.96, 1.68), A0
 (1.44, 2.10), A1 (2.40, 2.10), X (3.36, 2.52).
 
+Antenna statements in lef/mux2_x1.lef, as `make lef-commit` writes them from the layout
+(um2): A0 gate 0.2028 on its Metal1 and Metal2 ports ((0.96 + 0.60) x 0.13, XP2 and XN3),
+A1 gate 0.2028, S gate 0.4056 (XP0, XN0, XP1, XN1), X diffusion 0.5304 (the end drains of
+XP5 and XN5, 0.34 um long: (0.96 + 0.60) x 0.34). tests/test_lef.py checks A0 and X
+against that arithmetic and checks that OpenROAD reads the same figures; the same
+measurement on the kit's sg13g2_stdcell GDS gives the kit LEF's figure, within its 4
+decimals, on every signal pin of every cell (test_antenna_areas_of_every_kit_cell_against_kit_lef).
+
 Sign-off on that run: drc, abutment (with itself and kit cells, every flip), lvs (12
 devices, 6 ports), pex, lef, original, logic at typ and slow pass. The spec row
 mux2_x1_area is open on signoff/pending as a 'tool:' row: sign-off's spec takes the
