@@ -23,21 +23,21 @@ more cells are added.
 
 ## Last measured split
 
-Run: `.ci/run` on a clean clone of commit 56a3f2b with a copy of shared/ beside it,
-`taskset -c 0,1` (2 of the host's 8 cores), empty environment but PATH and PDK_ROOT;
-times from `build/ci-times.txt`. One cell (mux2_x1) in the library.
+Run: `.ci/run` on a clean clone of commit 2535917 with shared/ beside it, `taskset -c 0,1`
+(2 of the host's 8 cores), empty environment but PATH, PDK_ROOT and PYTHON_EXE; times from
+`build/ci-times.txt`. One cell (mux2_x1) in the library.
 
 | stage | what runs | time | cores |
 |---|---|---|---|
-| install | tool checks, `make deps` | 13 s | 2 |
-| cells | `make cells`: make_cell.py per cell, device report | 8 s | 2 |
-| lef | `make lef` | 3 s | 2 |
-| pex | `signoff extract` | inside `signoff run` (pex 2 s) | 2 |
+| install | tool checks, `make deps` | 10 s | 2 |
+| cells | `make cells`: make_cell.py per cell, device report | 6 s | 2 |
+| lef | `make lef` | 2 s | 2 |
+| pex | `signoff extract` | inside `signoff run` | 2 |
 | characterisation | `make lib`, both corners | not yet in `.ci/run` | |
 | block | `make block` | not yet in `.ci/run` | |
-| pytest | `python3 -m pytest -q tests`, 199 tests (in `make test`) | 56 s | 2 |
-| signoff | `signoff run signoff/ratioweight.toml`, whole (in `make test`) | 43 s | 2 |
-| total | `.ci/run`, wall | 135 s | 2 |
+| pytest | `python3 -m pytest -q tests`, 230 tests (in `make test`) | 52 s | 2 |
+| signoff | `signoff run signoff/ratioweight.toml`, whole (in `make test`) | 31 s | 2 |
+| total | `.ci/run`, wall | 111 s | 2 |
 
-Of sign-off's 43 s, drc took 38 s and abutment 42 s (run side by side), logic 27 s; the
-rest is under 3 s each. The same commit on all 8 cores: 90 s in all, sign-off 19 s.
+Of sign-off's 31 s, abutment took 30 s, drc 23 s and logic 20 s, run side by side; the
+rest is under 2 s each.
