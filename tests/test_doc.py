@@ -20,10 +20,13 @@ SEVERITIES = {"critical", "major", "minor"}
 
 def review_rows(text: str) -> dict[str, dict[str, str]]:
     """{id: {column: text}} from every table of an reStructuredText review; any docutils
-    warning, a table with other columns, an empty cell or an id given twice fails."""
+    message (even INFO, which lands inside a cell), a table with other columns, an empty
+    cell or an id given twice fails."""
     doc = docutils.core.publish_doctree(
         text, settings_overrides={"halt_level": docutils.utils.Reporter.WARNING_LEVEL,
                                   "report_level": docutils.utils.Reporter.SEVERE_LEVEL + 1})
+    messages = [m.astext() for m in doc.findall(docutils.nodes.system_message)]
+    assert not messages, f"docutils message: {messages[0]}"
     tables = list(doc.findall(docutils.nodes.table))
     assert tables, "no table"
     rows = {}
@@ -32,10 +35,23 @@ def review_rows(text: str) -> dict[str, dict[str, str]]:
                        for row in table.findall(docutils.nodes.row)]
         assert head == COLUMNS, head
         for cells in body:
-            assert len(cells) == len(COLUMNS) and all(cells), cells
+            assert len(cells) == len(COLUMNS) and all(cells), f"row with an empty cell: {cells}"
             assert cells[0] not in rows, f"{cells[0]} given twice"
             rows[cells[0]] = dict(zip(COLUMNS, cells))
     return rows
+
+
+def check_rows(rows: dict, pending_keys: set) -> None:
+    """Each row's severity is one of SEVERITIES and its status "in place" or "open"; an open
+    row names at least one key, and every key it names stands on the pending list."""
+    for name, cells in rows.items():
+        assert cells["severity"] in SEVERITIES, f"{name}: severity {cells['severity']!r}"
+        status = cells["status"]
+        assert status.startswith(("in place", "open")), f"{name}: status {status!r}"
+        if status.startswith("open"):
+            named = re.findall(r"\b(?:brief|ratioweight):[\w:*]+", status)
+            assert named, f"{name}: open row names no pending key"
+            assert set(named) <= pending_keys, f"{name}: not pending: {set(named) - pending_keys}"
 
 
 def test_every_finding_and_case_has_a_row():
@@ -43,13 +59,7 @@ def test_every_finding_and_case_has_a_row():
     assert set(FINDINGS) <= set(rows)
     pending = (ROOT / "signoff" / "pending").read_text()
     keys = {line.split()[0] for line in pending.splitlines() if line.strip() and line[0] != "#"}
-    for name, row in rows.items():
-        assert row["severity"] in SEVERITIES, name
-        status = row["status"]
-        assert status.startswith(("in place", "open")), name
-        if status.startswith("open"):
-            named = re.findall(r"\b(?:brief|ratioweight):[\w:*]+", status)
-            assert named and set(named) <= keys, (name, named)
+    check_rows(rows, keys)
 
 
 TABLE = """
@@ -66,8 +76,8 @@ TABLE = """
 """
 
 
-def row(ident, status="in place", fix="a fix"):
-    cells = [ident, "a case", "major", fix, "a test", status]
+def row(ident, status="in place", fix="a fix", severity="major"):
+    cells = [ident, "a case", severity, fix, "a test", status]
     return "   * - " + "\n     - ".join(cells)
 
 
@@ -76,13 +86,31 @@ def test_reader_takes_a_good_table():
     assert sorted(rows) == ["R1", "R2"] and rows["R2"]["severity"] == "major"
 
 
-@pytest.mark.parametrize("text", [
-    TABLE.format(rows=row("R1", fix="")),                        # an empty cell
-    TABLE.format(rows=row("R1") + "\n" + row("R1")),             # an id twice
-    TABLE.format(rows=row("R1")).replace("     - status\n", ""),  # a column short
-    TABLE.format(rows=row("R1")).replace("   * - R1", "   * R1"),  # garbled list-table
-    "no table here\n",
+@pytest.mark.parametrize("text, message", [
+    (TABLE.format(rows=row("R1", fix="")), "row with an empty cell"),
+    (TABLE.format(rows=row("R1") + "\n" + row("R1")), "R1 given twice"),
+    (TABLE.format(rows=row("R1")).replace("     - status\n", ""), "list-table"),  # column short
+    (TABLE.format(rows=row("R1")).replace("   * - R1", "   * R1"), "list-table"),   # garbled
+    (TABLE.format(rows=row("#")), "docutils message"),            # INFO inside a cell
+    ("no table here\n", "no table"),
 ])
-def test_reader_refuses_a_bad_table(text):
-    with pytest.raises(Exception):
+def test_reader_refuses_a_bad_table(text, message):
+    with pytest.raises((AssertionError, docutils.utils.SystemMessage), match=message):
         review_rows(text)
+
+
+@pytest.mark.parametrize("cells, keys, message", [
+    (row("R1", severity="huge"), set(), "severity 'huge'"),
+    (row("R1", status="done"), set(), "status 'done'"),
+    (row("R1", status="open: later"), {"brief:x"}, "names no pending key"),
+    (row("R1", status="open (``brief:y``)"), {"brief:x"}, "not pending"),
+])
+def test_row_check_refuses(cells, keys, message):
+    rows = review_rows(TABLE.format(rows=cells))
+    with pytest.raises(AssertionError, match=message):
+        check_rows(rows, keys)
+
+
+def test_row_check_takes_open_and_in_place_rows():
+    rows = review_rows(TABLE.format(rows=row("R1") + "\n" + row("R2", status="open (``brief:x``)")))
+    check_rows(rows, {"brief:x"})
