@@ -3,7 +3,9 @@
 import sys
 
 # name: PCell name in the library "ratioweight", its string parameters, the ports with
-# their directions (schematic order: inputs, outputs, supplies) and whether it is a row cell.
+# their directions (schematic order: inputs, outputs, supplies), whether it is a row cell,
+# and each output's Liberty function (with three_state: the Liberty condition under which
+# that output is high impedance). Liberty and the Verilog models are written from these.
 CELLS = {
     "mux2_x1": {
         "pcell": "mux2",
@@ -11,6 +13,17 @@ CELLS = {
         "ports": {"A0": "INPUT", "A1": "INPUT", "S": "INPUT", "X": "OUTPUT",
                   "VDD": "INOUT", "VSS": "INOUT"},
         "row": True,
+        "function": {"X": "(!S&A0)|(S&A1)"},
+        "three_state": {},
+    },
+    "ebufn_x2": {
+        "pcell": "ebufn",
+        "params": {"drive": "2"},
+        "ports": {"A": "INPUT", "TE_B": "INPUT", "Z": "OUTPUT",
+                  "VDD": "INOUT", "VSS": "INOUT"},
+        "row": True,
+        "function": {"Z": "A"},
+        "three_state": {"Z": "TE_B"},
     },
 }
 

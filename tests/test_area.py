@@ -32,11 +32,12 @@ def limits(path, value):
     return path
 
 
-def test_mux2_x1_meets_its_row(built):
-    gds, lef_path = built("mux2_x1")
-    ok, line = area.check("mux2_x1", gds, lef_path, LIMITS)
+@pytest.mark.parametrize("cell", ["mux2_x1", "ebufn_x2"])
+def test_row_cell_meets_its_row(built, cell):
+    gds, lef_path = built(cell)
+    ok, line = area.check(cell, gds, lef_path, LIMITS)
     assert ok, line
-    assert area.area_um2(gds, lef_path, "mux2_x1") == pytest.approx(8 * 0.48 * 3.78)
+    assert area.area_um2(gds, lef_path, cell) == pytest.approx(8 * 0.48 * 3.78)
 
 
 def test_hand_arithmetic(tmp_path):

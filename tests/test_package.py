@@ -55,14 +55,28 @@ def test_undrawn_drive_is_an_error():
         mux.draw(layout.create_cell("m"), "7")
 
 
-def test_drive_choices_are_the_drawn_drives():
-    import ratioweight
-    from ratioweight.pcells import mux
+@pytest.mark.parametrize("pcell, module", [("mux2", "mux"), ("ebufn", "tristate")])
+def test_drive_choices_are_the_drawn_drives(pcell, module):
+    import importlib
 
-    declaration = ratioweight.register().layout().pcell_declaration("mux2")
+    import ratioweight
+
+    family = importlib.import_module(f"ratioweight.pcells.{module}")
+    declaration = ratioweight.register().layout().pcell_declaration(pcell)
     drive = next(p for p in declaration.get_parameters() if p.name == "drive")
-    assert drive.choice_values() == list(mux.SITES)
-    assert drive.choice_descriptions() == [f"x{d}" for d in mux.SITES]
+    assert drive.choice_values() == list(family.SITES)
+    assert drive.choice_descriptions() == [f"x{d}" for d in family.SITES]
+
+
+def test_ebufn_refuses_an_undrawn_drive():
+    import klayout.db as db
+
+    from ratioweight.pcells import tristate
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    with pytest.raises(ValueError, match="ebufn: drive '1' is not drawn; drives: 2"):
+        tristate.draw(layout.create_cell("e"), "1")
 
 
 def test_create_cell_draws_a_drawn_drive():
@@ -88,7 +102,7 @@ def test_create_cell_rejects_an_undrawn_drive(drive):
 
 @pytest.mark.parametrize("pcell, params, message", [
     ("mux2", {"nokit_param": "1"}, "mux2: unknown parameter 'nokit_param'; parameters: drive"),
-    ("nokit_cell", {"drive": "1"}, "unknown PCell 'nokit_cell' in ratioweight; PCells: mux2"),
+    ("nokit_cell", {"drive": "1"}, "unknown PCell 'nokit_cell' in ratioweight; PCells: ebufn, mux2"),
 ])
 def test_create_cell_rejects_unknown_names(pcell, params, message):
     import klayout.db as db

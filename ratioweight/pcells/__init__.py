@@ -1,5 +1,6 @@
 """One module a cell family; each declares its PCell for the library "ratioweight"."""
 
 from .mux import Mux2
+from .tristate import Ebufn
 
-PCELLS = {"mux2": Mux2}
+PCELLS = {"mux2": Mux2, "ebufn": Ebufn}

@@ -1,0 +1,360 @@
+"""vs_kit: delay and switching energy of each row cell over the kit's cell of the same function.
+
+A command bench of signoff/ratioweight.toml. For each pair in PAIRS it writes one ngspice
+deck into $SIGNOFF_DIR/CELL/ holding our cell and the kit's cell side by side, both from
+$SIGNOFF_NETLIST (sign-off's extraction of the cells in the bench's cell list), driven by
+the same input sources, each with LOAD_FF on its output and its own VDD source. It prints
+
+    CELL_delay_ratio = x     worst data-arc delay of CELL over the same worst of the kit's
+    CELL_energy_ratio = x    energy from VDD over one data cycle of CELL over the kit's
+
+and, for the record, CELL_delay_ps, CELL_energy_fj and the same for the kit's cell.
+
+Definitions:
+- Input ramps are straight, 20-80 % slew SLEW_PS (0-100 % in SLEW_PS / 0.6).
+- Delay: 50 % of the input to 50 % of the output. The worst is the greatest over the data
+  arcs of ARCS (mux2: A0->X and A1->X, rise and fall, S selecting the data input and the
+  other data input at 0 and at 1; ebufn: A->Z rise and fall with TE_B = 0).
+- Energy: the integral of VDD x I(VDD) over one full cycle of the data input (output
+  rises and falls, LOAD_FF charged once), from WINDOW_START_NS to WINDOW_END_NS after
+  the arc's phase starts (the data rises at RISE_AT_NS); leakage over that window is
+  included, the input sources' charge is not. The worst is the greatest over the same arcs' cycles.
+Each edge is checked to start and end within 10 % of a rail; a cell that does not follow
+its data input fails.
+
+Usage (from the project's root, with sign-off's SIGNOFF_* variables set):
+    python3 benches/vs_kit.py [CELL ...]     default: every cell of PAIRS
+Exit 0 only when every pair asked for was simulated and measured; otherwise the pairs
+that were print their figures, and each failure is one line on stderr.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# Our cell -> the kit's cell of the same function.
+PAIRS = {"mux2_x1": "sg13g2_mux2_1", "ebufn_x2": "sg13g2_ebufn_2"}
+
+# Cell -> (output pin, data arcs). An arc is (data input, levels of the other inputs);
+# the levels are those that let the data through, and for mux2 both levels of the
+# data input not selected.
+ARCS = {
+    "mux2_x1": ("X", [("A0", {"S": 0, "A1": 0}), ("A0", {"S": 0, "A1": 1}),
+                      ("A1", {"S": 1, "A0": 0}), ("A1", {"S": 1, "A0": 1})]),
+    "ebufn_x2": ("Z", [("A", {"TE_B": 0})]),
+}
+
+SLEW_PS = 60.0          # 20-80 % slew of every input ramp, ps
+LOAD_FF = 10.0          # capacitor on each cell's output, fF
+PHASE_NS = 2.0          # one arc's phase: side inputs settle, data rises, data falls, ns
+RISE_AT_NS = 0.5        # data ramp starts this long after its phase starts, ns
+FALL_AT_NS = 1.25       # data falls this long after its phase starts, ns
+WINDOW_START_NS = 0.45  # energy window: from this long after the phase's start, ns
+WINDOW_END_NS = 1.95    # to this long after it (the next phase's inputs move at 2.0), ns
+TMAX_PS = 1.0           # largest time step, ps
+MAX_POINTS = 100_000    # a run with more accepted time points fails
+ITL = "itl1=200 itl2=100 itl4=20"   # Newton iteration limits (DC, DC sweep, per time point)
+RAIL_SHARE = 0.1        # an output level counts as a rail within this share of VDD
+KIT = "ihp-sg13g2"
+
+SUPPLY_PORTS = ("VDD", "VSS")
+RESULT = re.compile(r"^vs_kit (\S+) (\S+)\s*$")
+NGSPICE_FAILURE = re.compile(r"error|aborted|timestep too small|singular matrix|"
+                             r"could not find|no such vector|not converge", re.I)
+
+
+class BenchError(Exception):
+    """A pair that could not be simulated or measured."""
+
+
+def ramp_s() -> float:
+    """0-100 % time of an input ramp whose 20-80 % slew is SLEW_PS, in seconds."""
+    return SLEW_PS / 0.6 * 1e-12
+
+
+def subckt_ports(netlist_text: str) -> dict:
+    """Each .subckt of a netlist: name -> ports in order (names as written)."""
+    ports = {}
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            ports[words[1]] = [w for w in words[2:] if "=" not in w]
+    return ports
+
+
+def input_pins(cell: str, ports: list) -> list:
+    """The ports of CELL that ARCS drives: all but its output and supplies; checks they match."""
+    out, arcs = ARCS[cell]
+    missing = [p for p in (out, *SUPPLY_PORTS) if p not in ports]
+    if missing:
+        raise BenchError(f"{cell} has no port {', '.join(missing)} (ports: {' '.join(ports)})")
+    pins = [p for p in ports if p not in (out, *SUPPLY_PORTS)]
+    for data, side in arcs:
+        driven = {data, *side}
+        if driven != set(pins):
+            raise BenchError(f"{cell}: inputs {' '.join(pins)} but the arc of {data} "
+                             f"sets {' '.join(sorted(driven))}")
+    return pins
+
+
+def levels_by_phase(cell: str) -> list:
+    """Each phase's starting level (0 or 1) of every input, and its data input."""
+    _, arcs = ARCS[cell]
+    return [({data: 0, **side}, data) for data, side in arcs]
+
+
+def pwl(pin: str, phases: list, vdd: float) -> str:
+    """PWL points of one input over all phases: side levels at each phase's start, and a
+    0-1-0 pulse in the phases where it is the data input."""
+    tr = ramp_s()
+    level = phases[0][0][pin]
+    points = [(0.0, level)]
+
+    def move(t, to):
+        nonlocal level
+        if to != level:
+            points.extend([(t, level), (t + tr, to)])
+            level = to
+
+    for k, (start, data) in enumerate(phases):
+        t0 = k * PHASE_NS * 1e-9
+        move(t0, start[pin])
+        if pin == data:
+            move(t0 + RISE_AT_NS * 1e-9, 1)
+            move(t0 + FALL_AT_NS * 1e-9, 0)
+    return " ".join(f"{t:.6g} {v * vdd:.6g}" for t, v in points)
+
+
+def measure_names(cell: str) -> list:
+    """Names of every value the deck echoes, in order."""
+    names = ["points"]
+    for side in ("ours", "kit"):
+        for k in range(len(ARCS[cell][1])):
+            names += [f"{side}_{k}_{m}" for m in ("drise", "dfall", "q", "lo0", "hi", "lo1")]
+    return names
+
+
+def deck(cell: str, kit_cell: str, ports: dict, header: str, netlist: str, vdd: float) -> str:
+    """The ngspice deck of one pair: both cells, shared input sources, loads, measures."""
+    out, arcs = ARCS[cell]
+    pins = input_pins(cell, ports[cell])
+    if set(input_pins(cell, ports[kit_cell])) != set(pins):
+        raise BenchError(f"{cell} and {kit_cell} have different inputs")
+    phases = levels_by_phase(cell)
+    half = vdd / 2
+    stop = len(phases) * PHASE_NS * 1e-9
+    lines = [
+        f"* vs_kit: {cell} beside {kit_cell}; written by benches/vs_kit.py",
+        f".include {header}",
+        f".include {netlist}",
+        f"vdd_ours vdd_ours 0 {vdd:.6g}",
+        f"vdd_kit vdd_kit 0 {vdd:.6g}",
+    ]
+    lines += [f"v{p.lower()} {p.lower()} 0 pwl({pwl(p, phases, vdd)})" for p in pins]
+    for side, name in (("ours", cell), ("kit", kit_cell)):
+        nets = {"VDD": f"vdd_{side}", "VSS": "0", out: f"out_{side}"}
+        lines.append(f"x{side} " + " ".join(nets.get(p, p.lower()) for p in ports[name])
+                     + f" {name}")
+        lines.append(f"cload_{side} out_{side} 0 {LOAD_FF:g}f")
+    lines += [f".options {ITL}", ".control", "set num_threads=1",
+              f"tran {TMAX_PS:g}p {stop:.6g} 0 {TMAX_PS:g}p",
+              "let points = length(time)"]
+    for side in ("ours", "kit"):
+        for k, (_, data) in enumerate(phases):
+            t0 = k * PHASE_NS * 1e-9
+            rise = t0 + RISE_AT_NS * 1e-9
+            fall = t0 + FALL_AT_NS * 1e-9
+            din, dout = f"v({data.lower()})", f"v(out_{side})"
+            m = f"{side}_{k}"
+            lines += [
+                f"meas tran {m}_drise trig {din} val={half:.6g} rise=1 td={rise:.6g} "
+                f"targ {dout} val={half:.6g} rise=1 td={rise:.6g}",
+                f"meas tran {m}_dfall trig {din} val={half:.6g} fall=1 td={fall:.6g} "
+                f"targ {dout} val={half:.6g} fall=1 td={fall:.6g}",
+                f"meas tran {m}_q integ i(vdd_{side}) from={t0 + WINDOW_START_NS * 1e-9:.6g} "
+                f"to={t0 + WINDOW_END_NS * 1e-9:.6g}",
+                f"meas tran {m}_lo0 find {dout} at={rise:.6g}",
+                f"meas tran {m}_hi find {dout} at={fall:.6g}",
+                f"meas tran {m}_lo1 find {dout} at={t0 + WINDOW_END_NS * 1e-9:.6g}",
+            ]
+    lines += [f'echo "vs_kit {n} $&{n}"' for n in measure_names(cell)]
+    lines += ['echo "vs_kit end 1"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_results(text: str, names: list) -> dict:
+    """The echoed values of a run: name -> float. Any ngspice error, a missing, repeated or
+    garbled value, or a run that did not reach its end fails."""
+    bad = [line for line in text.splitlines()
+           if NGSPICE_FAILURE.search(line) and not line.startswith("vs_kit ")]
+    if bad:
+        raise BenchError(f"ngspice: {bad[0].strip()}")
+    values = {}
+    for line in text.splitlines():
+        if line.startswith("vs_kit"):
+            hit = RESULT.match(line)
+            if not hit:
+                raise BenchError(f"garbled ngspice output line: {line.strip()!r}")
+            name, word = hit.groups()
+            try:
+                value = float(word)
+            except ValueError:
+                raise BenchError(f"measure {name} is not a number: {word!r}") from None
+            if value != value:
+                raise BenchError(f"measure {name} is nan")
+            if name in values:
+                raise BenchError(f"measure {name} printed twice")
+            values[name] = value
+    if "end" not in values:
+        raise BenchError("the ngspice run did not reach the end of its control block")
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise BenchError(f"no value for measure {', '.join(missing[:4])}"
+                         + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+    if values["points"] > MAX_POINTS:
+        raise BenchError(f"{values['points']:.0f} time points, over the limit {MAX_POINTS}")
+    return values
+
+
+def worst(values: dict) -> tuple:
+    """(key, value) of the greatest value; every value must be a positive number."""
+    if not values:
+        raise BenchError("nothing to pick the worst of")
+    for key, v in values.items():
+        if not v > 0:
+            raise BenchError(f"{key} is {v}, not a positive figure")
+    key = max(values, key=values.get)
+    return key, values[key]
+
+
+def ratio(ours: float, kit: float) -> float:
+    """ours / kit, both positive."""
+    if not (ours > 0 and kit > 0):
+        raise BenchError(f"ratio of {ours} over {kit}: both must be positive")
+    return ours / kit
+
+
+def figures(cell: str, values: dict, vdd: float) -> dict:
+    """Worst delay (s) and energy (J) of each side, with the arc that gave them, from the
+    echoed values; checks that each output followed its data input."""
+    _, arcs = ARCS[cell]
+    low, high = RAIL_SHARE * vdd, (1 - RAIL_SHARE) * vdd
+    result = {}
+    for side in ("ours", "kit"):
+        delays, energies = {}, {}
+        for k, (data, levels) in enumerate(arcs):
+            m = f"{side}_{k}"
+            what = f"{data} with " + " ".join(f"{p}={v}" for p, v in levels.items())
+            for name, want_high in (("lo0", False), ("hi", True), ("lo1", False)):
+                v = values[f"{m}_{name}"]
+                if (v < high) if want_high else (v > low):
+                    raise BenchError(f"{side} output is {v:.3f} V at {name} of {what}: "
+                                     f"not {'high' if want_high else 'low'}")
+            delays[f"{what}, rise"] = values[f"{m}_drise"]
+            delays[f"{what}, fall"] = values[f"{m}_dfall"]
+            energies[what] = -values[f"{m}_q"] * vdd
+        result[side] = (worst(delays), worst(energies))
+    return result
+
+
+def spiceinit(pdk_root: str) -> str:
+    """The run's .spiceinit: one thread, and the OSDI models that the kit's .spiceinit loads."""
+    kit_init = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not kit_init.is_file():
+        raise BenchError(f"no {kit_init}")
+    lines = ["set num_threads=1"]
+    for line in kit_init.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0] == "osdi":
+            path = words[1].strip().strip("'\"").replace("$PDK_ROOT", pdk_root).replace("$PDK", KIT)
+            if not Path(path).is_file():
+                raise BenchError(f"{kit_init} loads {path}, which does not exist")
+            lines.append(f"osdi {path}")
+    if len(lines) == 1:
+        raise BenchError(f"{kit_init} loads no OSDI model")
+    return "\n".join(lines) + "\n"
+
+
+def run_pair(cell: str, env: dict, ports: dict) -> dict:
+    """Write, run and measure one pair's deck in $SIGNOFF_DIR/CELL; returns figures()."""
+    kit_cell = PAIRS[cell]
+    for name in (cell, kit_cell):
+        if name not in ports:
+            raise BenchError(f"no .subckt {name} in {env['SIGNOFF_NETLIST']}: list {name} in "
+                             "the cell list of [[bench]] vs_kit in signoff/ratioweight.toml"
+                             + (" once it is drawn" if name == cell else ""))
+    vdd = float(env["SIGNOFF_VDD"])
+    folder = Path(env["SIGNOFF_DIR"]) / cell
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(env["PDK_ROOT"]))
+    (folder / "vs_kit.sp").write_text(
+        deck(cell, kit_cell, ports, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd))
+    try:
+        done = subprocess.run(["ngspice", "-b", "vs_kit.sp"], cwd=folder, capture_output=True,
+                              text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    text = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(text)
+    try:
+        values = parse_results(text, measure_names(cell))
+        if done.returncode != 0:
+            raise BenchError(f"ngspice exited {done.returncode}")
+        return figures(cell, values, vdd)
+    except BenchError as e:
+        raise BenchError(f"{e}; see {folder / 'ngspice.log'}") from None
+
+
+def report(cell: str, result: dict) -> list:
+    """The lines that the bench prints for one pair."""
+    kit_cell = PAIRS[cell]
+    (d_arc, d_ours), (e_arc, e_ours) = result["ours"]
+    (k_arc, d_kit), (ke_arc, e_kit) = result["kit"]
+    return [
+        f"# {cell}: worst delay {d_arc}; worst energy {e_arc}",
+        f"# {kit_cell}: worst delay {k_arc}; worst energy {ke_arc}",
+        f"{cell}_delay_ps = {d_ours * 1e12:.3f}",
+        f"{kit_cell}_delay_ps = {d_kit * 1e12:.3f}",
+        f"{cell}_energy_fj = {e_ours * 1e15:.3f}",
+        f"{kit_cell}_energy_fj = {e_kit * 1e15:.3f}",
+        f"{cell}_delay_ratio = {ratio(d_ours, d_kit):.4f}",
+        f"{cell}_energy_ratio = {ratio(e_ours, e_kit):.4f}",
+    ]
+
+
+def main(argv=None) -> int:
+    cells = (sys.argv[1:] if argv is None else argv) or list(PAIRS)
+    unknown = [c for c in cells if c not in PAIRS]
+    if unknown:
+        print(f"vs_kit: no pair for {', '.join(unknown)}; pairs: {', '.join(PAIRS)}", file=sys.stderr)
+        return 2
+    env = {k: os.environ.get(k, "") for k in
+           ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT")}
+    unset = [k for k, v in env.items() if not v]
+    if unset:
+        print(f"vs_kit: {', '.join(unset)} not set (run by `signoff run` or `signoff sim`)",
+              file=sys.stderr)
+        return 2
+    try:
+        float(env["SIGNOFF_VDD"])
+        ports = subckt_ports(Path(env["SIGNOFF_NETLIST"]).read_text())
+        Path(env["SIGNOFF_HEADER"]).read_text()
+    except (OSError, ValueError) as e:
+        print(f"vs_kit: {e}", file=sys.stderr)
+        return 2
+    failed = 0
+    for cell in cells:
+        try:
+            lines = report(cell, run_pair(cell, env, ports))
+        except BenchError as e:
+            print(f"vs_kit: {cell}: {e}", file=sys.stderr)
+            failed += 1
+            continue
+        print("\n".join(lines), flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
