@@ -17,6 +17,8 @@ SIGNOFF_FLAGS ?=
 BUILD ?= build
 # Characterisation corners, as named in signoff/ratioweight.limits.toml.
 CORNERS ?= typ slow
+# Corner whose Liberty gives the Verilog models' specify delays (one of CORNERS).
+VERILOG_CORNER ?= typ
 # Parallel jobs of the per-cell rules (cells, lef).
 JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 
@@ -28,6 +30,9 @@ CATALOGUE_STATUS := $(.SHELLSTATUS)
 SOURCES := $(shell find ratioweight -name '*.py') scripts/make_cell.py
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
+LIBS := $(CORNERS:%=$(BUILD)/lib/ratioweight_%.lib)
+CHAR_SOURCES := $(shell find ratioweight/char -name '*.py')
+LIB_STAMP := $(BUILD)/lib/.made
 
 SIGNOFF_RUN = $(strip $(SIGNOFF) run $(CONFIG) $(SIGNOFF_FLAGS))
 PYTEST_RUN = $(PYTHON) -m pytest -q tests
@@ -40,7 +45,7 @@ endef
 
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
-.PHONY: all deps catalogue cells gds lef lef-views lef-commit drc lvs pex signoff test clean help
+.PHONY: all deps catalogue cells gds lef lef-views lef-commit drc lvs pex lib lib-commit signoff test clean help
 
 # Top-level targets run one after another (sign-off runs share one report folder);
 # only the per-cell rules, in the sub-makes of cells and lef, run in parallel.
@@ -48,7 +53,7 @@ ifndef PER_CELL
 .NOTPARALLEL:
 endif
 
-all: deps cells lef signoff
+all: deps cells lef lib signoff
 
 # The package (editable) and pytest, into $(PYTHON).
 deps:
@@ -95,10 +100,34 @@ lvs: lef
 pex: cells
 	$(SIGNOFF) extract $(CONFIG)
 
-signoff: lef
+# ngspice characterisation at each corner of `signoff extract`'s netlists ($(BUILD)/char/CORNER/CELL.json),
+# one Liberty library a corner, then the Verilog models from the $(VERILOG_CORNER) library.
+# The stamp keeps `make test` from characterising again when nothing it reads has changed.
+lib: cells $(LIB_STAMP)
+
+$(LIB_STAMP): $(GDS) $(CHAR_SOURCES) $(CONFIG) signoff/ratioweight.limits.toml
+	$(SIGNOFF) extract $(CONFIG)
+	$(PYTHON) -m ratioweight.char --corners $(CORNERS) --cells $(CELLS) --jobs $(JOBS) \
+	  --out $(BUILD)/char
+	@mkdir -p $(BUILD)/lib $(BUILD)/verilog
+	set -e; for corner in $(CORNERS); do \
+	  $(PYTHON) -m ratioweight.char.liberty --corner $$corner --char $(BUILD)/char \
+	    --cells $(CELLS) --out $(BUILD)/lib/ratioweight_$$corner.lib; \
+	done
+	$(PYTHON) -m ratioweight.char.verilog $(BUILD)/lib/ratioweight_$(VERILOG_CORNER).lib \
+	  --cells $(CELLS) --out $(BUILD)/verilog/
+	@touch $@
+
+# The committed Liberty and Verilog models; sign-off's [[rebuilt]] compares them with $(BUILD).
+lib-commit: lib
+	@mkdir -p lib cells
+	cp $(LIBS) lib/
+	cp $(CELLS:%=$(BUILD)/verilog/%.v) cells/
+
+signoff: lef lib
 	@$(call timed,signoff,SIGNOFF_RUN)
 
-test: deps lef
+test: deps lef lib
 	@$(call timed,pytest,PYTEST_RUN)
 	@$(call timed,signoff,SIGNOFF_RUN)
 
@@ -106,12 +135,15 @@ clean:
 	test -n '$(strip $(BUILD))' && rm -rf -- '$(strip $(BUILD))'
 
 help:
-	@echo 'make            deps, cells, lef, then signoff run whole'
+	@echo 'make            deps, cells, lef, lib, then signoff run whole'
 	@echo 'make deps       pip install -e .[test] into $(PYTHON)'
 	@echo 'make cells      $(BUILD)/gds/CELL.gds for: $(CELLS)'
 	@echo 'make lef        $(BUILD)/lef/CELL.lef; make lef-commit copies them to lef/'
 	@echo 'make drc lvs    signoff run --only drc,abutment / --only lvs'
 	@echo 'make pex        signoff extract: $(BUILD)/extracted/CELL.spice'
+	@echo 'make lib        pex, ngspice characterisation at $(CORNERS) into $(BUILD)/char, then'
+	@echo '                $(BUILD)/lib/ratioweight_CORNER.lib and, from the $(VERILOG_CORNER) one, $(BUILD)/verilog/CELL.v'
+	@echo 'make lib-commit copies them to lib/ and cells/'
 	@echo 'make signoff    signoff run $(CONFIG), whole'
 	@echo 'make test       pytest, then signoff run whole'
 	@echo 'make clean      removes $(BUILD)'

@@ -10,7 +10,7 @@ a column bus. The goal is least area; every figure is measured on SG13G2.
 
 ## Set-up
 
-    make            # every cell, its views, then `signoff run` whole
+    make            # every cell, its views, Liberty, then `signoff run` whole
     make test       # pytest, then `signoff run` whole (what .ci/run calls)
 
 Each installs what it needs first (`make deps`: `pip install -e '.[test]'` into
@@ -40,7 +40,7 @@ for `klayout -zz`; `make deps` installs it into python3):
     ratioweight.create_cell(ly, "mux2", {"drive": "1"})
 
 `ratioweight.create_cell` raises ValueError for an unknown PCell, an unknown parameter or a
-drive that is not drawn (today mux2 draws drive "1"). KLayout's own
+drive that is not drawn (today mux2 draws drive "1", ebufn drive "2"). KLayout's own
 `ly.create_cell("mux2", "ratioweight", {...})` works too, but turns such an error into an
 empty cell and a printed ERROR line; its PCell dialog offers only the drawn drives.
 
@@ -53,30 +53,36 @@ net stop the writer as a short.
 
 | target | does |
 |---|---|
-| `make` | deps, cells, lef, then signoff |
+| `make` | deps, cells, lef, lib, then signoff |
 | `make deps` | `pip install -e '.[test]'` into `$(PYTHON)` |
 | `make cells` | `build/gds/CELL.gds` for every cell of `python -m ratioweight.catalogue`, in parallel (`JOBS`), then `build/devices/report.json` |
 | `make lef` | `build/lef/CELL.lef`; `make lef-commit` copies them to `lef/` |
 | `make drc`, `make lvs` | `signoff run signoff/ratioweight.toml --only drc,abutment` / `--only lvs` |
 | `make pex` | `signoff extract signoff/ratioweight.toml`: `build/extracted/CELL.spice` |
+| `make lib` | `signoff extract`, then ngspice characterisation at `CORNERS` (`build/char/CORNER/CELL.json`), `build/lib/ratioweight_CORNER.lib`, and the Verilog models with specify delays from the `VERILOG_CORNER` library (`build/verilog/CELL.v`); `make lib-commit` copies them to `lib/` and `cells/` |
 | `make signoff` | `signoff run signoff/ratioweight.toml`, whole |
 | `make test` | pytest, then `signoff run` whole |
 | `make clean` | removes `build/` |
 
 Variables, each with its default at the top of the Makefile: `PYTHON`, `KLAYOUT`,
-`SIGNOFF`, `CONFIG`, `SIGNOFF_FLAGS`, `BUILD`, `CORNERS`, `JOBS`.
+`SIGNOFF`, `CONFIG`, `SIGNOFF_FLAGS`, `BUILD`, `CORNERS`, `VERILOG_CORNER`, `JOBS`.
 
 ## Folders
 
-    ratioweight/      the package: tech.py, template.py, dev.py, pcells/, catalogue.py, lef.py
+    ratioweight/      the package: tech.py, template.py, dev.py, pcells/, catalogue.py, lef.py,
+                      char/ (ngspice characterisation, Liberty and Verilog writers)
     scripts/          make_cell.py (the KLayout entry), make_lef.py
-    cells/            schematics (CELL.spice) and Verilog models (CELL.v)
+    cells/            schematics (CELL.spice, by hand) and Verilog models (CELL.v, generated
+                      by ratioweight/char/verilog.py from the typ Liberty)
+    lib/              committed Liberty, ratioweight_typ.lib and ratioweight_slow.lib
+    benches/          vs_kit.py (sign-off's [[bench]] vs_kit), drive.py (output current beside
+                      the kit's cell)
     lef/              committed LEF abstracts, compared by sign-off with build/lef/
     signoff/          ratioweight.toml, the locked ratioweight.limits.toml, pending
-    tests/            pytest; tests/cases (inputs we wrote: Magic Tcl stubs), tests/fixtures
-                      (files taken from elsewhere; none yet)
-    doc/              template.md, cells.md, budget.md, design_review.rst
-    .ci/run           CI: install, cells, lef, then `make test`, each stage timed
+    tests/            pytest; tests/cases (inputs we wrote), tests/fixtures (files taken from
+                      elsewhere; none yet), tests/faults (planted bugs for sign-off's faults)
+    doc/              template.md, cells.md, budget.md, vs_kit.md, design_review.rst
+    .ci/run           CI: install, cells, lef, lib, then `make test`, each stage timed
     build/            everything built; never committed
 
 `doc/design_review.rst` is the design review's table: each finding's failing case,
