@@ -2,7 +2,9 @@
 .op decks with other sources and methods) on tbuf_x1, a three-state buffer written by hand in
 tests/cases/char: one delay and slew point, one internal energy, one leakage state, an input's
 capacitance and the output's capacitance with its driver off (RC time constants through a
-known resistor). Each bound is tight enough to catch a factor of 2 or a swapped edge."""
+known resistor), the three-state disable arc's delay and transition (.meas on the current of
+a source holding Z) and TE_B's input energy (.meas integ). Each bound is tight enough to catch
+a factor of 2 or a swapped edge."""
 
 import json
 import os
@@ -153,36 +155,40 @@ def held_current(tmp_path, name, a_volts):
 
 
 def test_disable_delay_and_transition_against_meas_deck(tbuf, tmp_path):
-    # TE_B rises through a PULSE of 20-80 % slew 0.5 ns while a DC source holds Z at vdd/2;
-    # A = 0 gives 0 -> Z (cell_rise), A = 1 gives 1 -> Z (cell_fall). The driver's current at
-    # rest comes from an .op, its 10 %, 80 % and 20 % crossings from .meas in a finer tran.
-    full = SLEWS_NS[1] / 0.6
+    # TE_B rises through a PULSE while a DC source holds Z at vdd/2; A = 0 gives 0 -> Z
+    # (cell_rise), A = 1 gives 1 -> Z (cell_fall), both slews at the first load. The current
+    # at rest comes from an .op; a B source gives |i| in uA, whose last falls through 10 %,
+    # 80 % and 20 % of it .meas takes in a finer tran. At 0.05 ns the current through the
+    # gate capacitances of TE_B and of the inner enable into Z outlasts the driver's (its last
+    # fall comes just after the ramp ends, for both edges); at 0.5 ns the driver's sets it.
     table = arc(tbuf, "three_state_disable", "TE_B")
-    for a_volts, delay_name, slew_name in ((0, "cell_rise", "rise_transition"),
-                                           (VDD, "cell_fall", "fall_transition")):
-        i0 = held_current(tmp_path, f"rest_{delay_name}", a_volts)
-        way = "rise" if i0 < 0 else "fall"      # |i| falls: a negative current rises to 0
-        text = spice(tmp_path, delay_name, [
-            f"vte te_b 0 pulse(0 {VDD} 1n {full}n {full}n 5n 10n)", f"va a 0 {a_volts}",
-            f"vhold z 0 {VDD / 2}", ".option reltol=1e-4", ".tran 0.1p 4n 0 2p",
-            f".meas tran t_off trig v(te_b) val={VDD / 2} rise=1 "
-            f"targ i(vhold) val={0.1 * i0} {way}=1",
-            f".meas tran turn_off trig i(vhold) val={0.8 * i0} {way}=1 "
-            f"targ i(vhold) val={0.2 * i0} {way}=1"])
-        for ours, name in ((table[delay_name][1][0], "t_off"), (table[slew_name][1][0], "turn_off")):
-            theirs = meas(text, name) * 1e9
-            print(delay_name, name, ours, theirs)
-            assert ours == pytest.approx(theirs, rel=0.03, abs=0.001), (delay_name, name)
-    # at this slew the two edges differ by far more than the bound, so a swapped edge fails
+    for row, slew in enumerate(SLEWS_NS):
+        full = slew / 0.6
+        for a_volts, delay_name, slew_name in ((0, "cell_rise", "rise_transition"),
+                                               (VDD, "cell_fall", "fall_transition")):
+            at_rest = abs(held_current(tmp_path, f"rest_{row}_{delay_name}", a_volts)) * 1e6
+            text = spice(tmp_path, f"{row}_{delay_name}", [
+                f"vte te_b 0 pulse(0 {VDD} 1n {full}n {full}n 5n 10n)", f"va a 0 {a_volts}",
+                f"vhold z 0 {VDD / 2}", "bmag mag 0 v=abs(i(vhold))*1e6",
+                ".option reltol=1e-4", ".tran 0.1p 4n 0 2p",
+                f".meas tran t_off trig v(te_b) val={VDD / 2} rise=1 "
+                f"targ v(mag) val={0.1 * at_rest} fall=last",
+                f".meas tran turn_off trig v(mag) val={0.8 * at_rest} fall=last "
+                f"targ v(mag) val={0.2 * at_rest} fall=last"])
+            for ours, name in ((table[delay_name][row][0], "t_off"),
+                               (table[slew_name][row][0], "turn_off")):
+                theirs = meas(text, name) * 1e9
+                assert ours == pytest.approx(theirs, rel=0.03), (slew, delay_name, name)
+    # at 0.5 ns the two edges differ by far more than the bound, so a swapped edge fails
     for rise, fall in ((table["cell_rise"][1][0], table["cell_fall"][1][0]),
                        (table["rise_transition"][1][0], table["fall_transition"][1][0])):
-        assert abs(rise - fall) > 0.001 + 0.03 * max(rise, fall)
+        assert abs(rise - fall) > 0.03 * max(rise, fall)
 
 
 def te_b_energy(tmp_path, name, t0, te_b, pull):
     """Energy (pJ) from VDD from t0 to the end of the engine's run (A = 1, 5 fF on Z, TE_B a
-    PWL of points te_b), less VDD's power at t0 over the window; `pull` closes a switch from
-    Z to a 1.2 V source over its PWL's high part (an edge that enables onto Z's level)."""
+    PWL of points te_b), less VDD's power at t0 over the window; `pull` (PWL points, ns and
+    0 or 1) closes a 100 ohm switch from Z to a source at vdd while it is 1."""
     stop = t0 + grids.full_swing_ns(SLEWS_NS[0]) + grids.settle_ns("tbuf_x1", LOADS_PF[0])
     body = [f"vte te_b 0 pwl({' '.join(f'{t}n {v}' for t, v in te_b)})", f"va a 0 {VDD}",
             f"cl z 0 {LOADS_PF[0]}p"]
@@ -210,8 +216,7 @@ def test_te_b_input_energy_against_meas_integral(tbuf, tmp_path):
                        [(0, VDD), (fall_t0, VDD), (fall_t0 + full, 0)],
                        [(0, 0), (0.4, 0), (0.45, 1), (1.9, 1), (1.95, 0)])
     group = next(g for g in tbuf["input_power"] if g["pin"] == "TE_B" and g["when"] == "A")
-    print(group, rise, fall)
     assert group["rise_power"][0] == pytest.approx(rise, rel=0.03)
     assert group["fall_power"][0] == pytest.approx(fall, rel=0.03)
-    # the disable returns charge to VDD and the enable draws it: a swapped edge fails
+    # the disable's energy is negative and the enable's positive: a swapped edge fails
     assert rise < 0 < fall
