@@ -132,7 +132,8 @@ First round (R)
 
 Also minor in that round: Liberty units were written as mA and uW; they are the kit's
 (1ns, 1pF, 1V, 1uA, 1pW). Held by sign-off's liberty check on lib/ratioweight_typ.lib and
-lib/ratioweight_slow.lib; open until the Liberty files exist (``ratioweight:liberty``).
+lib/ratioweight_slow.lib (ratioweight/char/liberty.py writes them); in place for the row
+cells, and cnt73's entries come with cnt73.
 
 Second round: the STTL gate (S)
 -------------------------------
@@ -272,10 +273,32 @@ Weaknesses found after the first landing (W)
      - tests/test_lef.py: test_short_through_a_via, test_short_through_gatpoly.
      - in place
    * - W2
-     - R4's test after extraction covers nf = 1 only (mux2_x1); a two-finger device's width
-       per finger is checked on the GDS alone.
+     - R4's test after extraction covers nf = 1 only (mux2_x1, ebufn_x2); a two-finger
+       device's width per finger is checked on the GDS alone.
      - minor
      - None yet: no cell uses two fingers. The test gains nf = 2 with the first cell that
        does.
      - tests/test_extracted_w.py, extended then.
      - open (``brief:r4_extracted_nf2``)
+   * - W3
+     - Sign-off's arcs check simulates no three_state_disable entry and not ebufn_x2's TE_B
+       input energy, so a wrong disable table or TE_B energy would pass sign-off.
+     - major
+     - Our own definition (Z held at vdd/2; delay from TE_B's 50 % to the driver's current
+       under 10 % of its start; transition 80 % to 20 % of it), each figure checked once
+       against an independent deck.
+     - tests/test_char_sim.py: test_disable_delay_and_transition_against_meas_deck,
+       test_te_b_input_energy_against_meas_integral.
+     - in place
+   * - W4
+     - At fast input ramps the disable definition's last crossing of 10 % of the current
+       measures current coupled into Z through TE_B's and ten's gate capacitance, not the
+       driver turning off: on the test cell at 0.05 ns both edges read about 0.043 ns, where
+       the first crossing of the signed current gives 0.0385 ns (0 to Z) and 0.0070 ns (1 to
+       Z). The table errs on the long side; at 0.5 ns the two readings agree.
+     - minor
+     - None yet: the longer figure is kept, since it bounds the time the driver still
+       disturbs the bus. A definition that separates the coupled current would need a
+       second, undriven copy of the load to subtract.
+     - tests/test_char_sim.py checks the definition as written at 0.05 and 0.5 ns.
+     - open (``brief:disable_fast_ramp``)

@@ -86,4 +86,4 @@ Variables, each with its default at the top of the Makefile: `PYTHON`, `KLAYOUT`
     build/            everything built; never committed
 
 `doc/design_review.rst` is the design review's table: each finding's failing case,
-severity, fix and the test or run that holds it (R1 to R10, S1 to S5, C1 to C4, W1, W2).
+severity, fix and the test or run that holds it (R1 to R10, S1 to S5, C1 to C4, W1 to W4).

@@ -79,3 +79,46 @@ logic at typ and slow pass. The spec row ebufn_x2_area is open on signoff/pendin
 'tool:' row for the same reason as mux2_x1_area; `python -m ratioweight.area` stands in
 (14.5152 um2 against 18.144). The fault ebufn_polarity (tests/faults/ebufn_polarity.patch)
 swaps the enables in layout and schematic alike; lvs still matches and logic fails on it.
+
+## Liberty
+
+lib/ratioweight_typ.lib (tt, 1.2 V, 25 C) and lib/ratioweight_slow.lib (ss, 1.08 V, 125 C,
+res and cap wcs) are written by `make lib` (ratioweight/char/ on the netlists of
+`signoff extract`, then ratioweight/char/liberty.py; `make lib-commit` copies them), in the
+kit's units and thresholds (delay at 50 %, slew 20-80 %, straight input ramps). Tables
+are 5 x 5: input slews 0.0186 to 2.5074 ns (the kit's range), loads 0.001 to 0.3 pF for
+mux2_x1 and to 0.6 pF for ebufn_x2 (the kit's max_capacitance of mux2_1 and ebufn_2); the
+grids are in ratioweight/char/grids.py. cells/CELL.v are generated from the typ library by
+ratioweight/char/verilog.py (specify delays: the middle table entry).
+
+Figures from the libraries of commit 25e6948 (`make lib`), beside the kit's Liberty at the
+same condition (sg13g2_stdcell_typ_1p20V_25C):
+
+| cell | pin | capacitance pF (typ) | kit cell's pin pF | leakage pW typ / slow | kit typ pW |
+|---|---|---|---|---|---|
+| mux2_x1 | A0 | 0.00279 | 0.00278 | 204.0 / 982.3 | 246.3 |
+| mux2_x1 | A1 | 0.00243 | 0.00288 | | |
+| mux2_x1 | S | 0.00467 | 0.00505 | | |
+| ebufn_x2 | A | 0.00307 | 0.00262 | 188.4 / 915.2 | 236.4 |
+| ebufn_x2 | TE_B | 0.00469 | 0.00638 | | |
+
+Choices the libraries make:
+- mux2_x1's S -> X is written as the kit writes it: one arc under `when "!A0&A1"`
+  (positive unate), one under `"A0&!A1"` (negative unate), and one with no `when`
+  (non_unate) that carries the slower of the two at each point.
+- ebufn_x2: three_state "TE_B" on Z, an enable arc (three_state_enable, TE_B falling, Z
+  starting at the other rail, as sign-off's arcs decks do) and a disable arc
+  (three_state_disable). Sign-off does not simulate disable arcs; ours holds Z at vdd/2 with
+  a source and takes the delay from TE_B's 50 % to the driver's current falling under 10 %
+  of its start, the transition from 80 % to 20 % of that current (grids.py).
+- Negative delays are written where they are real: at the slowest input ramps and the
+  smallest load, ebufn_x2's Z passes 50 % before TE_B does on the enable arc. liberty.py
+  refuses a delay below the time from the ramp's start to its 50 % point, which no output
+  can beat, and any negative slew or capacitance.
+- Z's capacitance is measured with the driver off (TE_B = 1).
+
+Sign-off's arcs check re-simulates each table at one grid point and at bends, the pin
+capacitances, three leakage states and the energies, and passed 176 of 176 items in the
+`.ci/run` of commit ac7070a (doc/budget.md). It notes that it simulates no
+three_state_disable entry and not ebufn_x2's TE_B energy; tests/test_char_sim.py compares
+each of those with a second simulation (doc/design_review.rst, W3 and W4).

@@ -55,8 +55,8 @@ Commands:
     signoff sim signoff/ratioweight.toml vs_kit --corner typ --out build/signoff/vskit
     signoff sim signoff/ratioweight.toml vs_kit --corner slow --out build/signoff/vskit
 
-on the layouts in build/gds at the time of the run (ebufn_x2 was still being drawn; its
-figures are those of that layout). Commit: added at landing.
+on commit b7cf465, with build/gds made from it; the same figures to the printed digits
+came out of the whole `signoff run` in the `.ci/run` of commit ac7070a (doc/budget.md).
 
 | corner | cell | worst delay ps | kit's worst delay ps | delay ratio | energy fJ | kit's energy fJ | energy ratio |
 |---|---|---|---|---|---|---|---|
