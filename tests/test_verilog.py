@@ -127,8 +127,7 @@ endmodule
 
 
 def test_icarus_simulates_function_and_delays(char_models, tmp_path):
-    if not shutil.which("iverilog"):
-        pytest.skip("iverilog is not on this machine")
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp must be on PATH"
     bench = tmp_path / "tb.v"
     bench.write_text(TESTBENCH)
     sim = tmp_path / "tb.vvp"
