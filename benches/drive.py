@@ -12,7 +12,6 @@ and exits 1 when either lies outside 1 -+ LIMIT, or when a run or a figure is mi
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -20,15 +19,23 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))          # the package, when run as a script from anywhere
 LIMIT = 0.20            # largest relative difference of either current from the kit's
 # Each cell's driving state: its inputs and the output that is held (input high, then low).
 STATES = {
     "ebufn": {"inputs": {"TE_B": 0.0}, "data": "A", "output": "Z"},
 }
-CORNERS = {
-    "typ": {"mos": "mos_tt", "vdd": 1.2, "temp": 25},
-    "slow": {"mos": "mos_ss", "vdd": 1.08, "temp": 125},
-}
+LIMITS = ROOT / "signoff" / "ratioweight.limits.toml"   # its [[corner]] tables
+
+
+def corner_of(name: str):
+    """The corner NAME of the limits file (ratioweight.char reads it the same way)."""
+    from ratioweight.char.run import load_corners
+
+    corners = load_corners(LIMITS)
+    if name not in corners:
+        raise ValueError(f"no corner {name!r} in {LIMITS}; corners: {', '.join(corners)}")
+    return corners[name]
 
 
 def ports(netlist: Path, cell: str) -> list[str]:
@@ -42,17 +49,18 @@ def ports(netlist: Path, cell: str) -> list[str]:
 
 def deck(cells: dict[str, Path], family: str, corner: str) -> str:
     """An ngspice deck that prints the held output's current of each cell, input high and low."""
-    c = CORNERS[corner]
+    from ratioweight.char.deck import model_lines
+
+    c = corner_of(corner)
     state = STATES[family]
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-    lines = [f"* drive: {' '.join(cells)} at {corner}", f".lib {models} {c['mos']}",
-             f".temp {c['temp']}", f"vdd VDD 0 {c['vdd']}", "vss VSS 0 0"]
+    lines = [f"* drive: {' '.join(cells)} at {corner}", *model_lines(c),
+             f".temp {c.temp}", f"vdd VDD 0 {c.vdd}", "vss VSS 0 0"]
     for name, path in cells.items():
         lines.append(f".include {path}")
     probes = []
     for name, path in cells.items():
         order = ports(path, name)
-        for level, tag in ((c["vdd"], "up"), (0.0, "down")):
+        for level, tag in ((c.vdd, "up"), (0.0, "down")):
             nets = {"VDD": "VDD", "VSS": "VSS"}
             for pin, value in state["inputs"].items():
                 nets[pin] = f"{name}_{tag}_{pin}"
@@ -61,7 +69,7 @@ def deck(cells: dict[str, Path], family: str, corner: str) -> str:
             lines.append(f"v{name}_{tag}_{state['data']} {nets[state['data']]} 0 {level}")
             out = f"{name}_{tag}_{state['output']}"
             nets[state["output"]] = out
-            lines.append(f"vz_{name}_{tag} {out} 0 {c['vdd'] / 2}")
+            lines.append(f"vz_{name}_{tag} {out} 0 {c.vdd / 2}")
             missing = [p for p in order if p not in nets]
             if missing:
                 raise ValueError(f"{name}: ports {missing} have no net in the drive deck")
@@ -119,12 +127,13 @@ def run(ours: str, kit: str, corner: str, netlists: Path) -> dict[str, float]:
             raise FileNotFoundError(f"{path} is missing: run `signoff extract signoff/ratioweight.toml {name}`")
         cells[name] = path.resolve()
     text = deck(cells, family, corner)
+    from ratioweight.char.deck import prepare
+    from ratioweight.char.pool import ngspice_env
+
     with tempfile.TemporaryDirectory(prefix="drive_") as folder:
-        (Path(folder) / "drive.sp").write_text(text)
-        osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
-        (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
-        done = subprocess.run(["ngspice", "-b", "drive.sp"], cwd=folder, capture_output=True,
-                              text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        prepare(Path(folder) / "run", text)          # the deck and the kit's .spiceinit
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=Path(folder) / "run",
+                              capture_output=True, text=True, env=ngspice_env())
     if done.returncode != 0:
         raise RuntimeError(f"ngspice failed ({done.returncode}): {done.stderr[-400:]}")
     probes = [f"vz_{n}_{t}" for n in (ours, kit) for t in ("up", "down")]
@@ -135,7 +144,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("ours")
     ap.add_argument("kit")
-    ap.add_argument("--corner", default="typ", choices=sorted(CORNERS))
+    ap.add_argument("--corner", default="typ", help="a corner of signoff/ratioweight.limits.toml")
     ap.add_argument("--netlists", default=str(ROOT / "build" / "extracted"))
     args = ap.parse_args(argv)
     try:

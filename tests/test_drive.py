@@ -56,6 +56,11 @@ def test_missing_netlist_fails(tmp_path):
     assert drive.main(["ebufn_x2", "sg13g2_ebufn_2", "--netlists", str(tmp_path)]) == 1
 
 
+def test_unknown_corner_fails():
+    with pytest.raises(ValueError, match="no corner 'nokit'"):
+        drive.corner_of("nokit")
+
+
 def test_unknown_family_fails(tmp_path):
     with pytest.raises(ValueError, match="no drive state"):
         drive.run("nokit_x1", "sg13g2_ebufn_2", "typ", tmp_path)
