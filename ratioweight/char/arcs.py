@@ -10,6 +10,9 @@ the pins of the three_state condition; an enabled output starts at the other rai
 from dataclasses import dataclass, field
 from itertools import product
 
+from . import expr
+from .expr import ExprError, names
+
 Z = "z"  # the level of a three-state output in high impedance
 
 
@@ -17,115 +20,22 @@ class ArcError(ValueError):
     """A function or condition that does not parse, or a cell this planner cannot serve."""
 
 
-# --- Liberty boolean expressions: | + (or), & * space (and), ^ (xor), ! and ' (not) -----------
+# --- Liberty boolean expressions (expr.py), with ArcError for this module's callers -------
 
-def _tokens(text: str) -> list[str]:
-    out, i = [], 0
-    while i < len(text):
-        c = text[i]
-        if c in "!'&*|+^()":
-            out.append(c)
-            i += 1
-        elif c.isspace():
-            i += 1
-        elif c.isalnum() or c == "_":
-            j = i
-            while j < len(text) and (text[j].isalnum() or text[j] == "_"):
-                j += 1
-            out.append(text[i:j])
-            i = j
-        else:
-            raise ArcError(f"{text!r}: unexpected character {c!r}")
-    return out
-
-
-def parse(text: str):
-    """Tree of a Liberty expression: ("var", name), ("const", 0|1), ("not", x), (op, a, b)."""
-    tokens = _tokens(text)
-    pos = 0
-
-    def peek():
-        return tokens[pos] if pos < len(tokens) else None
-
-    def take():
-        nonlocal pos
-        if pos >= len(tokens):
-            raise ArcError(f"{text!r}: ends too early")
-        pos += 1
-        return tokens[pos - 1]
-
-    def starts_operand(tok):
-        return tok is not None and (tok in "!(" or tok[0].isalnum() or tok[0] == "_")
-
-    def or_expr():
-        node = and_expr()
-        while peek() in ("|", "+"):
-            take()
-            node = ("or", node, and_expr())
-        return node
-
-    def and_expr():
-        node = xor_expr()
-        while peek() in ("&", "*") or starts_operand(peek()):
-            if peek() in ("&", "*"):
-                take()
-            node = ("and", node, xor_expr())
-        return node
-
-    def xor_expr():
-        node = unary()
-        while peek() == "^":
-            take()
-            node = ("xor", node, unary())
-        return node
-
-    def unary():
-        tok = take()
-        if tok == "!":
-            node = ("not", unary())
-        elif tok == "(":
-            node = or_expr()
-            if take() != ")":
-                raise ArcError(f"{text!r}: unbalanced parentheses")
-        elif tok in ("0", "1"):
-            node = ("const", int(tok))
-        elif tok[0].isalpha() or tok[0] == "_":
-            node = ("var", tok)
-        else:
-            raise ArcError(f"{text!r}: unexpected {tok!r}")
-        while peek() == "'":
-            take()
-            node = ("not", node)
-        return node
-
-    tree = or_expr()
-    if pos != len(tokens):
-        raise ArcError(f"{text!r}: unexpected {tokens[pos]!r}")
-    return tree
-
-
-def names(tree) -> set[str]:
-    """The pin names an expression reads."""
-    if tree[0] == "var":
-        return {tree[1]}
-    if tree[0] == "const":
-        return set()
-    return set().union(*(names(t) for t in tree[1:]))
+def parse(text: str) -> tuple:
+    """Tree of a Liberty expression (expr.parse); ArcError if it does not parse."""
+    try:
+        return expr.parse(text)
+    except ExprError as exc:
+        raise ArcError(str(exc)) from None
 
 
 def evaluate(tree, values: dict) -> int:
-    """0 or 1 for pin values 0 or 1; ArcError for a pin without a value."""
-    kind = tree[0]
-    if kind == "var":
-        if tree[1] not in values:
-            raise ArcError(f"no value for pin {tree[1]}")
-        return values[tree[1]]
-    if kind == "const":
-        return tree[1]
-    if kind == "not":
-        return 1 - evaluate(tree[1], values)
-    a, b = evaluate(tree[1], values), evaluate(tree[2], values)
-    return {"and": a & b, "or": a | b, "xor": a ^ b}[kind]
+    """0 or 1 for pin values 0 or 1 (expr.evaluate); ArcError for a pin without such a value."""
+    try:
+        return expr.evaluate(tree, values)
+    except ExprError as exc:
+        raise ArcError(str(exc)) from None
 
 
 def minterm(state: tuple) -> str:

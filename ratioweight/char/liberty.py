@@ -27,6 +27,8 @@ import tomllib
 from itertools import product
 from pathlib import Path
 
+from . import expr
+from .expr import ExprError
 from .grids import DELAY_AT, SLEW_HIGH, SLEW_LOW, full_swing_ns
 
 MODULE = "ratioweight/char/liberty.py"
@@ -56,145 +58,15 @@ class LibertySyntaxError(ValueError):
     """A Liberty file or expression that does not parse."""
 
 
-# --- Liberty boolean expressions ---------------------------------------------------------
-# Grammar (Liberty's precedence, loosest first): | or +; & or * or a space; ^; ! before or
-# ' after an operand; names, 0, 1 and parentheses. Trees are tuples: ("var", name),
-# ("const", 0|1), ("not", x), ("and"|"or"|"xor", a, b).
-
-def _expr_tokens(text: str) -> list[str]:
-    tokens, i = [], 0
-    while i < len(text):
-        c = text[i]
-        if c.isspace():
-            i += 1
-        elif c in "!'&*|+^()":
-            tokens.append(c)
-            i += 1
-        elif c.isalnum() or c == "_":
-            j = i
-            while j < len(text) and (text[j].isalnum() or text[j] in "_[]"):
-                j += 1
-            tokens.append(text[i:j])
-            i = j
-        else:
-            raise LibertySyntaxError(f"expression {text!r}: unexpected character {c!r}")
-    return tokens
-
+# --- Liberty boolean expressions (expr.py), with LibertySyntaxError for this module --------
 
 def parse_expr(text: str) -> tuple:
-    """The tree of a Liberty function or when string; LibertySyntaxError if it does not parse."""
-    if not isinstance(text, str) or not text.strip():
-        raise LibertySyntaxError(f"expression {text!r}: empty or not a string")
-    tokens = _expr_tokens(text)
-    pos = 0
-
-    def peek():
-        return tokens[pos] if pos < len(tokens) else None
-
-    def take():
-        nonlocal pos
-        pos += 1
-        return tokens[pos - 1]
-
-    def operand_starts(tok):
-        return tok is not None and tok not in {"'", "&", "*", "|", "+", "^", ")"}
-
-    def or_expr():
-        node = and_expr()
-        while peek() in ("|", "+"):
-            take()
-            node = ("or", node, and_expr())
-        return node
-
-    def and_expr():
-        node = xor_expr()
-        while True:
-            if peek() in ("&", "*"):
-                take()
-            elif not operand_starts(peek()):
-                return node
-            node = ("and", node, xor_expr())
-
-    def xor_expr():
-        node = unary()
-        while peek() == "^":
-            take()
-            node = ("xor", node, unary())
-        return node
-
-    def unary():
-        tok = peek()
-        if tok == "!":
-            take()
-            node = ("not", unary())
-        elif tok == "(":
-            take()
-            node = or_expr()
-            if take_if(")") is None:
-                raise LibertySyntaxError(f"expression {text!r}: missing ')'")
-        elif not operand_starts(tok):
-            raise LibertySyntaxError(f"expression {text!r}: operand expected at {tok!r}")
-        else:
-            name = take()
-            if name in ("0", "1"):
-                node = ("const", int(name))
-            elif name[0].isdigit():
-                raise LibertySyntaxError(f"expression {text!r}: {name!r} is no pin name")
-            else:
-                node = ("var", name)
-        while peek() == "'":
-            take()
-            node = ("not", node)
-        return node
-
-    def take_if(tok):
-        return take() if peek() == tok else None
-
-    tree = or_expr()
-    if pos != len(tokens):
-        raise LibertySyntaxError(f"expression {text!r}: unexpected {tokens[pos]!r}")
-    return tree
-
-
-def expr_vars(tree: tuple) -> set[str]:
-    """Pin names that a tree reads."""
-    if tree[0] == "var":
-        return {tree[1]}
-    if tree[0] == "const":
-        return set()
-    return set().union(*(expr_vars(t) for t in tree[1:]))
-
-
-def expr_eval(tree: tuple, values: dict[str, int]) -> int:
-    """0 or 1: the tree at the given pin values."""
-    kind = tree[0]
-    if kind == "var":
-        return values[tree[1]]
-    if kind == "const":
-        return tree[1]
-    if kind == "not":
-        return 1 - expr_eval(tree[1], values)
-    a, b = expr_eval(tree[1], values), expr_eval(tree[2], values)
-    return {"and": a & b, "or": a | b, "xor": a ^ b}[kind]
-
-
-def expr_verilog(tree: tuple) -> str:
-    """The tree as a Verilog expression (~ & | ^), parenthesised below the top."""
-    def walk(node, top):
-        kind = node[0]
-        if kind == "var":
-            return node[1]
-        if kind == "const":
-            return f"1'b{node[1]}"
-        if kind == "not":
-            inner = node[1]
-            text = walk(inner, False)
-            return f"~{text}" if inner[0] in ("var", "const", "not") or text.startswith("(") \
-                else f"~({text})"
-        op = {"and": "&", "or": "|", "xor": "^"}[kind]
-        text = f"{walk(node[1], False)} {op} {walk(node[2], False)}"
-        return text if top else f"({text})"
-    return walk(tree, True)
+    """The tree of a Liberty function or when string (expr.parse); LibertySyntaxError if it
+    does not parse."""
+    try:
+        return expr.parse(text)
+    except ExprError as exc:
+        raise LibertySyntaxError(str(exc)) from None
 
 
 # --- checks of the JSON ---------------------------------------------------------------
@@ -291,7 +163,7 @@ def _condition(text, pins, src, *path):
         tree = parse_expr(text)
     except LibertySyntaxError as exc:
         raise CharDataError(f"{_where(src, *path)}: {exc}") from None
-    unknown = expr_vars(tree) - set(pins)
+    unknown = expr.names(tree) - set(pins)
     if unknown:
         raise CharDataError(f"{_where(src, *path)} = {text!r} names {', '.join(sorted(unknown))}, "
                             f"not an input of the cell")
@@ -454,7 +326,7 @@ def _check_states(states, pins, src):
     trees = [parse_expr(s["when"]) for s in states]
     for bits in product((0, 1), repeat=len(pins)):
         values = dict(zip(pins, bits))
-        hits = [states[k]["when"] for k, t in enumerate(trees) if expr_eval(t, values)]
+        hits = [states[k]["when"] for k, t in enumerate(trees) if expr.evaluate(t, values)]
         if len(hits) != 1:
             state = "&".join(p if v else f"!{p}" for p, v in values.items())
             raise CharDataError(f"{_where(src, 'leakage_pw')}: input state {state} is matched by "

@@ -17,8 +17,9 @@ import tempfile
 from itertools import product
 from pathlib import Path
 
-from .liberty import (Group, LibertySyntaxError, expr_eval, expr_vars, expr_verilog, num,
-                      parse_expr, read_liberty)
+from . import expr
+from .expr import ExprError
+from .liberty import Group, LibertySyntaxError, num, read_liberty
 
 MODULE = "ratioweight/char/verilog.py"
 COMBINATIONAL = "combinational"
@@ -72,11 +73,12 @@ def middle_entry(table: Group, templates: dict, where: str) -> tuple[float, floa
 
 
 def flat_condition(text: str, order: list[str]) -> str | None:
-    """A Liberty when as a Verilog sum of products with no parentheses (None: always true)."""
-    tree = parse_expr(text)
-    names = [p for p in order if p in expr_vars(tree)]
+    """A Liberty when over the pins of order as a Verilog sum of products with no parentheses
+    (None: always true)."""
+    tree = _expr(text, order, "when")
+    names = [p for p in order if p in expr.names(tree)]
     terms = [bits for bits in product((0, 1), repeat=len(names))
-             if expr_eval(tree, dict(zip(names, bits)))]
+             if expr.evaluate(tree, dict(zip(names, bits)))]
     if not terms:
         raise VerilogModelError(f"when {text!r} is never true")
     if len(terms) == 2 ** len(names):
@@ -113,11 +115,13 @@ def _pins(cell: Group):
 
 
 def _expr(text: str, inputs: list[str], where: str) -> tuple:
+    """The tree of a Liberty expression over the given inputs; VerilogModelError if it does not
+    parse or names another pin."""
     try:
-        tree = parse_expr(text)
-    except LibertySyntaxError as exc:
+        tree = expr.parse(text)
+    except ExprError as exc:
         raise VerilogModelError(f"{where}: {exc}") from None
-    unknown = expr_vars(tree) - set(inputs)
+    unknown = expr.names(tree) - set(inputs)
     if unknown:
         raise VerilogModelError(f"{where}: {text!r} names {', '.join(sorted(unknown))}, "
                                 f"not an input")
@@ -141,13 +145,13 @@ def cell_model(cell: Group, lib: Group, source: str) -> str:
         function = pin.attrs.get("function")
         if function is None:
             raise VerilogModelError(f"{where}: no function")
-        value = expr_verilog(_expr(function, in_names, f"{where} function"))
+        value = expr.to_verilog(_expr(function, in_names, f"{where} function"))
         three_state = pin.attrs.get("three_state")
         if three_state is None:
             lines.append(f"// {name}: {out} = {function} (Liberty function).")
             assigns.append(f"  assign {out} = {value};")
         else:
-            enable = expr_verilog(_expr(three_state, in_names, f"{where} three_state"))
+            enable = expr.to_verilog(_expr(three_state, in_names, f"{where} three_state"))
             lines.append(f"// {name}: {out} = {function} while !({three_state}), else high "
                          f"impedance (Liberty function and three_state).")
             guard = enable if enable.isidentifier() else f"({enable})"
