@@ -23,23 +23,24 @@ more cells are added.
 
 ## Last measured split
 
-Run: `.ci/run` on a clean clone of commit ac7070a with shared/ beside it, `taskset -c 0,1`
+Run: `.ci/run` on a clean clone of commit c2ecc18 with shared/ beside it, `taskset -c 0,1`
 (2 of the host's 8 cores), empty environment but PATH, PDK_ROOT and PYTHON_EXE; times from
 `build/ci-times.txt`. Two cells (mux2_x1, ebufn_x2) in the library.
 
 | stage | what runs | time | cores |
 |---|---|---|---|
 | install | tool checks, `make deps` | 11 s | 2 |
-| cells | `make cells`: make_cell.py per cell, device report | 6 s | 2 |
+| cells | `make cells`: make_cell.py per cell, device report | 7 s | 2 |
 | lef | `make lef` | 3 s | 2 |
-| lib | `make lib`: `signoff extract`, characterisation of both cells at typ and slow (51.6 s, as `python -m ratioweight.char` prints it), Liberty, Verilog | 57 s | 2 |
+| lib | `make lib`: `signoff extract`, characterisation of both cells at typ and slow (43.1 s, as `python -m ratioweight.char` prints it), Liberty, Verilog | 49 s | 2 |
 | block | `make block` | not yet in `.ci/run` | |
-| pytest | `python3 -m pytest -q tests`, 476 tests (in `make test`) | 82 s | 2 |
-| signoff | `signoff run signoff/ratioweight.toml`, whole, faults included (in `make test`) | 71 s | 2 |
-| total | `.ci/run`, wall | 242 s | 2 |
+| pytest | `python3 -m pytest -q tests`, 527 tests (in `make test`) | 75 s | 2 |
+| signoff | `signoff run signoff/ratioweight.toml`, whole, faults included (in `make test`) | 55 s | 2 |
+| total | `.ci/run`, wall | 211 s | 2 |
 
-Characterisation of the row cells (mux2_x1, ebufn_x2) at two corners took 51.6 s of its
-10-minute budget on 2 cores: 28 ngspice processes, 2 workers.
+Characterisation of the row cells (mux2_x1, ebufn_x2) at two corners took 43.1 s of its
+10-minute budget on 2 cores: 28 ngspice processes, 2 workers. The run before it, on commit
+ac7070a, took 51.6 s for the same work.
 
-Of sign-off's 71 s, arcs took 54 s, logic 50 s, abutment 49 s and drc 39 s, run side by
-side; the two faults took 14 s; the rest is under 2 s each.
+Of sign-off's 55 s, arcs took 42 s, abutment 38 s, logic 37 s and drc 22 s, run side by
+side; the two faults took 12 s; the rest is under 2 s each.
