@@ -108,3 +108,11 @@ def test_callers_raise_their_own_error_with_the_same_text():
 ])
 def test_to_verilog(text, verilog):
     assert expr.to_verilog(expr.parse(text)) == verilog
+
+
+def test_parse_over_refuses_a_pin_outside_the_inputs():
+    assert expr.parse_over("A&!B", ["A", "B"]) == expr.parse("A&!B")
+    with pytest.raises(expr.ExprError, match=r"'A&Q' names Q, not an input of the cell"):
+        expr.parse_over("A&Q", ["A", "B"])
+    with pytest.raises(expr.ExprError, match="unexpected character"):
+        expr.parse_over("A[0]", ["A"])

@@ -115,6 +115,15 @@ def parse(text: str) -> tuple:
     return tree
 
 
+def parse_over(text: str, pins) -> tuple:
+    """The tree of an expression that reads only PINS; ExprError if it does not parse or
+    names another pin."""
+    tree = parse(text)
+    unknown = names(tree) - set(pins)
+    if unknown:
+        raise ExprError(f"{text!r} names {', '.join(sorted(unknown))}, not an input of the cell")
+    return tree
+
 def names(tree: tuple) -> set[str]:
     """The pin names a tree reads."""
     if tree[0] == "var":

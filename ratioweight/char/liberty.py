@@ -160,13 +160,9 @@ def _condition(text, pins, src, *path):
         return None
     _string(text, src, *path)
     try:
-        tree = parse_expr(text)
-    except LibertySyntaxError as exc:
+        expr.parse_over(text, pins)
+    except expr.ExprError as exc:
         raise CharDataError(f"{_where(src, *path)}: {exc}") from None
-    unknown = expr.names(tree) - set(pins)
-    if unknown:
-        raise CharDataError(f"{_where(src, *path)} = {text!r} names {', '.join(sorted(unknown))}, "
-                            f"not an input of the cell")
     return text
 
 

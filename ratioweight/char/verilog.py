@@ -118,14 +118,9 @@ def _expr(text: str, inputs: list[str], where: str) -> tuple:
     """The tree of a Liberty expression over the given inputs; VerilogModelError if it does not
     parse or names another pin."""
     try:
-        tree = expr.parse(text)
+        return expr.parse_over(text, inputs)
     except ExprError as exc:
         raise VerilogModelError(f"{where}: {exc}") from None
-    unknown = expr.names(tree) - set(inputs)
-    if unknown:
-        raise VerilogModelError(f"{where}: {text!r} names {', '.join(sorted(unknown))}, "
-                                f"not an input")
-    return tree
 
 
 def cell_model(cell: Group, lib: Group, source: str) -> str:

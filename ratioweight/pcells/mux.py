@@ -18,6 +18,7 @@ from .. import template
 from ..place import draw_row_frame, pin, place_chain
 from ..route import gate_contact, metal, via1
 from ..tech import CONTACTED_PITCH
+from .family import DriveFamily
 
 SITES = {"1": 8}
 
@@ -127,16 +128,10 @@ def draw(cell: db.Cell, drive: str) -> None:
     pin(cell, "VSS", (0, template.VSS_RAIL[0], w, template.VSS_RAIL[1]))
 
 
-class Mux2(db.PCellDeclarationHelper):
+class Mux2(DriveFamily):
     """The mux2 family: X = S ? A1 : A0."""
 
-    def __init__(self):
-        super().__init__()
-        self.param("drive", self.TypeString, "Drive strength", default="1",
-                   choices=[(f"x{d}", d) for d in SITES])
-
-    def display_text_impl(self):
-        return f"mux2_x{self.drive}"
-
-    def produce_impl(self):
-        draw(self.cell, str(self.drive))
+    FAMILY = "mux2"
+    SITES = SITES
+    DEFAULT = "1"
+    draw = staticmethod(draw)

@@ -22,6 +22,7 @@ from .. import template
 from ..place import draw_row_frame, pin, place_chain
 from ..route import gate_contact, metal, via1
 from ..tech import CONTACTED_PITCH
+from .family import DriveFamily
 
 SITES = {"2": 8}
 
@@ -126,16 +127,10 @@ def draw(cell: db.Cell, drive: str) -> None:
     pin(cell, "VSS", (0, template.VSS_RAIL[0], w, template.VSS_RAIL[1]))
 
 
-class Ebufn(db.PCellDeclarationHelper):
+class Ebufn(DriveFamily):
     """The ebufn family: Z = A while TE_B = 0, else high impedance."""
 
-    def __init__(self):
-        super().__init__()
-        self.param("drive", self.TypeString, "Drive strength", default="2",
-                   choices=[(f"x{d}", d) for d in SITES])
-
-    def display_text_impl(self):
-        return f"ebufn_x{self.drive}"
-
-    def produce_impl(self):
-        draw(self.cell, str(self.drive))
+    FAMILY = "ebufn"
+    SITES = SITES
+    DEFAULT = "2"
+    draw = staticmethod(draw)
