@@ -12,10 +12,10 @@ module ebufn_x2 (A, TE_B, Z);
   // index_1[(n-1)/2] (input slew) and index_2[(m-1)/2] (load).
   specify
     // A -> Z: cell_rise, cell_fall at slew 0.3294 ns, load 0.1341 pF
-    (A => Z) = (0.606954, 0.491453);
+    (A => Z) = (0.607849, 0.501707);
     // TE_B -> Z: 0z, 1z from three_state_disable cell_rise, cell_fall; z1, z0 from
     // three_state_enable cell_rise, cell_fall (slew 0.3294 ns, load 0.1341 pF); 01, 10 repeat z1, z0.
-    (TE_B => Z) = (0.571236, 0.436107, 0.0850733, 0.571236, 0.00604172, 0.436107);
+    (TE_B => Z) = (0.571232, 0.446385, 0.0862954, 0.571232, 0.00640593, 0.446385);
   endspecify
 endmodule
 `endcelldefine

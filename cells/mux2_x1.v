@@ -12,15 +12,15 @@ module mux2_x1 (A0, A1, S, X);
   // index_1[(n-1)/2] (input slew) and index_2[(m-1)/2] (load).
   specify
     // A0 -> X: cell_rise, cell_fall at slew 0.3294 ns, load 0.0648 pF
-    (A0 => X) = (0.390493, 0.381287);
+    (A0 => X) = (0.389876, 0.380624);
     // A1 -> X: cell_rise, cell_fall at slew 0.3294 ns, load 0.0648 pF
-    (A1 => X) = (0.389644, 0.380719);
+    (A1 => X) = (0.3891, 0.38006);
     // S -> X: cell_rise, cell_fall at slew 0.3294 ns, load 0.0648 pF
-    (S => X) = (0.403219, 0.39593);
+    (S => X) = (0.402565, 0.394962);
     // S -> X when !A0&A1: cell_rise, cell_fall at slew 0.3294 ns, load 0.0648 pF
-    if (~A0 & A1) (S => X) = (0.383348, 0.364736);
+    if (~A0 & A1) (S => X) = (0.383355, 0.364719);
     // S -> X when A0&!A1: cell_rise, cell_fall at slew 0.3294 ns, load 0.0648 pF
-    if (A0 & ~A1) (S => X) = (0.403219, 0.39593);
+    if (A0 & ~A1) (S => X) = (0.402565, 0.394962);
   endspecify
 endmodule
 `endcelldefine

@@ -128,7 +128,7 @@ First round (R)
      - critical
      - MACRO_PLACE_HALO 0 in x, rows cut exactly at its edges, cnt73 on the row grid.
      - ``signoff run``'s routed check: cnt73's VDD and VSS on the grid's nets.
-     - open: the block with cnt73 (``brief:block``, ``ratioweight:routed``)
+     - open: the block with cnt73 (``brief:block``); the block of row cells passes routed
 
 Also minor in that round: Liberty units were written as mA and uW; they are the kit's
 (1ns, 1pF, 1V, 1uA, 1pW). Held by sign-off's liberty check on lib/ratioweight_typ.lib and
@@ -302,3 +302,33 @@ Weaknesses found after the first landing (W)
        second, undriven copy of the load to subtract.
      - tests/test_char_sim.py checks the definition as written at 0.05 and 0.5 ns.
      - open (``brief:disable_fast_ramp``)
+   * - W5
+     - OpenROAD's detailed router found no access point on ebufn_x2's A and TE_B or on
+       mux2_x1's A1, in any orientation, so the first routed block stopped at global route
+       (DRT-0073). A Via1 on the 2.10 track came 0.17 um from ebufn_x2's middle Metal1 row
+       (M1.b 0.18) and its Metal2 0.18 um from the an strap (M2.b 0.21); mux2_x1's A1 via
+       sat in a Metal2 pocket between A0's strap and Sb's strap over the PMOS row. The access
+       points that doc/cells.md listed had been placed by the template's grid alone.
+     - major
+     - ebufn_x2: the middle row 0.2 um of Metal1 and 0.21 um of Metal2 below a via on the
+       2.10 track, which takes the NMOS width from 0.64 to 0.62 um (sunk current 0.85 to
+       0.82 of the kit cell's at typ, within the plan's 20 %). mux2_x1: Sb's Metal2 runs
+       over the NMOS row, which leaves the tracks above the contact rows open.
+     - tests/test_pin_access.py: OpenROAD's pin access on every row cell alone in four
+       orientations and beside every row cell in both flips of a row (it fails on the cells
+       of commit e91aac8); sign-off's routed check on the block.
+     - in place
+   * - W6
+     - The flow and the column bus: Yosys's check in the flow's synthesis refuses the two
+       three-state drivers of each bus bit; OpenROAD's eliminate_dead_logic keeps one driver
+       of such a net and removed the other source's drivers, multiplexers and flip-flops
+       (12 instances); an instance kept with set_dont_touch is then skipped by the power
+       grid's global_connect, and routed LVS found its VDD and VSS open.
+     - major
+     - ``make block`` elaborates block/colbus.v with Yosys itself and passes the netlist to the
+       flow (SYNTH_NETLIST_FILES); ratioweight/block.py allows two drivers on a net only
+       where every one is a three-state output. block/keep.tcl connects the supplies, then
+       keeps each three-state instance, before the floorplan.
+     - tests/test_block.py (drivers, check report, views); ``make block`` checks the final
+       netlist again; sign-off's routed check (DRC and LVS of the block).
+     - in place

@@ -7,7 +7,9 @@ One diffusion row of six gates at the contacted pitch in each band, 8 sites wide
 
 The NMOS row takes the two branches in the other order, so the enable gates are whole
 columns (S, S, Sb) and the data gates cross instead: A1 in GatPoly under the n6 wall,
-A0 in Metal2 over it. Sb reaches its gate column in Metal2 over the PMOS row. Every
+A0 in Metal2 over it. Sb reaches its gate column in Metal2 over the NMOS row, which leaves
+the Metal2 tracks above the contact rows open, so that the router reaches A0, A1 and S
+from above (tests/test_pin_access.py). Every
 number below is a position in um, placed against the row template and the rule values
 (Cnt.d, Cnt.e, Cnt.f, Gat.b, Gat.d, M1.b, M1.c1, V1.c1, M2.c1 in tech.py).
 """
@@ -44,6 +46,9 @@ Y_U = 2.10
 N_PAD_TOP = round(N_BOTTOM + W_N - 0.07, 3)      # top of the NMOS source/drain Metal1, 1.01
 P_PAD_BOTTOM = round(P_BOTTOM + 0.07, 3)         # bottom of the PMOS source/drain Metal1, 2.41
 P_PAD_TOP = round(P_BOTTOM + W_P - 0.07, 3)      # 3.23
+
+# Sb's Metal2 strap over the NMOS row, on c0's drain Metal1 (0.55 .. 1.01).
+SB_Y = 0.78
 
 # Input pins on the U row; each holds a Via1 landing at (0.48 k, 2.10) and M1.d's 0.09 um2.
 A0_PIN = (1.27, 1.97, 1.63, 2.23)
@@ -90,14 +95,14 @@ def draw(cell: db.Cell, drive: str) -> None:
     gate_contact(cell, 2.29, Y_U, pad=(G[3] - HALF_L, 1.95, 2.44, 2.25))
     m1(*A1_PIN)
 
-    # Sb: the S inverter's drains (c0) joined; Metal2 over the PMOS row to g4's contact.
+    # Sb: the S inverter's drains (c0) joined; Metal2 over the NMOS row to g4's contact.
     m1(0.26, N_PAD_TOP, 0.42, P_PAD_BOTTOM)
     gate_contact(cell, 2.80, Y_L, pad=(G[4] - HALF_L, 1.15, 2.95, 1.45))
     m1(2.67, 1.19, 3.045, 1.44)
-    via1(cell, C[0], 2.80)
+    via1(cell, C[0], SB_Y)
     via1(cell, 2.88, Y_L)
-    m2(0.245, 2.70, 2.98, 2.90)
-    m2(2.78, 1.155, 2.98, 2.90)
+    m2(0.245, SB_Y - 0.1, 2.98, SB_Y + 0.1)
+    m2(2.78, SB_Y - 0.1, 2.98, 1.445)
 
     # n6: the shared drains (c3) joined by a wall with a jog, then to g5's contact.
     m1(1.75, 0.85, 1.91, 1.76)

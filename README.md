@@ -10,12 +10,14 @@ a column bus. The goal is least area; every figure is measured on SG13G2.
 
 ## Set-up
 
-    make            # every cell, its views, Liberty, then `signoff run` whole
-    make test       # pytest, then `signoff run` whole (what .ci/run calls)
+    make            # every cell, its views, Liberty, the routed block, then `signoff run` whole
+    make test       # pytest, then `signoff run` whole (what .ci/run calls after make block)
 
 Each installs what it needs first (`make deps`: `pip install -e '.[test]'` into
 `python3`, which must be Python 3.11 or newer with the klayout module). Magic, KLayout,
-ngspice, Netgen and the kit are expected on the machine.
+ngspice, Netgen, Yosys, OpenROAD, OpenSTA, OpenROAD-flow-scripts (`FLOW_HOME`) and the kit
+are expected on the machine. Sign-off's routed check reads the block that `make block`
+leaves in `build/block/`; `make test` does not remake it.
 
 `signoff` is a tool the project needs and does not ship: on this machine it is
 `/usr/local/bin/signoff`. The project runs no DRC, LVS or extraction of its own; `make
@@ -53,19 +55,22 @@ net stop the writer as a short.
 
 | target | does |
 |---|---|
-| `make` | deps, cells, lef, lib, then signoff |
+| `make` | deps, cells, lef, lib, block, then signoff |
 | `make deps` | `pip install -e '.[test]'` into `$(PYTHON)` |
 | `make cells` | `build/gds/CELL.gds` for every cell of `python -m ratioweight.catalogue`, in parallel (`JOBS`), then `build/devices/report.json` |
 | `make lef` | `build/lef/CELL.lef`; `make lef-commit` copies them to `lef/` |
 | `make drc`, `make lvs` | `signoff run signoff/ratioweight.toml --only drc,abutment` / `--only lvs` |
 | `make pex` | `signoff extract signoff/ratioweight.toml`: `build/extracted/CELL.spice` |
 | `make lib` | `signoff extract`, then ngspice characterisation at `CORNERS` (`build/char/CORNER/CELL.json`), `build/lib/ratioweight_CORNER.lib`, and the Verilog models with specify delays from the `VERILOG_CORNER` library (`build/verilog/CELL.v`); `make lib-commit` copies them to `lib/` and `cells/` |
+| `make block` | the colbus block from the row cells' views in `build/` (run `make cells lef lib` first; a missing view stops it before the flow): Yosys elaborates `block/colbus.v`, OpenROAD-flow-scripts places and routes it (`build/block/`), OpenSTA times it at each corner; `build/block/block.md`, which `make block-commit` copies to `doc/block.md` |
 | `make signoff` | `signoff run signoff/ratioweight.toml`, whole |
 | `make test` | pytest, then `signoff run` whole |
 | `make clean` | removes `build/` |
 
 Variables, each with its default at the top of the Makefile: `PYTHON`, `KLAYOUT`,
-`SIGNOFF`, `CONFIG`, `SIGNOFF_FLAGS`, `BUILD`, `CORNERS`, `VERILOG_CORNER`, `JOBS`.
+`SIGNOFF`, `CONFIG`, `SIGNOFF_FLAGS`, `BUILD`, `CORNERS`, `VERILOG_CORNER`, `JOBS`,
+`FLOW_HOME` (OpenROAD-flow-scripts' flow/ folder, /opt/orfs/flow), `KIT_LIB_typ` and
+`KIT_LIB_slow` (the kit's standard-cell Liberty beside ours in the block's timing).
 
 ## Folders
 
@@ -78,12 +83,15 @@ Variables, each with its default at the top of the Makefile: `PYTHON`, `KLAYOUT`
     benches/          vs_kit.py (sign-off's [[bench]] vs_kit), drive.py (output current beside
                       the kit's cell)
     lef/              committed LEF abstracts, compared by sign-off with build/lef/
+    block/            the colbus block: colbus.v (structural), colbus.sdc, config.mk for
+                      OpenROAD-flow-scripts, make_tracks.tcl, pdn.tcl, keep.tcl, and the
+                      Yosys, OpenSTA and OpenROAD scripts of `make block`
     signoff/          ratioweight.toml, the locked ratioweight.limits.toml, pending
     tests/            pytest; tests/cases (inputs we wrote), tests/fixtures (files taken from
                       elsewhere; none yet), tests/faults (planted bugs for sign-off's faults)
-    doc/              template.md, cells.md, budget.md, vs_kit.md, design_review.rst
-    .ci/run           CI: install, cells, lef, lib, then `make test`, each stage timed
+    doc/              template.md, cells.md, block.md, budget.md, vs_kit.md, design_review.rst
+    .ci/run           CI: install, cells, lef, lib, block, then `make test`, each stage timed
     build/            everything built; never committed
 
 `doc/design_review.rst` is the design review's table: each finding's failing case,
-severity, fix and the test or run that holds it (R1 to R10, S1 to S5, C1 to C4, W1 to W4).
+severity, fix and the test or run that holds it (R1 to R10, S1 to S5, C1 to C4, W1 to W6).
