@@ -12,6 +12,6 @@ hierarchy -check -top $::env(RW_TOP)
 # Every instance is a library cell; no logic is left for a mapper to add.
 select -assert-none {t:$*}
 splitnets
-tee -o $::env(RW_OUT)/$::env(RW_TOP)_check.txt check -mapped
+tee -q -o $::env(RW_OUT)/$::env(RW_TOP)_check.txt check -mapped
 write_verilog -noattr -noexpr -nohex -nodec $::env(RW_OUT)/$::env(RW_TOP)_elab.v
 write_json $::env(RW_OUT)/$::env(RW_TOP)_elab.json

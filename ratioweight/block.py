@@ -217,8 +217,17 @@ def parse_sta(text: str, cells) -> dict:
     for cell in cells:
         if cell not in through:
             raise BlockError(f"STA report of {corner[0]}: no path through row cell {cell}")
+    paths = [{"start": m.group(1), "end": m.group(2), "type": m.group(3), "slack": float(m.group(4))}
+             for m in re.finditer(r"^Startpoint: (.+?)\n^Endpoint: (.+?)\n(?:^.*\n)*?^Path Type: (max|min)\n"
+                                  r"(?:^.*\n)*?^\s*" + _NUM + r"\s+slack \(", text, re.M)]
+    worst = {}
+    for kind, figure in (("max", float(slack[0][1])), ("min", float(slack[0][2]))):
+        match = [p for p in paths if p["type"] == kind and p["slack"] == figure]
+        if not match:
+            raise BlockError(f"STA report of {corner[0]}: no {kind} path with the slack line's {figure}")
+        worst[kind] = match[0]
     return {"corner": corner[0], "setup": float(slack[0][1]), "hold": float(slack[0][2]),
-            "violators": violators, "through": through}
+            "violators": violators, "through": through, "worst": worst}
 
 
 def parse_size(text: str) -> dict:
@@ -288,6 +297,11 @@ def render_report(size: dict, stas: list[dict], cells, run: str, flow_time: str)
         lines.append(f"| {sta['corner']} | {sta['setup']:.4f} | {sta['hold']:.4f} | "
                      + " | ".join(f"{sta['through'][c]['slack']:.4f} ({sta['through'][c]['inst']})"
                                   for c in cells) + " |")
+    lines += ["", "The worst paths:", ""]
+    for sta in stas:
+        for kind, name in (("max", "setup"), ("min", "hold")):
+            w = sta["worst"][kind]
+            lines.append(f"- {sta['corner']}, {name}: from {w['start']} to {w['end']}, slack {w['slack']:.4f} ns.")
     lines += [""]
     for sta in stas:
         lines.append(f"Slew and capacitance violators at {sta['corner']}: "

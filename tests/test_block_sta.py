@@ -136,3 +136,16 @@ def test_size_report():
         parse_size("core 45.12 41.58\nmaster mux2_x1 6 14.5152\n")
     with pytest.raises(BlockError):
         parse_size("die 82.56 79.38\ncore 45.12 41.58\n")
+
+
+def test_worst_paths_are_the_ones_the_slack_line_names():
+    text = (CASES / "sta_slow.txt").read_text()
+    sta = parse_sta(text, CELLS)
+    assert sta["worst"]["max"]["slack"] == sta["setup"] and sta["worst"]["min"]["slack"] == sta["hold"]
+    assert sta["worst"]["max"]["end"].startswith("q[0] ")
+    # A slack line that no listed path gives is a garbled report.
+    last = text.strip().splitlines()[-1]
+    with pytest.raises(BlockError):
+        parse_sta(text.replace(last, f"slack slow setup 0.0001 hold {sta['hold']}"), CELLS)
+    with pytest.raises(BlockError):
+        parse_sta(text.replace(last, f"slack slow setup {sta['setup']} hold 0.0001"), CELLS)

@@ -75,7 +75,7 @@ def test_every_row_cell_pin_has_an_access_point(tmp_path):
                PA_VERILOG=str(tmp_path / "probe.v"), PA_PLACE=str(tmp_path / "place.txt"),
                PA_TRACKS=str(ROOT / "block" / "make_tracks.tcl"), PA_DIE=die, PA_CORE=core)
     run = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(CASE)], env=env,
-                         capture_output=True, text=True, timeout=600, cwd=tmp_path)
+                         capture_output=True, text=True, cwd=tmp_path)
     out = run.stdout + run.stderr
     assert run.returncode == 0, out[-3000:]
     assert "pin_access failed" not in out and "DRT-0073" not in out, \

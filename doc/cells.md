@@ -1,15 +1,13 @@
 # Cells
 
-Figures from `signoff run signoff/ratioweight.toml` and `python -m ratioweight.area` on
-commit 56a3f2b (`.ci/run`, 2 cores); areas are outlines, width x 3.78 um.
+Figures from `signoff run signoff/ratioweight.toml` (whole) and `python -m ratioweight.area`
+on the tree of commit f076d2f; areas are outlines, width x 3.78 um.
 
 | cell | sites | area um2 | kit cell | kit area um2 | ratio | transistors | wiring fF (pex) |
 |---|---|---|---|---|---|---|---|
-| mux2_x1 | 8 | 14.5152 | sg13g2_mux2_1 | 18.144 | 0.80 | 12 | 5.102 |
-| ebufn_x2 | 8 | 14.5152 | sg13g2_ebufn_2 | 18.144 | 0.80 | 12 | 4.517 |
+| mux2_x1 | 8 | 14.5152 | sg13g2_mux2_1 | 18.144 | 0.80 | 12 | 5.093 |
+| ebufn_x2 | 8 | 14.5152 | sg13g2_ebufn_2 | 18.144 | 0.80 | 12 | 4.469 |
 
-The ebufn_x2 row is from `signoff run signoff/ratioweight.toml --only drc,abutment,lvs,lef,pex`
-on the tree of commit e9c7d75 (its wiring figure from the pex item of that run).
 
 ## mux2_x1
 
@@ -19,11 +17,14 @@ sg13_lv_pmos 0.96 um, l = 0.13 um, every device from Magic's generator. One diff
 of six gates at the 0.51 um contacted pitch in each band; the NMOS row takes the two
 branches in the other order, so the select gates are whole columns and the data gates
 cross: A1 in GatPoly under the n6 wall, A0 in Metal2 over it. Sb goes to its gate column in
-Metal2 over the PMOS row. Metal2 is therefore in the LEF: A0's pin has a Metal2 port, and
-Sb's Metal2 is OBS.
+Metal2 over the NMOS row, which leaves the Metal2 tracks above the contact rows open for
+the router. Metal2 is therefore in the LEF: A0's pin has a Metal2 port, and Sb's Metal2
+is OBS.
 
-Pins and their access points (x = 0.48 k, y on the 0.42 um track): S (0.96, 1.68), A0
-(1.44, 2.10), A1 (2.40, 2.10), X (3.36, 2.52).
+Pins and the access points that OpenROAD's pin access chose in tests/test_pin_access.py
+(the cell alone, unflipped; x = 0.48 k, y on the 0.42 um track): S (0.96, 1.68), A0 (1.44,
+2.10), A1 (2.40, 2.10), X (3.36, 0.84). The test finds an access point on every pin in all
+four orientations and beside every row cell.
 
 Antenna statements in lef/mux2_x1.lef, as `make lef-commit` writes them from the layout
 (um2): A0 gate 0.2028 on its Metal1 and Metal2 ports ((0.96 + 0.60) x 0.13, XP2 and XN3),
@@ -46,7 +47,7 @@ kit: doc/vs_kit.md.
 Z = A while TE_B = 0, high impedance while TE_B = 1: an inverter on TE_B (ten), an
 inverter on A (an), and a clocked inverter of an with two fingers, each a series stack
 whose enable device sits next to Z (cells/ebufn_x2.spice). Widths per finger:
-sg13_lv_nmos 0.64 um, sg13_lv_pmos 0.98 um, l = 0.13 um, every device from Magic's
+sg13_lv_nmos 0.62 um, sg13_lv_pmos 0.98 um, l = 0.13 um, every device from Magic's
 generator, 12 transistors in one diffusion row of six gates a band:
 
     PMOS  ten |TE_B| VDD |an| pa |TE_B| Z |TE_B| pb |an| VDD |A| an
@@ -56,21 +57,25 @@ The enable columns are split between the bands: a GatPoly bar joins the NMOS hal
 on the lower contact row and another the PMOS halves (TE_B) on the upper row, both under Z's
 Metal1. The data columns (an) are joined in Metal2 over Z on the middle row; that Metal2 is
 OBS in the LEF. The widths are the largest that leave three Metal1 rows between the bands
-(ratioweight/pcells/tristate.py gives the arithmetic); the kit's sg13g2_ebufn_2 draws its
+with the middle row's Metal1 0.2 um and its Metal2 0.21 um from a Via1 on the 2.10 track,
+where the router lands on TE_B and A (ratioweight/pcells/tristate.py gives the arithmetic;
+the first drawing, with 0.64 um NMOS, left TE_B and A with no access point:
+doc/design_review.rst, W5); the kit's sg13g2_ebufn_2 draws its
 output stack with two 0.74 um (NMOS) and 1.12 um (PMOS) fingers in 10 sites.
 
 Drive beside the kit (architecture section 5, within 20 % at typ), from
 `python3 benches/drive.py ebufn_x2 sg13g2_ebufn_2 [--corner slow]` on the netlists of
-`signoff extract` (commit e9c7d75): with Z held at vdd/2 and TE_B = 0, ebufn_x2 sources
-0.878 and sinks 0.852 of the kit cell's current at typ (0.878 and 0.848 at slow).
+`signoff extract` (the tree of commit f076d2f): with Z held at vdd/2 and TE_B = 0,
+ebufn_x2 sources 0.878 and sinks 0.822 of the kit cell's current at typ (0.878 and 0.818
+at slow).
 tests/test_drive.py holds the 20 % limit at typ and checks the sunk current once against
 a second simulation (the slope of a 1 pF load discharging through the cell).
 
-Pins and their access points: TE_B (0.96, 2.10) and (1.44, 2.10), A (2.88, 2.10), Z
-(1.92, 2.52) on the PMOS drain and (1.92, 0.84) on the NMOS drain.
+Pins and the access points that OpenROAD's pin access chose in tests/test_pin_access.py
+(unflipped): TE_B (0.96, 2.10), A (2.88, 2.10), Z (1.92, 0.84) on the NMOS drain.
 
-Antenna statements in lef/ebufn_x2.lef (um2): A gate 0.2106 ((0.98 + 0.64) x 0.13), TE_B
-gate 0.4654 (its inverter and the two PMOS enable fingers), Z diffusion 0.6156 (the
+Antenna statements in lef/ebufn_x2.lef (um2): A gate 0.208 ((0.98 + 0.62) x 0.13), TE_B
+gate 0.4628 (its inverter and the two PMOS enable fingers), Z diffusion 0.608 (the
 shared drain of both fingers in each band, 0.38 um long); the kit's sg13g2_ebufn_2 gives
 0.2132, 0.5044 and 0.7068.
 
@@ -91,16 +96,16 @@ mux2_x1 and to 0.6 pF for ebufn_x2 (the kit's max_capacitance of mux2_1 and ebuf
 grids are in ratioweight/char/grids.py. cells/CELL.v are generated from the typ library by
 ratioweight/char/verilog.py (specify delays: the middle table entry).
 
-Figures from the libraries of commit 25e6948 (`make lib`), beside the kit's Liberty at the
+Figures from the libraries of commit f076d2f (`make lib`), beside the kit's Liberty at the
 same condition (sg13g2_stdcell_typ_1p20V_25C):
 
 | cell | pin | capacitance pF (typ) | kit cell's pin pF | leakage pW typ / slow | kit typ pW |
 |---|---|---|---|---|---|
-| mux2_x1 | A0 | 0.00279 | 0.00278 | 204.0 / 982.3 | 246.3 |
-| mux2_x1 | A1 | 0.00243 | 0.00288 | | |
-| mux2_x1 | S | 0.00467 | 0.00505 | | |
-| ebufn_x2 | A | 0.00307 | 0.00262 | 188.4 / 915.2 | 236.4 |
-| ebufn_x2 | TE_B | 0.00469 | 0.00638 | | |
+| mux2_x1 | A0 | 0.00287 | 0.00278 | 204.0 / 982.3 | 246.3 |
+| mux2_x1 | A1 | 0.00242 | 0.00288 | | |
+| mux2_x1 | S | 0.00468 | 0.00505 | | |
+| ebufn_x2 | A | 0.00299 | 0.00262 | 185.3 / 906.5 | 236.4 |
+| ebufn_x2 | TE_B | 0.00463 | 0.00638 | | |
 
 Choices the libraries make:
 - mux2_x1's S -> X is written as the kit writes it: one arc under `when "!A0&A1"`
@@ -118,7 +123,7 @@ Choices the libraries make:
 - Z's capacitance is measured with the driver off (TE_B = 1).
 
 Sign-off's arcs check re-simulates each table at one grid point and at bends, the pin
-capacitances, three leakage states and the energies, and passed 176 of 176 items in the
-`.ci/run` of commit ac7070a (doc/budget.md). It notes that it simulates no
+capacitances, three leakage states and the energies, and passed 182 of 182 items in the
+whole `signoff run` on the tree of commit f076d2f. It notes that it simulates no
 three_state_disable entry and not ebufn_x2's TE_B energy; tests/test_char_sim.py compares
 each of those with a second simulation (doc/design_review.rst, W3 and W4).

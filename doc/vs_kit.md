@@ -55,24 +55,25 @@ Commands:
     signoff sim signoff/ratioweight.toml vs_kit --corner typ --out build/signoff/vskit
     signoff sim signoff/ratioweight.toml vs_kit --corner slow --out build/signoff/vskit
 
-on commit b7cf465, with build/gds made from it; the same figures to the printed digits
-came out of the whole `signoff run` in the `.ci/run` of commit ac7070a (doc/budget.md).
+as the whole `signoff run signoff/ratioweight.toml` runs them: the figures below are that
+run's (build/signoff/ratioweight/spec/vs_kit/CORNER/command.log) on the tree of commit
+f076d2f, whose ebufn_x2 has 0.62 um NMOS fingers and whose mux2_x1 has Sb's Metal2 over
+the NMOS row (doc/design_review.rst, W5).
 
 | corner | cell | worst delay ps | kit's worst delay ps | delay ratio | energy fJ | kit's energy fJ | energy ratio |
 |---|---|---|---|---|---|---|---|
-| typ | mux2_x1 | 138.917 | 150.310 | 0.9242 | 27.797 | 31.227 | 0.8902 |
-| slow | mux2_x1 | 211.238 | 230.199 | 0.9176 | 22.624 | 25.543 | 0.8857 |
-| typ | ebufn_x2 | 119.506 | 103.466 | 1.1550 | 35.936 | 32.739 | 1.0977 |
-| slow | ebufn_x2 | 176.117 | 151.129 | 1.1653 | 28.922 | 26.545 | 1.0896 |
+| typ | mux2_x1 | 138.647 | 150.310 | 0.9224 | 27.737 | 31.227 | 0.8882 |
+| slow | mux2_x1 | 210.797 | 230.199 | 0.9157 | 22.577 | 25.543 | 0.8839 |
+| typ | ebufn_x2 | 119.599 | 103.466 | 1.1559 | 35.621 | 32.739 | 1.0880 |
+| slow | ebufn_x2 | 176.339 | 151.129 | 1.1668 | 28.667 | 26.545 | 1.0800 |
 
 Worst arcs: mux2_x1, A0 falling with S = 0 and A1 = 1; sg13g2_mux2_1, A1 falling with S = 1
 and A0 = 1 (both corners). Both ebufn cells are slowest on the rising edge of A. The
 greatest energy of mux2_x1 is on A0 with A1 = 0, of sg13g2_mux2_1 on A1 with A0 = 1.
 
 The stretch rows (at most 1.0): mux2_x1_delay_vs_kit and mux2_x1_energy_vs_kit are met at
-both corners; ebufn_x2_delay_vs_kit and ebufn_x2_energy_vs_kit are missed at both (`signoff
-run signoff/ratioweight.toml --only spec -j 1 --out build/signoff/vskit`, same figures to
-the fourth digit, ebufn_x2 1.1653 and 1.0977 at their worst corners).
+both corners; ebufn_x2_delay_vs_kit and ebufn_x2_energy_vs_kit are missed at both (the
+same run: ebufn_x2 1.1668 at slow and 1.0880 at typ, its worst corners).
 
 For scale only: the kit's Liberty (sg13g2_stdcell_typ_1p20V_25C.lib and
 slow_1p08V_125C.lib), interpolated bilinearly at 0.06 ns and 0.010 pF, gives the
