@@ -131,7 +131,6 @@ def netlist_faults(module: dict, cells, tristate: dict[str, set[str]]) -> list[s
 
 
 _CHECK_DONE = re.compile(r"^Found and reported (\d+) problems\.$", re.M)
-_CHECK_WARN = re.compile(r"^Warning: (.*)$", re.M)
 _MULTI = re.compile(r"^multiple conflicting drivers for \S+?\.\\?(\S+)(?: \[(\d+)\])?:$")
 _DRIVER = re.compile(r"^\s+port (\S+)\[\d+\] of cell (\S+) \((\S+)\)$")
 _INPUT_DRIVER = re.compile(r"^\s+module input (\S+)$")
