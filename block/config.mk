@@ -19,9 +19,8 @@ export SDC_FILE = $(RW_ROOT)/block/colbus.sdc
 # The row cells' views, as `make cells lef lib` left them in the build folder.
 export ADDITIONAL_LEFS := $(foreach c,$(RW_ROW_CELLS),$(RW_BUILD)/lef/$(c).lef)
 export ADDITIONAL_GDS := $(foreach c,$(RW_ROW_CELLS),$(RW_BUILD)/gds/$(c).gds)
+# The flow times at typ alone (the platform's LIB_FILES); make block's OpenSTA adds slow.
 export ADDITIONAL_TYP_LIBS = $(RW_BUILD)/lib/ratioweight_typ.lib
-export ADDITIONAL_SLOW_LIBS = $(RW_BUILD)/lib/ratioweight_slow.lib
-export ADDITIONAL_LIBS = $(ADDITIONAL_TYP_LIBS)
 
 # Die and core: the core origin lies on the site grid (18.72 = 39 x 0.48) and the row grid
 # (18.90 = 5 x 3.78, hence on the 0.42 tracks too); the core is 94 sites by 11 rows, and the

@@ -1,8 +1,8 @@
 # Power grid of the colbus block: the platform's structure (pdn.tcl of ihp-sg13g2) scaled
 # to a core of about 45 um: Metal1 followpins on the row rails, TopMetal1 and TopMetal2
 # straps two to a core side, and a TopMetal ring 11 um wide around the core.
-add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
-add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+# The supplies' global connections are block/keep.tcl's, made before the floorplan and kept
+# in the database; this connects the cells that came since.
 global_connect
 
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}

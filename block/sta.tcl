@@ -1,7 +1,8 @@
 # OpenSTA timing of the routed colbus block at one corner: setup and hold from the final
 # netlist, the flow's SDC and the extracted SPEF, with the kit's and the project's Liberty
 # of that corner. Environment: RW_CORNER (name), RW_LIBS (Liberty files), RW_NETLIST,
-# RW_SDC, RW_SPEF, RW_ROW_CELLS. Prints "corner NAME", the worst setup and hold paths with
+# RW_SDC, RW_SPEF, RW_ROW_CELLS. Prints "corner NAME", "period CLOCK NS" of each clock,
+# the worst setup and hold paths with
 # each stage's slew, load and delay, the worst setup path through the output of the first
 # instance of each row cell, then one line "slack NAME setup S hold H" (ns).
 foreach lib $::env(RW_LIBS) {
@@ -13,6 +14,9 @@ read_sdc $::env(RW_SDC)
 read_spef $::env(RW_SPEF)
 
 puts "corner $::env(RW_CORNER)"
+foreach clock [all_clocks] {
+  puts "period [get_name $clock] [get_property $clock period]"
+}
 report_checks -path_delay max -fields {slew cap input_pins} -digits 4
 report_checks -path_delay min -fields {slew cap input_pins} -digits 4
 foreach cell $::env(RW_ROW_CELLS) {

@@ -201,6 +201,9 @@ def parse_sta(text: str, cells) -> dict:
     slack = _SLACK.findall(text)
     if len(slack) != 1 or slack[0][0] != corner[0]:
         raise BlockError(f"STA report of {corner[0]}: no single 'slack {corner[0]} setup S hold H' line")
+    periods = re.findall(r"^period (\S+) " + _NUM + "$", text, re.M)
+    if not periods:
+        raise BlockError(f"STA report of {corner[0]}: no 'period CLOCK NS' line")
     if "violators:" not in text:
         raise BlockError(f"STA report of {corner[0]}: no 'violators:' section")
     violators = text.split("violators:", 1)[1].split("\nslack ", 1)[0].strip()
@@ -226,6 +229,7 @@ def parse_sta(text: str, cells) -> dict:
             raise BlockError(f"STA report of {corner[0]}: no {kind} path with the slack line's {figure}")
         worst[kind] = match[0]
     return {"corner": corner[0], "setup": float(slack[0][1]), "hold": float(slack[0][2]),
+            "periods": {name: float(ns) for name, ns in periods},
             "violators": violators, "through": through, "worst": worst}
 
 
@@ -284,8 +288,9 @@ def render_report(size: dict, stas: list[dict], cells, run: str, flow_time: str)
         count, each = size["masters"][name]
         mark = " (row cell)" if name in cells else ""
         lines.append(f"| {name}{mark} | {count} | {each:.4f} |")
+    clocks = ", ".join(f"{name} {ns:g} ns" for name, ns in sorted(stas[0]["periods"].items()))
     lines += ["", "## Timing (OpenSTA)", "",
-              "Clock period 2.0 ns (block/colbus.sdc); the routed netlist with the flow's SPEF, one",
+              f"Clock period: {clocks} (block/colbus.sdc). The routed netlist with the flow's SPEF, one",
               "extraction for both corners; the kit's and the project's Liberty of each corner.",
               "Slack in ns; a row cell's path is the worst setup path through its first instance.",
               "",

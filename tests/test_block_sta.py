@@ -101,7 +101,7 @@ def test_mux_select_stage_takes_the_worst_conditional_arc():
 def test_slack_line_and_corner():
     text = (CASES / "sta_slow.txt").read_text()
     sta = parse_sta(text, CELLS)
-    assert sta["corner"] == "slow"
+    assert sta["corner"] == "slow" and sta["periods"] == {"clk": 2.0}
     last = text.strip().splitlines()[-1].split()
     assert last[:3] == ["slack", "slow", "setup"] and last[4] == "hold"
     assert (sta["setup"], sta["hold"]) == (float(last[3]), float(last[5]))
@@ -112,7 +112,8 @@ def test_slack_line_and_corner():
     assert sta["setup"] in listed and sta["hold"] in listed
 
 
-@pytest.mark.parametrize("cut", ["corner slow\n", "violators:\n", "through mux2_x1 a_mux0\n"])
+@pytest.mark.parametrize("cut", ["corner slow\n", "period clk 2.000000\n", "violators:\n",
+                                 "through mux2_x1 a_mux0\n"])
 def test_report_without_a_section_fails(cut):
     text = (CASES / "sta_slow.txt").read_text().replace(cut, "", 1)
     with pytest.raises(BlockError):

@@ -14,6 +14,7 @@ from pathlib import Path
 import pytest
 
 from ratioweight.area import lef_size
+from ratioweight.block import row_cells
 from ratioweight.catalogue import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,7 +22,7 @@ CASE = ROOT / "tests" / "cases" / "pin_access" / "probe.tcl"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
 ROW_H = 3.78
-ROW_CELLS = sorted(n for n, e in CELLS.items() if e["row"])
+ROW_CELLS = row_cells()
 
 
 def _ports(cell):
@@ -30,7 +31,8 @@ def _ports(cell):
 
 
 def _probe(tmp_path):
-    """Verilog, placement and die of the probe: one row per group, one row apart."""
+    """Verilog and placement of the probe, one row per group and one row apart; returns the
+    number of instances and of their signal pins, the die and the core."""
     width = {c: lef_size(ROOT / "lef" / f"{c}.lef", c)[0] for c in ROW_CELLS}
     groups = [[(c, o)] for c in ROW_CELLS for o in ("R0", "MX", "MY", "R180")]
     for a, b in itertools.product(ROW_CELLS, repeat=2):
@@ -38,15 +40,16 @@ def _probe(tmp_path):
                       ("MX", "MX"), ("R180", "MX"), ("MX", "R180"), ("R180", "R180")):
             groups.append([(a, flips[0]), (b, flips[1])])
     x0, y0, gap = 9.6, 7.56, 3.84
-    inputs, outputs, insts, place = set(), [], [], []
+    inputs, outputs, insts, place, pins = set(), [], [], [], 0
     x, row = x0, 0
-    for k, group in enumerate(groups):
+    for group in groups:
         span = sum(width[c] for c, _ in group)
         if x + span > x0 + 96.0:
             x, row = x0, row + 2
         for cell, orient in group:
             name = f"i{len(insts)}"
             ins, outs = _ports(cell)
+            pins += len(ins) + len(outs)
             conns = [f".{p}({p.lower()})" for p in ins]
             inputs.update(p.lower() for p in ins)
             for p in outs:
@@ -62,12 +65,12 @@ def _probe(tmp_path):
     (tmp_path / "probe.v").write_text(verilog)
     (tmp_path / "place.txt").write_text("\n".join(place) + "\n")
     top = y0 + (row + 2) * ROW_H
-    return len(insts), f"0 0 {x0 * 2 + 96.0:.2f} {top + y0:.2f}", f"{x0} {y0} {x0 + 96.0:.2f} {top:.2f}"
+    return len(insts), pins, f"0 0 {x0 * 2 + 96.0:.2f} {top + y0:.2f}", f"{x0} {y0} {x0 + 96.0:.2f} {top:.2f}"
 
 
 def test_every_row_cell_pin_has_an_access_point(tmp_path):
     assert shutil.which("openroad"), "openroad is not on PATH"
-    n, die, core = _probe(tmp_path)
+    n, pins, die, core = _probe(tmp_path)
     env = dict(os.environ,
                PA_TECH_LEF=str(PLATFORM / "lef" / "sg13g2_tech.lef"),
                PA_LEFS=" ".join([str(PLATFORM / "lef" / "sg13g2_stdcell.lef")]
@@ -81,10 +84,7 @@ def test_every_row_cell_pin_has_an_access_point(tmp_path):
     assert "pin_access failed" not in out and "DRT-0073" not in out, \
         "\n".join(line for line in out.splitlines() if "DRT-0073" in line or "pin_access" in line)
     aps = re.findall(r"^ap (\S+) (\S+) (\S+) (\S+) (\d+)$", out, re.M)
-    expected = sum(len(_ports(c)[0]) + len(_ports(c)[1]) for c in
-                   (line.split()[0] for line in (tmp_path / "probe.v").read_text().splitlines()
-                    if line.strip().split(" ")[0] in CELLS))
-    assert len(aps) == expected, f"{len(aps)} pins reported, {expected} in the probe"
+    assert len(aps) == pins, f"{len(aps)} pins reported, {pins} in the probe"
     none = [f"{inst} ({cell} {orient}) {pin}" for inst, cell, orient, pin, k in aps if int(k) == 0]
     assert not none, "pins without an access point: " + ", ".join(none)
     assert len({inst for inst, *_ in aps}) == n
