@@ -22,6 +22,7 @@ import sys
 from pathlib import Path
 
 from .catalogue import CELLS
+from .char.liberty import LibertySyntaxError, read_liberty
 
 
 class BlockError(Exception):
@@ -38,8 +39,12 @@ def three_state_pins() -> dict[str, set[str]]:
     return {name: set(entry["three_state"]) for name, entry in CELLS.items() if entry["three_state"]}
 
 
-def _liberty_cells(path: Path) -> set[str]:
-    return set(re.findall(r"^\s*cell\s*\(\s*\"?([A-Za-z0-9_]+)\"?\s*\)", path.read_text(), re.M))
+def _liberty_cells(path: Path) -> set[str] | str:
+    """The cell names of a Liberty file (the project's reader), or why it cannot be read."""
+    try:
+        return {cell.args[0] for cell in read_liberty(path).sub("cell") if cell.args}
+    except LibertySyntaxError as err:
+        return str(err)
 
 
 def missing_views(build, cells, corners) -> list[str]:
@@ -59,6 +64,8 @@ def missing_views(build, cells, corners) -> list[str]:
             lib = build / "lib" / f"ratioweight_{corner}.lib"
             if names is None:
                 lines.append(f"row cell {cell}: no Liberty {lib} (run make lib)")
+            elif isinstance(names, str):
+                lines.append(f"row cell {cell}: Liberty that cannot be read: {names} (run make lib)")
             elif cell not in names:
                 lines.append(f"row cell {cell}: {lib} has no cell ({cell}) (run make lib)")
     return lines

@@ -156,6 +156,16 @@ def test_views_liberty_corner_missing(tmp_path, corner):
         f"make block: row cell {cell}: no Liberty {lib} (run make lib)" for cell in ROW]
 
 
+def test_views_garbled_liberty(tmp_path):
+    build = stand_in_build(tmp_path / "build")
+    lib = build / "lib" / "ratioweight_slow.lib"
+    lib.write_text(liberty(ROW).replace("area : 1.0 ;", "area : 1.0 ;\n  cell (", 1))
+    got = views(build)
+    assert got.returncode == 1
+    lines = fault_lines(got.stderr)
+    assert len(lines) == len(ROW) and all("Liberty that cannot be read" in line for line in lines)
+
+
 def test_views_empty_build_folder(tmp_path):
     got = views(tmp_path / "nothing")
     assert got.returncode == 1
