@@ -27,10 +27,12 @@ FLOW_HOME ?= /opt/orfs/flow
 KIT_LIB_typ ?= $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_LIB_slow ?= $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 
-# Library cell names, one a line from ratioweight/catalogue.py; the row cells among them.
+# Library cell names, one a line from ratioweight/catalogue.py; the row cells among them,
+# and the cells with logic (characterised, with Liberty and Verilog; capnet has none).
 CELLS := $(shell $(PYTHON) -m ratioweight.catalogue)
 CATALOGUE_STATUS := $(.SHELLSTATUS)
 ROW_CELLS := $(shell $(PYTHON) -m ratioweight.catalogue --row)
+LOGIC_CELLS := $(shell $(PYTHON) -m ratioweight.catalogue --logic)
 
 # Everything a cell's layout is made from.
 SOURCES := $(shell find ratioweight -name '*.py') scripts/make_cell.py
@@ -53,7 +55,7 @@ endef
 
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
-.PHONY: all deps catalogue cells gds lef lef-views lef-commit drc lvs pex lib lib-commit block block-commit signoff test clean help
+.PHONY: all deps catalogue cells gds lef lef-views lef-commit drc lvs pex lib lib-commit block block-commit signoff study test clean help
 
 # Top-level targets run one after another (sign-off runs share one report folder);
 # only the per-cell rules, in the sub-makes of cells and lef, run in parallel.
@@ -115,22 +117,22 @@ lib: cells $(LIB_STAMP)
 
 $(LIB_STAMP): $(GDS) $(CHAR_SOURCES) $(CONFIG) signoff/ratioweight.limits.toml
 	$(SIGNOFF) extract $(CONFIG)
-	$(PYTHON) -m ratioweight.char --corners $(CORNERS) --cells $(CELLS) --jobs $(JOBS) \
+	$(PYTHON) -m ratioweight.char --corners $(CORNERS) --cells $(LOGIC_CELLS) --jobs $(JOBS) \
 	  --out $(BUILD)/char
 	@mkdir -p $(BUILD)/lib $(BUILD)/verilog
 	set -e; for corner in $(CORNERS); do \
 	  $(PYTHON) -m ratioweight.char.liberty --corner $$corner --char $(BUILD)/char \
-	    --cells $(CELLS) --out $(BUILD)/lib/ratioweight_$$corner.lib; \
+	    --cells $(LOGIC_CELLS) --out $(BUILD)/lib/ratioweight_$$corner.lib; \
 	done
 	$(PYTHON) -m ratioweight.char.verilog $(BUILD)/lib/ratioweight_$(VERILOG_CORNER).lib \
-	  --cells $(CELLS) --out $(BUILD)/verilog/
+	  --cells $(LOGIC_CELLS) --out $(BUILD)/verilog/
 	@touch $@
 
 # The committed Liberty and Verilog models; sign-off's [[rebuilt]] compares them with $(BUILD).
 lib-commit: lib
 	@mkdir -p lib cells
 	cp $(LIBS) lib/
-	cp $(CELLS:%=$(BUILD)/verilog/%.v) cells/
+	cp $(LOGIC_CELLS:%=$(BUILD)/verilog/%.v) cells/
 
 # OpenSTA on the routed block at corner $(1), the kit's Liberty beside ours; the report's last line
 # gives the worst setup and hold slack.
@@ -171,6 +173,11 @@ block-commit:
 signoff: lef lib
 	@$(call timed,signoff,SIGNOFF_RUN)
 
+# doc/study.md from minnick.py's table and the capnet_coupling figures of the last
+# `signoff run` (its folder under $(BUILD)/signoff); run `make signoff` first.
+study:
+	$(PYTHON) -m ratioweight.study --signoff $(BUILD)/signoff/ratioweight --gds $(BUILD)/gds/capnet.gds --out doc/study.md
+
 test: deps lef lib
 	@$(call timed,pytest,PYTEST_RUN)
 	@$(call timed,signoff,SIGNOFF_RUN)
@@ -191,5 +198,6 @@ help:
 	@echo 'make block      the colbus block from the views in $(BUILD) (make cells lef lib first): Yosys,'
 	@echo '                OpenROAD-flow-scripts, OpenSTA at $(CORNERS); $(BLOCK_DIR)/block.md; make block-commit'
 	@echo 'make signoff    signoff run $(CONFIG), whole'
+	@echo 'make study      doc/study.md from minnick.py and the last signoff run'
 	@echo 'make test       pytest, then signoff run whole'
 	@echo 'make clean      removes $(BUILD)'

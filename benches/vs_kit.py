@@ -29,10 +29,14 @@ that were print their figures, and each failure is one line on stderr.
 """
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))   # the package, as a script
+
+from ratioweight.benchio import (BenchError, parse_echoes, print_each,  # noqa: E402,F401
+                                 spiceinit, subckt_ports)
 
 # Our cell -> the kit's cell of the same function.
 PAIRS = {"mux2_x1": "sg13g2_mux2_1", "ebufn_x2": "sg13g2_ebufn_2"}
@@ -57,31 +61,13 @@ TMAX_PS = 1.0           # largest time step, ps
 MAX_POINTS = 100_000    # a run with more accepted time points fails
 ITL = "itl1=200 itl2=100 itl4=20"   # Newton iteration limits (DC, DC sweep, per time point)
 RAIL_SHARE = 0.1        # an output level counts as a rail within this share of VDD
-KIT = "ihp-sg13g2"
 
 SUPPLY_PORTS = ("VDD", "VSS")
-RESULT = re.compile(r"^vs_kit (\S+) (\S+)\s*$")
-NGSPICE_FAILURE = re.compile(r"error|aborted|timestep too small|singular matrix|"
-                             r"could not find|no such vector|not converge", re.I)
-
-
-class BenchError(Exception):
-    """A pair that could not be simulated or measured."""
 
 
 def ramp_s() -> float:
     """0-100 % time of an input ramp whose 20-80 % slew is SLEW_PS, in seconds."""
     return SLEW_PS / 0.6 * 1e-12
-
-
-def subckt_ports(netlist_text: str) -> dict:
-    """Each .subckt of a netlist: name -> ports in order (names as written)."""
-    ports = {}
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt":
-            ports[words[1]] = [w for w in words[2:] if "=" not in w]
-    return ports
 
 
 def input_pins(cell: str, ports: list) -> list:
@@ -185,37 +171,8 @@ def deck(cell: str, kit_cell: str, ports: dict, header: str, netlist: str, vdd: 
 
 
 def parse_results(text: str, names: list) -> dict:
-    """The echoed values of a run: name -> float. Any ngspice error, a missing, repeated or
-    garbled value, or a run that did not reach its end fails."""
-    bad = [line for line in text.splitlines()
-           if NGSPICE_FAILURE.search(line) and not line.startswith("vs_kit ")]
-    if bad:
-        raise BenchError(f"ngspice: {bad[0].strip()}")
-    values = {}
-    for line in text.splitlines():
-        if line.startswith("vs_kit"):
-            hit = RESULT.match(line)
-            if not hit:
-                raise BenchError(f"garbled ngspice output line: {line.strip()!r}")
-            name, word = hit.groups()
-            try:
-                value = float(word)
-            except ValueError:
-                raise BenchError(f"measure {name} is not a number: {word!r}") from None
-            if value != value:
-                raise BenchError(f"measure {name} is nan")
-            if name in values:
-                raise BenchError(f"measure {name} printed twice")
-            values[name] = value
-    if "end" not in values:
-        raise BenchError("the ngspice run did not reach the end of its control block")
-    missing = [n for n in names if n not in values]
-    if missing:
-        raise BenchError(f"no value for measure {', '.join(missing[:4])}"
-                         + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
-    if values["points"] > MAX_POINTS:
-        raise BenchError(f"{values['points']:.0f} time points, over the limit {MAX_POINTS}")
-    return values
+    """The echoed values of a run: name -> float (ratioweight.benchio.parse_echoes)."""
+    return parse_echoes(text, "vs_kit", names, MAX_POINTS)
 
 
 def worst(values: dict) -> tuple:
@@ -257,24 +214,6 @@ def figures(cell: str, values: dict, vdd: float) -> dict:
             energies[what] = -values[f"{m}_q"] * vdd
         result[side] = (worst(delays), worst(energies))
     return result
-
-
-def spiceinit(pdk_root: str) -> str:
-    """The run's .spiceinit: one thread, and the OSDI models that the kit's .spiceinit loads."""
-    kit_init = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not kit_init.is_file():
-        raise BenchError(f"no {kit_init}")
-    lines = ["set num_threads=1"]
-    for line in kit_init.read_text().splitlines():
-        words = line.split(None, 1)
-        if words and words[0] == "osdi":
-            path = words[1].strip().strip("'\"").replace("$PDK_ROOT", pdk_root).replace("$PDK", KIT)
-            if not Path(path).is_file():
-                raise BenchError(f"{kit_init} loads {path}, which does not exist")
-            lines.append(f"osdi {path}")
-    if len(lines) == 1:
-        raise BenchError(f"{kit_init} loads no OSDI model")
-    return "\n".join(lines) + "\n"
 
 
 def run_pair(cell: str, env: dict, ports: dict) -> dict:
@@ -344,16 +283,7 @@ def main(argv=None) -> int:
     except (OSError, ValueError) as e:
         print(f"vs_kit: {e}", file=sys.stderr)
         return 2
-    failed = 0
-    for cell in cells:
-        try:
-            lines = report(cell, run_pair(cell, env, ports))
-        except BenchError as e:
-            print(f"vs_kit: {cell}: {e}", file=sys.stderr)
-            failed += 1
-            continue
-        print("\n".join(lines), flush=True)
-    return 1 if failed else 0
+    return print_each("vs_kit", cells, lambda cell: report(cell, run_pair(cell, env, ports)))
 
 
 if __name__ == "__main__":

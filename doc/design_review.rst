@@ -1,8 +1,9 @@
 Design review: findings and what holds them
 ===========================================
 
-The plan's design review found R1 to R10 in its first round and S1 to S5 in its second (the
-STTL gate); a second reading of the plan and the specification found C1 to C4. Each row
+The plan's design review found R1 to R10 in its first round, S1 to S5 in its second (the
+STTL gate) and T1 to T4 in its third (cnt73); a second reading of the plan and the
+specification found C1 to C4, and the parts built since found W1 to W9. Each row
 gives the failing case, its severity, the fix (or the reason for none) and the test or run
 that holds the fix, with its status: *in place* (the test or run exists and passes now) or
 *open* (it arrives with the part named, and the part's row stands on ``signoff/pending``).
@@ -46,9 +47,12 @@ First round (R)
      - major
      - U sized from 7U (60 to 80 mV at 1.08 V); the pair sized for 5 sigma of offset; its gate
        capacitance as ballast.
-     - doc/study.md: common mode and margin in mV per gate, y0 at v = 0 and v = 1 at slow;
-       en_margin at slow.
-     - open: sttl_sense, cnt73 (``brief:study_cnt73``, ``brief:en_margin``)
+     - doc/study.md, written by ratioweight/study.py (tests/test_study.py): U, the common mode
+       and the margin in mV of every gate at every vector class at typ and slow, from
+       minnick.py's table and capnet's extraction (y0 at v = 0 the deepest, 0.6075 V at slow
+       for U = 70 mV); en_margin at slow.
+     - in place for the capacitor table's part; open: the sense amplifier's offset and
+       kickback in the study, en_margin (``brief:study_cnt73``, ``brief:en_margin``)
    * - R3
      - MIM.a, MIM.b, MIM.c, MIM.f and TopMetal1 width and space put the capnets near 190 to
        250 um2 at the smallest MIM, beside rows near 240 um2: the binding 168.6 um2 bar
@@ -58,8 +62,12 @@ First round (R)
        plate per plate net; gate capacitance as I2 ballast; cnt73's footprint is the larger
        of rows and capnets. The bar is not eased: cnt73_area stays a binding row, on
        ``signoff/pending`` while unmet.
-     - A test of the budget function against hand arithmetic; spec row cnt73_area.
-     - open: capnet (``brief:capnet``), cnt73 (``ratioweight:spec:cnt73_area``)
+     - tests/test_capnet.py: test_budget_by_hand_shared_network and
+       test_budget_by_hand_threshold_network_at_2um (capnet.footprint_budget against hand
+       arithmetic), test_drawn_footprint_is_the_budget; doc/study.md section 5 (the
+       counter's networks at 1.65 um: 255 um2 with gate-capacitance trims, 1.51 of the bar);
+       spec row cnt73_area.
+     - in place for capnet; open: cnt73 (``ratioweight:spec:cnt73_area``)
    * - R4
      - ``w=0.74u`` reached sg13g2::sg13_lv_nmos_draw as a string ("can't use non-numeric
        string"); Magic's w is per finger while SG13_dev's is the total.
@@ -168,9 +176,10 @@ Second round: the STTL gate (S)
      - C(I2) trimmed to C(I1) in every gate, extracted parasitics included; no scaled I2
        capacitors.
      - A test: C(I1) and C(I2) of each gate from the extracted netlist agree within 3%;
-       capcount.
-     - open: sttl_gate, capnet (``brief:sttl_gate``, ``brief:capnet``,
-       ``brief:capcount``)
+       capcount (benches/capcount.py, tests/test_capcount.py; it counts capnet until cnt73
+       exists); tests/test_minnick.py: a node one unit short of I1 makes the counter wrong.
+     - in place: minnick.py's table trims every I2 to C(I1), capcount; open: the 3 % test
+       on extracted gates (``brief:sttl_gate``, ``ratioweight:spec:cnt73_capacitors``)
    * - S3
      - margin_mv read at the enable edge: trimmed 6+ at v = 6 reads +34.7 mV there and +25 mV
        at 100 ps; a 27.5 mV row passes on 34.7, and S2's wrong vector reads a healthy 37 mV.
@@ -200,6 +209,64 @@ Second round: the STTL gate (S)
        once every watched gate is done.
      - gate_vectors checks EN on every vector.
      - open: sttl_en, sttl_gate (``brief:sttl_en``, ``brief:gate_vectors``)
+
+Third round: cnt73 (T)
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 24 27 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that holds it
+     - status
+   * - T1
+     - A counter fault that changed only the capacitor table (or only the enable chain) made
+       the layout differ from cells/cnt73.spice; its build ran ``signoff extract``, which stops
+       on such a layout, and sign-off reports a failed build as no catch. Reading
+       build/extracted instead would simulate the clean netlist.
+     - critical
+     - A fault's patch changes layout and schematic together, so that LVS passes and the
+       named check must catch it; its build remakes only its cell's GDS; every bench reads
+       $SIGNOFF_NETLIST.
+     - Sign-off's faults check: capnet_unit_moved (one unit from P1 to P0 in the catalogue's
+       weights and in cells/capnet.spice) passes lvs and fails spec:capnet_coupling; the two
+       counter faults come with cnt73.
+     - in place for capnet; open: cnt73's faults (``brief:fault_unit_moved``,
+       ``brief:fault_enable_chain``)
+   * - T2
+     - en_margin's bracket, falling back to bisection, takes 18 to 54 passes of about 2.8
+       core-minutes: 25 to 76 minutes on 2 cores for one bench.
+     - major
+     - One real pass per corner gives arrivals, ready times and the fixed-chain margins; one
+       confirming pass and one bracket pass 5 ps further: three passes a corner.
+     - doc/budget.md with the measured pass time and the bench's ``minutes``; en_margin's
+       pass count in its log.
+     - open: en_margin (``brief:en_margin``)
+   * - T3
+     - The bracket judged right outputs of a simulation without mismatch: y1 at v = 2 is right
+       once 4+'s Q has fallen 0.875 of its step, but a right decision with an offset budget
+       of 0.4U needs 0.975, about 35 ps later, so a reported 30 ps margin is -5 ps.
+     - major
+     - A decision counts as made when its S3 margin is at least the gate's offset budget;
+       ready times, the confirming pass and the bracket are judged so.
+     - en_margin's confirming and bracket passes; the picker's tests.
+     - open: en_margin (``brief:en_margin``)
+   * - T4
+     - A unit per capnet from its smallest device makes y0's unit twice I1's: its negative
+       weights step 4U, and y0 reads 1 at v = 0, 2 and 4. The sub-unit needs at least the
+       smallest MIM, so Cu is about 4.3 fF and every summing node needs 58 to 77 fF.
+     - major
+     - One Cu for every capnet, at least two of the smallest MIM; I1 and every I2 ballasted
+       to one capacitance.
+     - tests/test_capnet.py: test_smallest_mim_and_unit_by_hand (1.65 um, the least unit
+       whose half is a 1.15 um MIM); tests/test_minnick.py: check_table at any unit and
+       ballast, and a node left unequal fails; doc/study.md section 2 (40.2 fF of ballast a
+       node at slow); later a test that every capnet of cnt73 has the one unit.
+     - in place for capnet and the table; open: cnt73 (``brief:cnt73``)
 
 Cases from a second reading of the plan (C)
 -------------------------------------------
@@ -331,4 +398,29 @@ Weaknesses found after the first landing (W)
        keeps each three-state instance, before the floorplan.
      - tests/test_block.py (drivers, check report, views); ``make block`` checks the final
        netlist again; sign-off's routed check (DRC and LVS of the block).
+     - in place
+   * - W7
+     - capnet's MIMs were copied from the device cache as a Region that still read the
+       closed source layout: the GDS held Metal5 and TopMetal1 but no MIM and no Vmim, and
+       sign-off's lvs found 0 cap_cmim against 7.
+     - critical
+     - capnet copies each device's shapes into a new Region, as place.py does for
+       transistors.
+     - tests/test_capnet.py: test_one_plate_a_net_and_one_top_node (MIM and Vmim counts,
+       T over every MIM); sign-off's lvs (7 cap_cmim).
+     - in place
+   * - W8
+     - capnet's TopMetal1 node first stopped at the MIM edges of the end plates; P0 and P6
+       coupled 0.172 fF of wiring to T against 0.213 fF for the inner plates (0.9 % of a
+       unit; sum_error_units about 0.012).
+     - minor
+     - The TopMetal1 sheet spans the whole width: 0.205 against 0.213 fF (0.17 %).
+     - capnet_coupling's plate figures and the spec row capnet_coupling (0.025 units).
+     - in place
+   * - W9
+     - make_cell.py named the top cell capnet$1: the PCell variant, named capnet like the
+       library cell, took the name first, and make_lef.py found no cell capnet.
+     - minor
+     - make_cell.py renames the top cell after deleting the variant.
+     - tests/test_make_cell.py: test_one_flat_top_cell on every catalogue cell.
      - in place

@@ -5,8 +5,9 @@ Importing the package registers the KLayout library "ratioweight" with its PCell
     import ratioweight
     ratioweight.create_cell(ly, "mux2", {"drive": "1"})
 
-ratioweight.create_cell checks the parameters first: KLayout's own ly.create_cell turns
-an error in the PCell into an empty cell and a printed ERROR line.
+ratioweight.create_cell checks the parameters first (names, drawn choices, and a family's
+own values such as capnet's weights): KLayout's own ly.create_cell turns an error in the
+PCell into an empty cell and a printed ERROR line.
 """
 
 LIBRARY = "ratioweight"
@@ -38,7 +39,8 @@ def register():
 
 def create_cell(layout, pcell: str, params: dict):
     """The variant of PCELL with PARAMS (strings) in LAYOUT; a ValueError for an unknown PCell,
-    an unknown parameter or a value outside its declared choices, before KLayout draws."""
+    an unknown parameter, a value outside its declared choices or one that the family's
+    validate() refuses, before KLayout draws."""
     declaration = register().layout().pcell_declaration(pcell)
     if declaration is None:
         names = ", ".join(sorted(register().layout().pcell_names()))
@@ -52,6 +54,9 @@ def create_cell(layout, pcell: str, params: dict):
         if choices and value not in choices:
             allowed = ", ".join(str(c) for c in choices)
             raise ValueError(f"{pcell}: {name} {value!r} is not drawn; {name}s: {allowed}")
+    validate = getattr(declaration, "validate", None)
+    if validate is not None:       # a family's own check of free values (capnet's weights)
+        validate({**{n: p.default for n, p in declared.items()}, **params})
     return layout.create_cell(pcell, LIBRARY, params)
 
 

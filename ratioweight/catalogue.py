@@ -2,10 +2,15 @@
 
 import sys
 
+from . import minnick
+
+
+
 # name: PCell name in the library "ratioweight", its string parameters, the ports with
 # their directions (schematic order: inputs, outputs, supplies), whether it is a row cell,
 # and each output's Liberty function (with three_state: the Liberty condition under which
-# that output is high impedance). Liberty and the Verilog models are written from these.
+# that output is high impedance). Liberty and the Verilog models are written from these;
+# a cell with no function (capnet) has neither.
 CELLS = {
     "mux2_x1": {
         "pcell": "mux2",
@@ -25,6 +30,15 @@ CELLS = {
         "function": {"Z": "A"},
         "three_state": {"Z": "TE_B"},
     },
+    # The (7,3) counter's shared input network: one unit on each input plate, from minnick.py.
+    "capnet": {
+        "pcell": "capnet",
+        "params": {"weights": ",".join(f"{w:g}" for w in minnick.input_weights(7))},
+        "ports": {**{f"P{k}": "INPUT" for k in range(7)}, "T": "INOUT"},
+        "row": False,
+        "function": {},
+        "three_state": {},
+    },
 }
 
 
@@ -38,10 +52,13 @@ def lookup(name: str) -> dict:
 
 
 def main(argv=None) -> int:
-    """Print the catalogue's cell names, one a line (for the Makefile)."""
+    """Print the catalogue's cell names, one a line (for the Makefile); --row: the row cells,
+    --logic: the cells with a Liberty function (characterised, with Verilog models)."""
     args = sys.argv[1:] if argv is None else argv
     if args and args[0] == "--row":
         names = [n for n, e in CELLS.items() if e["row"]]
+    elif args and args[0] == "--logic":
+        names = [n for n, e in CELLS.items() if e["function"]]
     else:
         names = list(CELLS)
     print("\n".join(sorted(names)))

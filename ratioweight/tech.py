@@ -76,10 +76,12 @@ RULES = {
     "pSD.j": 0.30,   # pSD space to NFET gate
     "M5.a": 0.20,
     "M5.b": 0.21,
+    "M5.e": 0.24,    # Metal5 space where a line is wider than 0.39 over a run of 1.0 or more
     "MIM.a": 1.14,   # MIM width
     "MIM.b": 0.60,   # MIM space
     "MIM.c": 0.60,   # Metal5 enclosure of MIM
-    "MIM.d": 0.36,   # MIM enclosure of TopVia1
+    "MIM.d": 0.36,   # MIM enclosure of TopVia1 (Magic's cap_cmim keeps it round its Vmim)
+    "MIM.e": 0.60,   # TopMetal1 space to MIM
     "MIM.f": 1.30,   # MIM area, um2
     "TV1.a": 0.42,
     "TV1.b": 0.42,
@@ -88,6 +90,12 @@ RULES = {
     "TM1.a": 1.64,
     "TM1.b": 1.64,
 }
+
+# The kit's cap_cmim model at the typical corner (libs.tech/ngspice/models: cmim_core in
+# capacitors_mod.lib, CJ = cap_carea of cornerCAP.lib's cap_typ and CJSW): capacitance per
+# um2 of MIM and per um of its perimeter, in fF. cap_wcs scales the area term by 1.1.
+MIM_AREA_FF = 1.5
+MIM_PERIMETER_FF = 0.04
 
 # Contacted poly pitch of two devices that share an end contact (Cnt.a + 2 Cnt.f + l).
 LMIN = 0.13

@@ -26,6 +26,7 @@ def build(cell_name: str, out: str) -> str:
     top.flatten(-1, True)
     for ci in [c.cell_index() for c in layout.each_cell() if c.cell_index() != top.cell_index()]:
         layout.delete_cell(ci)
+    top.name = cell_name          # a PCell named as the cell (capnet) took the name first
     if top.bbox().empty():
         raise RuntimeError(f"{cell_name}: the PCell drew nothing")
     path = os.path.join(out, "gds", cell_name + ".gds")

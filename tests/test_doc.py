@@ -1,6 +1,6 @@
-"""doc/design_review.rst: every finding of the review (R1 to R10, S1 to S5) and every case
-(C1 to C4) has a row with its failing case, severity, fix, test or run, and status; an open
-row names a row that stands on signoff/pending."""
+"""doc/design_review.rst: every finding of the review (R1 to R10, S1 to S5, T1 to T4) and
+every case (C1 to C4) has a row with its failing case, severity, fix, test or run, and
+status; an open row names a row that stands on signoff/pending."""
 
 import re
 from pathlib import Path
@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 REVIEW = ROOT / "doc" / "design_review.rst"
 COLUMNS = ["id", "failing case", "severity", "fix", "test or run that holds it", "status"]
 FINDINGS = [f"R{k}" for k in range(1, 11)] + [f"S{k}" for k in range(1, 6)] + \
-    [f"C{k}" for k in range(1, 5)]
+    [f"T{k}" for k in range(1, 5)] + [f"C{k}" for k in range(1, 5)]
 SEVERITIES = {"critical", "major", "minor"}
 
 

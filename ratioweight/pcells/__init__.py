@@ -1,6 +1,7 @@
 """One module a cell family; each declares its PCell for the library "ratioweight"."""
 
+from .capnet import Capnet
 from .mux import Mux2
 from .tristate import Ebufn
 
-PCELLS = {"mux2": Mux2, "ebufn": Ebufn}
+PCELLS = {"mux2": Mux2, "ebufn": Ebufn, "capnet": Capnet}

@@ -1,0 +1,104 @@
+"""What the command benches of benches/ share: the ports of the netlist's cells, the run's
+.spiceinit, the values that a deck echoes as "PREFIX NAME VALUE" lines, and the printing of
+each cell's figures.
+
+A bench fails on anything it cannot read: a missing OSDI model, an ngspice error line, a
+garbled, missing, repeated or unexpected value, a run that did not reach its end, or more
+time points than its limit.
+"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+from .tech import KIT
+
+NGSPICE_FAILURE = re.compile(r"error|aborted|timestep too small|singular matrix|"
+                             r"could not find|no such vector|not converge", re.I)
+
+
+class BenchError(Exception):
+    """A cell that could not be simulated or measured, or whose figures are not physical."""
+
+
+def subckt_ports(netlist_text: str) -> dict:
+    """Each .subckt of a netlist: name -> ports in order (names as written)."""
+    ports = {}
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            ports[words[1]] = [w for w in words[2:] if "=" not in w]
+    return ports
+
+
+def spiceinit(pdk_root: str) -> str:
+    """The run's .spiceinit: one thread, and the OSDI models that the kit's .spiceinit loads."""
+    kit_init = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not kit_init.is_file():
+        raise BenchError(f"no {kit_init}")
+    lines = ["set num_threads=1"]
+    for line in kit_init.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0] == "osdi":
+            path = words[1].strip().strip("'\"").replace("$PDK_ROOT", pdk_root).replace("$PDK", KIT)
+            if not Path(path).is_file():
+                raise BenchError(f"{kit_init} loads {path}, which does not exist")
+            lines.append(f"osdi {path}")
+    if len(lines) == 1:
+        raise BenchError(f"{kit_init} loads no OSDI model")
+    return "\n".join(lines) + "\n"
+
+
+def parse_echoes(text: str, prefix: str, names: list, max_points: int) -> dict:
+    """The values a run echoed as "PREFIX NAME VALUE": name -> float. Any ngspice error, a
+    garbled, non-finite, repeated, missing or unexpected value, no "PREFIX end" line, or a
+    "points" value over MAX_POINTS fails."""
+    result = re.compile(rf"^{re.escape(prefix)} (\S+) (\S+)\s*$")
+    bad = [line for line in text.splitlines()
+           if NGSPICE_FAILURE.search(line) and not line.startswith(prefix + " ")]
+    if bad:
+        raise BenchError(f"ngspice: {bad[0].strip()}")
+    values = {}
+    for line in text.splitlines():
+        if line.startswith(prefix):
+            hit = result.match(line)
+            if not hit:
+                raise BenchError(f"garbled ngspice output line: {line.strip()!r}")
+            name, word = hit.groups()
+            try:
+                value = float(word)
+            except ValueError:
+                raise BenchError(f"measure {name} is not a number: {word!r}") from None
+            if not math.isfinite(value):
+                raise BenchError(f"measure {name} is {word}")
+            if name in values:
+                raise BenchError(f"measure {name} printed twice")
+            values[name] = value
+    if "end" not in values:
+        raise BenchError("the ngspice run did not reach the end of its control block")
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise BenchError(f"no value for measure {', '.join(missing[:4])}"
+                         + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+    unknown = [n for n in values if n not in names and n != "end"]
+    if unknown:
+        raise BenchError(f"unexpected measure {', '.join(unknown)}")
+    if values["points"] > max_points:
+        raise BenchError(f"{values['points']:.0f} time points, over the limit {max_points}")
+    return values
+
+
+def print_each(bench: str, cells, lines_of) -> int:
+    """Print the lines that LINES_OF(cell) gives for each cell; a cell that raises BenchError
+    is one line on stderr. 1 when any cell failed, else 0."""
+    failed = 0
+    for cell in cells:
+        try:
+            lines = lines_of(cell)
+        except BenchError as e:
+            print(f"{bench}: {cell}: {e}", file=sys.stderr)
+            failed += 1
+            continue
+        print("\n".join(lines), flush=True)
+    return 1 if failed else 0

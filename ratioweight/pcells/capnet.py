@@ -1,0 +1,261 @@
+"""capnet: a weighted network of cap_cmim on one floating top node T.
+
+Plate Pi carries weight wi in units of the unit capacitor Cu: floor(wi) unit MIMs of
+side `unit`, and one half-unit MIM where wi has a half. Each plate is one Metal5 column
+holding its MIMs from the bottom up (whole units, then the half), MIM.b apart, with
+MIM.c of Metal5 round them; the columns stand side by side, M5.e apart. The top plates
+join through their Vmim on one TopMetal1 sheet, node T, which covers every MIM. Every
+MIM comes from the device cache (ratioweight.dev): Magic's cap_cmim at 2 um and up, the
+listed fallback of ratioweight/devices/ below that.
+
+    P0 P1 ... Pk-1   Metal5 plates, labelled in the enclosure ring under their first MIM
+    T                TopMetal1, the summing node
+
+footprint_budget() gives the cell's size from the rule values alone (R3 of the design
+review), before anything is drawn; tests/test_capnet.py holds the drawing to it.
+"""
+
+import math
+
+import klayout.db as db
+
+from .. import tech
+from ..place import layer, pin, rect
+
+RULES = tech.RULES
+GRID = 0.005                 # the kit's drawing grid, um; a MIM centred on it has even sides
+SIDE_STEP = 2 * GRID         # sides of a centred MIM are multiples of this
+WEIGHT_STEP = 0.5            # weights are whole units or halves
+MAX_PLATES = 64
+MAX_WEIGHT = 64
+
+
+class CapnetError(ValueError):
+    """Weights or a unit that capnet cannot draw."""
+
+
+def _on_grid(value: float, step: float) -> bool:
+    return abs(value / step - round(value / step)) < 1e-6
+
+
+def mim_ff(side: float, area_scale: float = 1.0) -> float:
+    """The kit's model capacitance of a square cap_cmim of SIDE um, in fF (tech.MIM_*)."""
+    return area_scale * tech.MIM_AREA_FF * side * side + tech.MIM_PERIMETER_FF * 4 * side
+
+
+def smallest_side() -> float:
+    """The smallest square MIM on the grid that MIM.a and MIM.f allow (1.15 um)."""
+    side = math.ceil(max(RULES["MIM.a"], math.sqrt(RULES["MIM.f"])) / SIDE_STEP - 1e-9) * SIDE_STEP
+    return round(side, 3)
+
+
+def smallest_unit() -> float:
+    """The smallest unit side whose capacitance is at least two of the smallest MIMs, so that
+    its half is drawable (review T4): 1.65 um."""
+    target = 2 * mim_ff(smallest_side())
+    side = smallest_side()
+    while mim_ff(side) < target - 1e-9:
+        side = round(side + SIDE_STEP, 3)
+    return side
+
+
+DEFAULT_UNIT = smallest_unit()
+DEFAULT_WEIGHTS = "1,1,1,1,1,1,1"
+
+
+def parse_weights(text) -> tuple[float, ...]:
+    """Weights "a,b,c..." in units: whole numbers or halves, none negative, one at least above 0."""
+    if not isinstance(text, str) or not text.strip():
+        raise CapnetError("capnet: weights are empty; give them as \"a,b,c...\" in units")
+    words = [w.strip() for w in text.split(",")]
+    if len(words) > MAX_PLATES:
+        raise CapnetError(f"capnet: {len(words)} weights; at most {MAX_PLATES} plates")
+    weights = []
+    for k, word in enumerate(words):
+        try:
+            value = float(word)
+        except ValueError:
+            raise CapnetError(f"capnet: weight {k} {word!r} in {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise CapnetError(f"capnet: weight {k} {word!r} is not a finite number")
+        if value < 0:
+            raise CapnetError(f"capnet: weight {k} is {word}; weights are not negative")
+        if value > MAX_WEIGHT:
+            raise CapnetError(f"capnet: weight {k} is {word}; at most {MAX_WEIGHT} units a plate")
+        if not _on_grid(value, WEIGHT_STEP):
+            raise CapnetError(f"capnet: weight {k} is {word}; weights are whole units or halves")
+        weights.append(round(value / WEIGHT_STEP) * WEIGHT_STEP)
+    if not any(weights):
+        raise CapnetError(f"capnet: weights {text!r} are all zero")
+    return tuple(weights)
+
+
+def parse_unit(text) -> float:
+    """The unit MIM's side in um ("1.65" or "1.65u"): on the grid, and large enough that its
+    half-unit MIM is drawable."""
+    word = str(text).strip()
+    if word.endswith("u"):
+        word = word[:-1]
+    try:
+        side = float(word)
+    except ValueError:
+        raise CapnetError(f"capnet: unit {text!r} is not a length in um") from None
+    if not math.isfinite(side) or side <= 0:
+        raise CapnetError(f"capnet: unit {text!r} is not a positive length")
+    if not _on_grid(side, SIDE_STEP):
+        raise CapnetError(f"capnet: unit {side} um is off the {SIDE_STEP} um step of a centred MIM")
+    if side < DEFAULT_UNIT - 1e-9:
+        raise CapnetError(f"capnet: unit {side} um is under {DEFAULT_UNIT} um, the least whose "
+                          f"half is a drawable MIM ({smallest_side()} um)")
+    return round(side, 3)
+
+
+def half_side(unit: float) -> float:
+    """Side of the half-unit MIM: on the grid, at least the smallest MIM, with the model
+    capacitance nearest half of the unit's."""
+    target = mim_ff(unit) / 2
+    side = smallest_side()
+    best = side
+    while side <= unit:
+        if abs(mim_ff(side) - target) < abs(mim_ff(best) - target) - 1e-12:
+            best = side
+        side = round(side + SIDE_STEP, 3)
+    return best
+
+
+def _column(weight: float, unit: float) -> list[float]:
+    """The MIM sides of one plate, bottom up: whole units, then the half."""
+    whole = int(weight)
+    sides = [unit] * whole
+    if weight - whole > 0:
+        sides.append(half_side(unit))
+    return sides
+
+
+def plan(weights, unit: float) -> dict:
+    """Where everything lies, in um, with the cell's lower left at the origin.
+
+    Returns {"columns": [{"x": centre, "plate": box, "mims": [(box)]}], "sheet": box,
+    "size": (w, h)}. An empty plate (weight 0) is a unit-wide Metal5 square with no MIM.
+    """
+    enc, space = RULES["MIM.c"], RULES["M5.e"]
+    columns = []
+    x = 0.0
+    for weight in weights:
+        sides = _column(weight, unit)
+        width = max(sides) if sides else unit
+        plate_w = width + 2 * enc
+        cx = round(x + plate_w / 2, 3)
+        mims, y = [], enc
+        for s in sides:
+            mims.append((round(cx - s / 2, 3), round(y, 3), round(cx + s / 2, 3), round(y + s, 3)))
+            y += s + RULES["MIM.b"]
+        top = (y - RULES["MIM.b"] + enc) if sides else (unit + 2 * enc)
+        columns.append({"x": cx, "plate": (round(x, 3), 0.0, round(x + plate_w, 3), round(top, 3)),
+                        "mims": mims})
+        x += plate_w + space
+    width = round(x - space, 3)
+    height = round(max(c["plate"][3] for c in columns), 3)
+    every = [m for c in columns for m in c["mims"]]
+    half_tm = RULES["TM1.a"] / 2
+    boxes = every + [((m[0] + m[2]) / 2 - half_tm, (m[1] + m[3]) / 2 - half_tm,
+                      (m[0] + m[2]) / 2 + half_tm, (m[1] + m[3]) / 2 + half_tm) for m in every]
+    # Across the whole width, so that the end plates lie under TopMetal1 as the inner ones do.
+    sheet = tuple(round(v, 3) for v in (0.0, min(b[1] for b in boxes),
+                                        width, max(b[3] for b in boxes)))
+    return {"columns": columns, "sheet": sheet, "size": (width, height)}
+
+
+def footprint_budget(weights, unit: float) -> tuple[float, float]:
+    """(width, height) in um of a capnet from the rule values alone: each plate a column of
+    its MIMs (MIM.b apart) in MIM.c of Metal5, columns M5.e apart; the TopMetal1 sheet
+    (TM1.a wide at least) lies inside."""
+    enc, gap, mim_space = RULES["MIM.c"], RULES["M5.e"], RULES["MIM.b"]
+    half = half_side(unit)
+    width = height = 0.0
+    for weight in weights:
+        whole, has_half = int(weight), weight != int(weight)
+        column_w = max((unit if whole or not has_half else half) + 2 * enc, RULES["TM1.a"])
+        if weight == 0:
+            column_h = unit + 2 * enc
+        else:
+            count = whole + has_half
+            column_h = whole * unit + has_half * half + (count - 1) * mim_space + 2 * enc
+        width += column_w + gap
+        height = max(height, column_h)
+    return round(width - gap, 3), round(height, 3)
+
+
+def _mim_shapes(side: float) -> dict[str, db.Region]:
+    """MIM, Vmim, Metal5 and TopMetal1 of one cached cap_cmim, centred on the origin."""
+    from .. import dev   # here, so that `python -m ratioweight.dev` finds it not yet loaded
+
+    path = dev.device("cap_cmim", w=side, l=side)
+    src = db.Layout()
+    src.read(str(path))
+    top = src.top_cell()
+    regions = {}
+    for name in ("MIM", "Vmim", "Metal5", "TopMetal1"):
+        li = src.find_layer(*tech.LAYERS[name])
+        region = db.Region()       # a copy: the source layout goes when this returns
+        if li is not None:
+            for it in top.begin_shapes_rec(li).each():
+                if not it.shape().is_text():
+                    region.insert(it.shape().polygon.transformed(it.trans()))
+        region.merge()
+        if region.is_empty():
+            raise CapnetError(f"capnet: cached cap_cmim {path} has no {name}")
+        regions[name] = region
+    box = regions["MIM"].bbox()
+    if box.center() != db.Point(0, 0):
+        shift = db.Trans(-box.center().x, -box.center().y)
+        regions = {k: r.transformed(shift) for k, r in regions.items()}
+    return regions
+
+
+def draw(cell: db.Cell, weights: str, unit: str) -> None:
+    """Draw capnet of WEIGHTS (string) and UNIT (side in um) into CELL (empty, dbu 0.001)."""
+    values = parse_weights(weights)
+    side = parse_unit(unit)
+    layout = cell.layout()
+    dbu = layout.dbu
+    layout_plan = plan(values, side)
+    devices = {}
+    for k, column in enumerate(layout_plan["columns"]):
+        rect(cell, "Metal5", *column["plate"])
+        for box in column["mims"]:
+            s = round(box[2] - box[0], 3)
+            if s not in devices:
+                devices[s] = _mim_shapes(s)
+            move = db.Trans(round((box[0] + box[2]) / 2 / dbu), round((box[1] + box[3]) / 2 / dbu))
+            for name, region in devices[s].items():
+                cell.shapes(layer(layout, name)).insert(region.transformed(move))
+        x1, y1, x2, _ = column["plate"]
+        pin(cell, f"P{k}", (x1, y1, x2, round(y1 + RULES["MIM.c"], 3)), metal="Metal5")
+    sheet = layout_plan["sheet"]
+    rect(cell, "TopMetal1", *sheet)
+    pin(cell, "T", sheet, metal="TopMetal1")
+    width, height = layout_plan["size"]
+    rect(cell, "prBoundary", 0, 0, width, height)
+
+
+class Capnet(db.PCellDeclarationHelper):
+    """capnet: plates P0.. on Metal5 with the given weights, top node T on TopMetal1."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("weights", self.TypeString, "Weights in units, \"a,b,c...\" (halves allowed)",
+                   default=DEFAULT_WEIGHTS)
+        self.param("unit", self.TypeString, "Side of the unit MIM (um)", default=f"{DEFAULT_UNIT:g}")
+
+    @staticmethod
+    def validate(params: dict) -> None:
+        """CapnetError (a ValueError) for weights or a unit that capnet cannot draw."""
+        parse_weights(params.get("weights"))
+        parse_unit(params.get("unit"))
+
+    def display_text_impl(self):
+        return f"capnet({self.weights}; {self.unit} um)"
+
+    def produce_impl(self):
+        draw(self.cell, str(self.weights), str(self.unit))

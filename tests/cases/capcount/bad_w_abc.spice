@@ -1,0 +1,5 @@
+* Garbled: X1's w is not a number.
+.subckt capnet P0 P1 T
+X0 T P0 cap_cmim l=1.65u w=1.65u
+X1 T P1 cap_cmim l=1.65u w=abc
+.ends capnet

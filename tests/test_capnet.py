@@ -1,0 +1,194 @@
+"""capnet: weights and unit parsed or refused, the footprint budget against hand arithmetic,
+and the drawn cell held to that budget and to its structure (one Metal5 plate a plate net,
+one TopMetal1 node over every MIM)."""
+
+import math
+
+import klayout.db as db
+import pytest
+
+import ratioweight
+from ratioweight import catalogue, dev, tech
+from ratioweight.pcells import capnet
+
+
+def draw(weights, unit=f"{capnet.DEFAULT_UNIT:g}"):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("capnet")
+    capnet.draw(cell, weights, unit)
+    return layout, cell
+
+
+def region(layout, cell, name):
+    index = layout.find_layer(*tech.LAYERS[name])
+    found = db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+    return found.merged()
+
+
+def labels(layout, cell, name):
+    index = layout.find_layer(*tech.LAYERS[name])
+    return {s.text.string: s.text.trans.disp.to_p() for s in cell.shapes(index).each(db.Shapes.STexts)}
+
+
+# ---------------------------------------------------------------- parameters
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("   ", "empty"),
+    (None, "empty"),
+    ("1,,1", "is not a number"),
+    ("1;1", "is not a number"),
+    ("a,b", "is not a number"),
+    ("1,-1", "not negative"),
+    ("-0.5", "not negative"),
+    ("1.3", "whole units or halves"),
+    ("nan", "finite"),
+    ("inf", "finite"),
+    ("0,0", "all zero"),
+    ("64.5", "at most 64"),
+    (",".join(["1"] * 65), "at most 64 plates"),
+])
+def test_bad_weights_are_a_clear_error(text, message):
+    with pytest.raises(capnet.CapnetError, match=message):
+        capnet.parse_weights(text)
+
+
+def test_weights_parsed():
+    assert capnet.parse_weights(" 1, 2.5 ,0,64 ") == (1.0, 2.5, 0.0, 64.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1.64", "under 1.65"),          # just under the least unit
+    ("1.655", "off the 0.01"),       # off the step of a centred MIM
+    ("abc", "not a length"),
+    ("-2", "not a positive"),
+    ("0", "not a positive"),
+])
+def test_bad_unit_is_a_clear_error(text, message):
+    with pytest.raises(capnet.CapnetError, match=message):
+        capnet.parse_unit(text)
+
+
+def test_unit_takes_um_with_or_without_u():
+    assert capnet.parse_unit("1.65") == capnet.parse_unit("1.65u") == 1.65
+
+
+def test_create_cell_refuses_bad_weights_before_drawing():
+    layout = db.Layout()
+    with pytest.raises(ValueError, match="not negative"):
+        ratioweight.create_cell(layout, "capnet", {"weights": "1,-1"})
+    with pytest.raises(ValueError, match="under 1.65"):
+        ratioweight.create_cell(layout, "capnet", {"unit": "1.2"})
+
+
+# ---------------------------------------------------------------- sizes by hand
+
+def test_smallest_mim_and_unit_by_hand():
+    """1.14 um (MIM.a) squared is 1.2996 um2, under MIM.f 1.30: the least square is 1.15 um,
+    2.16775 fF (1.5 fF/um2 x 1.3225 + 0.04 fF/um x 4.6). Twice that is 4.3355 fF: 1.64 um
+    gives 4.2968 fF, 1.65 um gives 4.34775 fF."""
+    assert capnet.smallest_side() == 1.15
+    assert capnet.mim_ff(1.15) == pytest.approx(2.16775)
+    assert capnet.mim_ff(1.64) == pytest.approx(4.2968)
+    assert capnet.mim_ff(1.65) == pytest.approx(4.34775)
+    assert capnet.smallest_unit() == 1.65
+    assert capnet.mim_ff(1.65, area_scale=1.1) == pytest.approx(1.65 * 2.7225 + 0.264)
+
+
+def test_half_unit_by_hand():
+    """Half of 1.65 um's 4.34775 fF is 2.1739: 1.15 um (2.16775) is nearer than 1.16 um
+    (2.2040). Half of 2.0 um's 6.32 fF is 3.16: 1.40 um (3.164) beats 1.39 um (3.1206)."""
+    assert capnet.half_side(1.65) == 1.15
+    assert capnet.half_side(2.0) == 1.40
+
+
+def test_budget_by_hand_shared_network():
+    """Seven plates of one 1.65 um unit: each column 1.65 + 2 x 0.60 (MIM.c) = 2.85 um wide,
+    six gaps of 0.24 (M5.e): 7 x 2.85 + 6 x 0.24 = 21.39 um; height 2.85 um."""
+    assert capnet.footprint_budget(capnet.parse_weights("1,1,1,1,1,1,1"), 1.65) == (21.39, 2.85)
+
+
+def test_budget_by_hand_threshold_network_at_2um():
+    """Plates 5.5 and 1.5 units of 2.0 um, half 1.40 um: column 0 holds five units and the
+    half, 5 x 2.0 + 1.40 + 5 x 0.60 (MIM.b) + 2 x 0.60 = 15.6 um high; column 1 one unit and
+    the half, 2.0 + 1.40 + 0.60 + 1.20 = 5.2 um; both 2.0 + 1.20 = 3.2 um wide, 0.24 apart."""
+    assert capnet.footprint_budget(capnet.parse_weights("5.5,1.5"), 2.0) == (6.64, 15.6)
+
+
+def test_budget_half_alone_and_empty_plate():
+    """A half alone: 1.15 + 1.20 = 2.35 um wide (above TM1.a 1.64), 2.35 high; an empty plate
+    is a unit square of Metal5, 2.85 um."""
+    assert capnet.footprint_budget((0.5,), 1.65) == (2.35, 2.35)
+    assert capnet.footprint_budget((0.5, 0.0), 1.65) == (round(2.35 + 0.24 + 2.85, 3), 2.85)
+
+
+# ---------------------------------------------------------------- the drawing
+
+@pytest.mark.parametrize("weights, unit", [
+    ("1,1,1,1,1,1,1", "1.65"),
+    ("5.5,1.5", "1.65"),
+    ("0.5,3", "1.65"),
+    ("2,0,1", "1.65"),
+    ("1.5,2", "2.0"),
+])
+def test_drawn_footprint_is_the_budget(weights, unit):
+    layout, cell = draw(weights, unit)
+    box = cell.dbbox()
+    width, height = capnet.footprint_budget(capnet.parse_weights(weights), float(unit))
+    assert (box.left, box.bottom) == (0, 0)
+    assert (round(box.width(), 3), round(box.height(), 3)) == (width, height)
+    boundary = region(layout, cell, "prBoundary").bbox()
+    assert boundary == cell.bbox()
+
+
+@pytest.mark.parametrize("weights", ["1,1,1,1,1,1,1", "5.5,1.5", "0.5,2,2,2"])
+def test_one_plate_a_net_and_one_top_node(weights):
+    values = capnet.parse_weights(weights)
+    layout, cell = draw(weights)
+    metal5 = region(layout, cell, "Metal5")
+    plates = labels(layout, cell, "Metal5.text")
+    assert sorted(plates) == sorted(f"P{k}" for k in range(len(values)))
+    assert metal5.count() == len(values)
+    for name, point in plates.items():
+        touched = [p for p in metal5.each() if p.inside(point)]
+        assert len(touched) == 1, name
+    top = region(layout, cell, "TopMetal1")
+    assert top.count() == 1
+    assert list(labels(layout, cell, "TopMetal1.text")) == ["T"]
+    mims = region(layout, cell, "MIM")
+    expected = sum(math.ceil(w) for w in values)
+    assert mims.count() == expected
+    assert (mims - top).is_empty()                       # T covers every MIM
+    assert (region(layout, cell, "Vmim") - mims).is_empty()
+    assert (mims - metal5).is_empty()                    # every MIM on a plate
+
+
+def test_each_plate_holds_its_weight():
+    """Plate k's MIM area is its weight in unit areas, a half as the half-unit MIM."""
+    values = capnet.parse_weights("1,2.5,0.5,0")
+    layout, cell = draw("1,2.5,0.5,0")
+    metal5 = list(region(layout, cell, "Metal5").each())
+    mims = region(layout, cell, "MIM")
+    plates = labels(layout, cell, "Metal5.text")
+    unit, half = capnet.DEFAULT_UNIT, capnet.half_side(capnet.DEFAULT_UNIT)
+    for k, weight in enumerate(values):
+        plate = next(p for p in metal5 if p.inside(plates[f"P{k}"]))
+        area = (mims & db.Region(plate)).area() * tech.DBU ** 2
+        whole = int(weight)
+        assert area == pytest.approx(whole * unit ** 2 + (weight - whole) * 2 * half ** 2), k
+
+
+def test_mims_come_from_the_device_cache():
+    """At 2 um Magic's generator draws the unit; under it the listed fallback does."""
+    assert dev.make("cap_cmim", {"w": 2.0, "l": 2.0}).status == "magic"
+    small = dev.make("cap_cmim", {"w": 1.65, "l": 1.65})
+    assert small.status == "fallback" and "under 2.0 um" in small.reason
+
+
+def test_catalogue_capnet_is_the_shared_network():
+    """The library's capnet carries the (7,3) counter's input weights from minnick.py."""
+    entry = catalogue.lookup("capnet")
+    assert entry["params"]["weights"] == "1,1,1,1,1,1,1"
+    assert not entry["row"] and not entry["function"]
+    assert list(entry["ports"]) == [f"P{k}" for k in range(7)] + ["T"]

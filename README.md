@@ -40,11 +40,20 @@ for `klayout -zz`; `make deps` installs it into python3):
 
     import ratioweight                       # registers the PCell library "ratioweight"
     ratioweight.create_cell(ly, "mux2", {"drive": "1"})
+    ratioweight.create_cell(ly, "capnet", {"weights": "5.5,1.5", "unit": "1.65"})
 
-`ratioweight.create_cell` raises ValueError for an unknown PCell, an unknown parameter or a
-drive that is not drawn (today mux2 draws drive "1", ebufn drive "2"). KLayout's own
-`ly.create_cell("mux2", "ratioweight", {...})` works too, but turns such an error into an
-empty cell and a printed ERROR line; its PCell dialog offers only the drawn drives.
+`ratioweight.create_cell` raises ValueError for an unknown PCell, an unknown parameter, a
+drive that is not drawn (today mux2 draws drive "1", ebufn drive "2") or capnet weights
+or a unit that capnet cannot draw. KLayout's own `ly.create_cell("mux2", "ratioweight",
+{...})` works too, but turns such an error into an empty cell and a printed ERROR line; its
+PCell dialog offers only the drawn drives.
+
+capnet is a weighted network of cap_cmim on one floating top node T (TopMetal1), plates
+P0.. on Metal5: `weights` "a,b,c..." in units (whole units or halves), `unit` the side of
+the unit MIM in um (1.65, the least whose half is a drawable MIM, by default). Each MIM
+comes from the device cache, Magic's generator at 2 um and up. `ratioweight.minnick`
+derives the (7,3) and (15,4) Minnick counters and their capacitor tables; the library's
+capnet is the (7,3) counter's shared input network.
 
 LEF abstracts (`python -m ratioweight.lef`, `make lef`) carry the kit's antenna statements,
 measured on the layout: `ANTENNAGATEAREA` (GatPoly over Activ on the pin's net, under
@@ -61,9 +70,10 @@ net stop the writer as a short.
 | `make lef` | `build/lef/CELL.lef`; `make lef-commit` copies them to `lef/` |
 | `make drc`, `make lvs` | `signoff run signoff/ratioweight.toml --only drc,abutment` / `--only lvs` |
 | `make pex` | `signoff extract signoff/ratioweight.toml`: `build/extracted/CELL.spice` |
-| `make lib` | `signoff extract`, then ngspice characterisation at `CORNERS` (`build/char/CORNER/CELL.json`), `build/lib/ratioweight_CORNER.lib`, and the Verilog models with specify delays from the `VERILOG_CORNER` library (`build/verilog/CELL.v`); `make lib-commit` copies them to `lib/` and `cells/` |
+| `make lib` | `signoff extract`, then ngspice characterisation of the cells with logic (not capnet) at `CORNERS` (`build/char/CORNER/CELL.json`), `build/lib/ratioweight_CORNER.lib`, and the Verilog models with specify delays from the `VERILOG_CORNER` library (`build/verilog/CELL.v`); `make lib-commit` copies them to `lib/` and `cells/` |
 | `make block` | the colbus block from the row cells' views in `build/` (run `make cells lef lib` first; a missing view stops it before the flow): Yosys elaborates `block/colbus.v`, OpenROAD-flow-scripts places and routes it (`build/block/`), OpenSTA times it at each corner; `build/block/block.md`, which `make block-commit` copies to `doc/block.md` |
 | `make signoff` | `signoff run signoff/ratioweight.toml`, whole |
+| `make study` | doc/study.md from `python -m ratioweight.study`: minnick.py's table and the capnet_coupling figures of the last `signoff run` (in `build/signoff/`) |
 | `make test` | pytest, then `signoff run` whole |
 | `make clean` | removes `build/` |
 
@@ -74,14 +84,18 @@ Variables, each with its default at the top of the Makefile: `PYTHON`, `KLAYOUT`
 
 ## Folders
 
-    ratioweight/      the package: tech.py, template.py, dev.py, pcells/, catalogue.py, lef.py,
-                      char/ (ngspice characterisation, Liberty and Verilog writers)
+    ratioweight/      the package: tech.py, template.py, dev.py, pcells/ (mux, tristate, capnet),
+                      catalogue.py, lef.py, minnick.py (the Minnick counters and their
+                      capacitor tables), study.py (doc/study.md), char/ (ngspice
+                      characterisation, Liberty and Verilog writers)
     scripts/          make_cell.py (the KLayout entry), make_lef.py
     cells/            schematics (CELL.spice, by hand) and Verilog models (CELL.v, generated
-                      by ratioweight/char/verilog.py from the typ Liberty)
-    lib/              committed Liberty, ratioweight_typ.lib and ratioweight_slow.lib
-    benches/          vs_kit.py (sign-off's [[bench]] vs_kit), drive.py (output current beside
-                      the kit's cell)
+                      by ratioweight/char/verilog.py from the typ Liberty; none for capnet)
+    lib/              committed Liberty, ratioweight_typ.lib and ratioweight_slow.lib (the
+                      cells with logic)
+    benches/          sign-off's command benches: vs_kit.py, capnet_coupling.py (each plate's
+                      coupling to T against its weight), capcount.py (MIM devices merged by
+                      net pair, drawn units); drive.py (output current beside the kit's cell)
     lef/              committed LEF abstracts, compared by sign-off with build/lef/
     block/            the colbus block: colbus.v (structural), colbus.sdc, config.mk for
                       OpenROAD-flow-scripts, make_tracks.tcl, pdn.tcl, keep.tcl, and the
@@ -89,9 +103,11 @@ Variables, each with its default at the top of the Makefile: `PYTHON`, `KLAYOUT`
     signoff/          ratioweight.toml, the locked ratioweight.limits.toml, pending
     tests/            pytest; tests/cases (inputs we wrote), tests/fixtures (files taken from
                       elsewhere; none yet), tests/faults (planted bugs for sign-off's faults)
-    doc/              template.md, cells.md, block.md, budget.md, vs_kit.md, design_review.rst
+    doc/              template.md, cells.md, study.md (generated), block.md, budget.md,
+                      vs_kit.md, design_review.rst
     .ci/run           CI: install, cells, lef, lib, block, then `make test`, each stage timed
     build/            everything built; never committed
 
 `doc/design_review.rst` is the design review's table: each finding's failing case,
-severity, fix and the test or run that holds it (R1 to R10, S1 to S5, C1 to C4, W1 to W6).
+severity, fix and the test or run that holds it (R1 to R10, S1 to S5, T1 to T4, C1 to C4,
+W1 to W8).
