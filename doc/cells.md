@@ -8,6 +8,9 @@ on the tree of commit f076d2f; areas are outlines, width x 3.78 um.
 | mux2_x1 | 8 | 14.5152 | sg13g2_mux2_1 | 18.144 | 0.80 | 12 | 5.093 |
 | ebufn_x2 | 8 | 14.5152 | sg13g2_ebufn_2 | 18.144 | 0.80 | 12 | 4.469 |
 
+capnet, a leaf cell (row = false) with no kit cell beside it, is 21.39 x 2.85 um, 60.962
+um2, seven cap_cmim (its section below, on the tree of commit 4e9d6cb).
+
 
 ## mux2_x1
 
@@ -84,6 +87,53 @@ logic at typ and slow pass. The spec row ebufn_x2_area is open on signoff/pendin
 'tool:' row for the same reason as mux2_x1_area; `python -m ratioweight.area` stands in
 (14.5152 um2 against 18.144). The fault ebufn_polarity (tests/faults/ebufn_polarity.patch)
 swaps the enables in layout and schematic alike; lvs still matches and logic fails on it.
+
+## capnet
+
+The (7,3) counter's shared input network (architecture section 7): seven plates P0..P6,
+one unit each, on one floating top node T. The weights come from ratioweight/minnick.py
+(the I1 network of the capacitor table), never typed in. Every MIM is a cap_cmim of the
+device cache: at the library's unit of 1.65 um it is the listed fallback of
+ratioweight/devices/ (Magic's generator clamps cap_cmim under 2 um); at 2 um and up it is
+Magic's own. 1.65 um is the least unit whose half is a drawable MIM (1.15 um square, MIM.a
+1.14 um and MIM.f 1.30 um2 on the 0.01 um step of a centred MIM), so that every capnet of
+the counter can share it (review T4): 4.3477 fF by the kit's model at typ.
+
+Each plate is one Metal5 column of its MIMs (MIM.b 0.60 um apart, MIM.c 0.60 um of Metal5
+round them, columns M5.e 0.24 um apart), pins on Metal5 labelled in the ring under the
+first MIM; T is one TopMetal1 sheet over every MIM and across the whole width, so that the
+end plates lie under TopMetal1 as the inner ones do. The PCell takes weights in whole units
+or halves (a half is one half-area MIM), an empty plate as a unit square of bare Metal5,
+and refuses an empty, negative or garbled weight string (tests/test_capnet.py). Its
+footprint budget, `capnet.footprint_budget`, is that arithmetic from tech.py's rule values;
+the tests hold every drawing to it: 21.39 x 2.85 um, 60.962 um2 for the library's capnet.
+
+LEF: CLASS BLOCK, pins P0..P6 on Metal5 (INPUT) and T on TopMetal1 (INOUT).
+
+Sign-off (`signoff run signoff/ratioweight.toml`, whole, on the tree of commit 4e9d6cb):
+drc, lvs (7 cap_cmim, 8 ports), pex (wiring 8.324 fF), lef, original pass. capnet has no
+logic; the bench capnet_coupling (benches/capnet_coupling.py) stands in for logic and arcs:
+it simulates sign-off's extraction of capnet at each corner and gives each plate's coupling
+to T, the realised unit, T's node capacitance and sum_error_units, the largest shift of the
+weighted sum over all input vectors from the weights, in units. The spec row
+capnet_coupling bounds that at 0.025 units (a twentieth of the half-unit margin; the reason
+is in doc/study.md, section 4):
+
+| corner | unit_ff | node_ff | sum_error_units | plate_error_pct | P0 .. P6 (fF) |
+|---|---|---|---|---|---|
+| typ | 4.5590 | 33.5839 | 0.00240 | 0.120 | 4.5535, 4.5609, 4.5612, 4.5612, 4.5612, 4.5612, 4.5535 |
+| slow | 4.9692 | 36.4554 | 0.00220 | 0.110 | 4.9637, 4.9711, 4.9715, 4.9715, 4.9715, 4.9715, 4.9637 |
+
+The end plates P0 and P6 couple 0.0077 fF less wiring to T than the inner ones. Against a
+hand calculation (the kit's model, 1.5 fF/um2 x 1.65^2 + 0.04 fF/um x 6.6, plus the
+extraction's 0.2055 fF of wiring), P0 is 4.5533 fF at typ; tests/test_capnet_coupling.py
+holds the bench to it within 0.5 % at typ and slow.
+
+capcount (benches/capcount.py) counts 7 devices and 7 units in capnet; the locked row
+cnt73_capacitors reads cnt73's count and stays open until cnt73 is drawn. The fault
+capnet_unit_moved (tests/faults/capnet_unit_moved.patch) moves one unit from P1 to P0 in
+the catalogue's weights and in the schematic alike; lvs still matches and the coupling row
+fails on it (0.9484 at typ, 0.9526 at slow units).
 
 ## Liberty
 
