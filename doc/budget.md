@@ -23,26 +23,29 @@ more cells are added.
 
 ## Last measured split
 
-Run: `.ci/run` on a clean clone of commit f076d2f with shared/ beside it, `taskset -c 0,1`
+Run: `.ci/run` on a clean clone of commit 1d1435e with shared/ beside it, `taskset -c 0,1`
 (2 of the host's 8 cores), empty environment but PATH, PDK_ROOT and PYTHON_EXE; times from
-`build/ci-times.txt`. Two cells (mux2_x1, ebufn_x2) in the library, and the colbus block.
+`build/ci-times.txt`. Three cells (mux2_x1, ebufn_x2 and the leaf capnet) in the library,
+and the colbus block.
 
 | stage | what runs | time | cores |
 |---|---|---|---|
-| install | tool checks, `make deps` | 12 s | 2 |
-| cells | `make cells`: make_cell.py per cell, device report | 8 s | 2 |
-| lef | `make lef` | 4 s | 2 |
-| lib | `make lib`: `signoff extract`, characterisation of both cells at typ and slow (46.3 s, as `python -m ratioweight.char` prints it), Liberty, Verilog | 54 s | 2 |
-| block | `make block`: Yosys elaboration and checks, OpenROAD-flow-scripts with NUM_CORES 2 (90 s, of which its steps 35 s; peak memory of a step 596 MB), OpenSTA at typ and slow, the size | 93 s | 2 |
-| pytest | `python3 -m pytest -q tests`, 584 tests (in `make test`) | 100 s | 2 |
-| signoff | `signoff run signoff/ratioweight.toml`, whole, faults included (in `make test`) | 90 s | 2 |
-| total | `.ci/run`, wall (the sum of the stages) | 372 s | 2 |
+| install | tool checks, `make deps` | 15 s | 2 |
+| cells | `make cells`: make_cell.py per cell, device report | 13 s | 2 |
+| lef | `make lef` | 7 s | 2 |
+| lib | `make lib`: `signoff extract`, characterisation of mux2_x1 and ebufn_x2 at typ and slow (51.5 s, as `python -m ratioweight.char` prints it; capnet has no logic and is not characterised), Liberty, Verilog | 60 s | 2 |
+| block | `make block`: Yosys elaboration and checks, OpenROAD-flow-scripts with NUM_CORES 2 (89 s), OpenSTA at typ and slow, the size | 94 s | 2 |
+| pytest | `python3 -m pytest -q tests`, 794 tests (in `make test`) | 116 s | 2 |
+| signoff | `signoff run signoff/ratioweight.toml`, whole, faults included (in `make test`) | 88 s | 2 |
+| total | `.ci/run`, wall (the sum of the stages) | 407 s | 2 |
 
-Characterisation of the row cells (mux2_x1, ebufn_x2) at two corners took 46.3 s of its
-10-minute budget on 2 cores: 28 ngspice processes, 2 workers. The block took 93 s of its
-10 minutes; no step of its flow took more than 596 MB of its 8 GB.
+Characterisation of the row cells at two corners took 51.5 s of its 10-minute budget on 2
+cores. The block took 94 s of its 10 minutes.
 
-Of sign-off's 90 s, routed took 73 s (the block's KLayout DRC and LVS), arcs 73 s, logic
-62 s, abutment 59 s, spec 57 s and drc 43 s, run side by side; the two faults took 16 s;
-the rest is under 3 s each. The run before it, of commit c2ecc18, had no block: its
-sign-off took 55 s.
+In the 2-core run, sign-off printed 25 s for its three faults (mux_swapped, ebufn_polarity
+and capnet_unit_moved). In a whole `signoff run` of commit 4e9d6cb on 8 cores it printed 15 s
+for the faults and 25 s for the spec group, with the benches vs_kit, capnet_coupling and
+capcount at both corners; those two are not 2-core figures.
+
+The run before, of commit f076d2f (two cells, no capnet), took 372 s: pytest 100 s with 584
+tests, signoff 90 s.
