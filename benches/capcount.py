@@ -33,25 +33,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))   # the package, as a script
 
 from ratioweight.benchio import BenchError, print_each  # noqa: E402
+from ratioweight.dev import InputError, length_um  # noqa: E402
 
 DEFAULT_CELLS = ("capnet", "cnt73")
 LOCKED_CELL = "cnt73"   # the cell whose count the locked row cnt73_capacitors reads
 DEVICE = "cap_cmim"
-
-# SPICE scale factors; "meg" and "mil" before "m".
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
-         "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$")
-
-
-def spice_number(word: str) -> float:
-    """A SPICE number with its scale suffix (1.65u, 1.65e-6, 1650n) as a float."""
-    hit = NUMBER.match(word.strip().lower())
-    if not hit:
-        raise ValueError(f"not a SPICE number: {word!r}")
-    mantissa, scale = hit.groups()
-    return float(mantissa) * SCALE.get(scale, 1.0)
-
 
 def natural_key(text: str) -> list:
     """Sort key that orders P2 before P10, letters without regard to case."""
@@ -133,21 +119,21 @@ def cap_instance(number: int, words: list) -> tuple:
         if key not in params:
             raise BenchError(f"{where}: {DEVICE} without {key}=")
         try:
-            size[key] = spice_number(params[key])
-        except ValueError:
+            size[key] = length_um(key, params[key].lower())   # um, read as dev.py reads lengths
+        except InputError:
             raise BenchError(f"{where}: {key}={params[key]} is not a number") from None
         if not size[key] > 0:
             raise BenchError(f"{where}: {key}={params[key]} is not positive")
     units = 1
     if "m" in params:
         try:
-            m = spice_number(params["m"])
+            m = float(params["m"])
         except ValueError:
             m = None
         if m is None or m != int(m) or m < 1:
             raise BenchError(f"{where}: m={params['m']} is not a positive integer")
         units = int(m)
-    area_um2 = size["w"] * 1e6 * size["l"] * 1e6 * units
+    area_um2 = size["w"] * size["l"] * units
     return words[0], nets[0], nets[1], units, area_um2
 
 

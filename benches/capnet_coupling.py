@@ -30,16 +30,15 @@ Exit 0 only when the cell was simulated and measured; otherwise one line on stde
 """
 
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))          # the package, when run as a script from anywhere
 
-from ratioweight.benchio import BenchError, parse_echoes, spiceinit, subckt_ports  # noqa: E402,F401
+from ratioweight.benchio import (BenchError, parse_echoes, run_ngspice,  # noqa: E402,F401
+                                 signoff_env, spiceinit, subckt_ports)
 from ratioweight.minnick import input_weights  # noqa: E402
 
 WINDOW_PS = 200.0       # one window: a plate (or T) steps up, then returns to 0, ps
@@ -168,27 +167,11 @@ def run_cell(cell: str, env: dict, ports: dict, tmax_ps: float = TMAX_PS) -> tup
     weights = WEIGHTS[cell]()
     check_ports(cell, ports[cell], weights)
     vdd = float(env["SIGNOFF_VDD"])
-    folder = Path(env["SIGNOFF_DIR"]) / cell
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(env["PDK_ROOT"]))
-    (folder / "capnet_coupling.sp").write_text(
-        deck(cell, ports[cell], len(weights), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-             vdd, tmax_ps))
-    try:
-        done = subprocess.run(["ngspice", "-b", "capnet_coupling.sp"], cwd=folder,
-                              capture_output=True, text=True,
-                              env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    text = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(text)
-    try:
-        values = parse_results(text, measure_names(len(weights)))
-        if done.returncode != 0:
-            raise BenchError(f"ngspice exited {done.returncode}")
-        couplings, node_ff = capacitances(values, len(weights), vdd)
-    except BenchError as e:
-        raise BenchError(f"{e}; see {folder / 'ngspice.log'}") from None
+    values = run_ngspice(Path(env["SIGNOFF_DIR"]) / cell, "capnet_coupling.sp",
+                         deck(cell, ports[cell], len(weights), env["SIGNOFF_HEADER"],
+                              env["SIGNOFF_NETLIST"], vdd, tmax_ps),
+                         env["PDK_ROOT"], "capnet_coupling", measure_names(len(weights)), MAX_POINTS)
+    couplings, node_ff = capacitances(values, len(weights), vdd)
     return weights, couplings, node_ff
 
 
@@ -221,21 +204,10 @@ def main(argv=None) -> int:
               file=sys.stderr)
         return 2
     cell = args[0] if args else "capnet"
-    env = {k: os.environ.get(k, "") for k in
-           ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
-            "PDK_ROOT")}
-    unset = [k for k, v in env.items() if not v]
-    if unset:
-        print(f"capnet_coupling: {', '.join(unset)} not set "
-              "(run by `signoff run` or `signoff sim`)", file=sys.stderr)
-        return 2
     try:
-        vdd = float(env["SIGNOFF_VDD"])
-        if not (math.isfinite(vdd) and vdd > 0):
-            raise ValueError(f"SIGNOFF_VDD {env['SIGNOFF_VDD']!r} is not a positive voltage")
-        ports = subckt_ports(Path(env["SIGNOFF_NETLIST"]).read_text())
-        Path(env["SIGNOFF_HEADER"]).read_text()
-    except (OSError, ValueError) as e:
+        env, ports = signoff_env(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                  "SIGNOFF_CORNER", "SIGNOFF_VDD", "PDK_ROOT"))
+    except BenchError as e:
         print(f"capnet_coupling: {e}", file=sys.stderr)
         return 2
     try:

@@ -28,15 +28,13 @@ Exit 0 only when every pair asked for was simulated and measured; otherwise the 
 that were print their figures, and each failure is one line on stderr.
 """
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))   # the package, as a script
 
 from ratioweight.benchio import (BenchError, parse_echoes, print_each,  # noqa: E402,F401
-                                 spiceinit, subckt_ports)
+                                 run_ngspice, signoff_env, spiceinit, subckt_ports)
 
 # Our cell -> the kit's cell of the same function.
 PAIRS = {"mux2_x1": "sg13g2_mux2_1", "ebufn_x2": "sg13g2_ebufn_2"}
@@ -225,25 +223,10 @@ def run_pair(cell: str, env: dict, ports: dict) -> dict:
                              "the cell list of [[bench]] vs_kit in signoff/ratioweight.toml"
                              + (" once it is drawn" if name == cell else ""))
     vdd = float(env["SIGNOFF_VDD"])
-    folder = Path(env["SIGNOFF_DIR"]) / cell
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(env["PDK_ROOT"]))
-    (folder / "vs_kit.sp").write_text(
-        deck(cell, kit_cell, ports, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd))
-    try:
-        done = subprocess.run(["ngspice", "-b", "vs_kit.sp"], cwd=folder, capture_output=True,
-                              text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    text = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(text)
-    try:
-        values = parse_results(text, measure_names(cell))
-        if done.returncode != 0:
-            raise BenchError(f"ngspice exited {done.returncode}")
-        return figures(cell, values, vdd)
-    except BenchError as e:
-        raise BenchError(f"{e}; see {folder / 'ngspice.log'}") from None
+    values = run_ngspice(Path(env["SIGNOFF_DIR"]) / cell, "vs_kit.sp",
+                         deck(cell, kit_cell, ports, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd),
+                         env["PDK_ROOT"], "vs_kit", measure_names(cell), MAX_POINTS)
+    return figures(cell, values, vdd)
 
 
 def report(cell: str, result: dict) -> list:
@@ -269,18 +252,10 @@ def main(argv=None) -> int:
     if unknown:
         print(f"vs_kit: no pair for {', '.join(unknown)}; pairs: {', '.join(PAIRS)}", file=sys.stderr)
         return 2
-    env = {k: os.environ.get(k, "") for k in
-           ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT")}
-    unset = [k for k, v in env.items() if not v]
-    if unset:
-        print(f"vs_kit: {', '.join(unset)} not set (run by `signoff run` or `signoff sim`)",
-              file=sys.stderr)
-        return 2
     try:
-        float(env["SIGNOFF_VDD"])
-        ports = subckt_ports(Path(env["SIGNOFF_NETLIST"]).read_text())
-        Path(env["SIGNOFF_HEADER"]).read_text()
-    except (OSError, ValueError) as e:
+        env, ports = signoff_env(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                  "SIGNOFF_VDD", "PDK_ROOT"))
+    except BenchError as e:
         print(f"vs_kit: {e}", file=sys.stderr)
         return 2
     return print_each("vs_kit", cells, lambda cell: report(cell, run_pair(cell, env, ports)))

@@ -1,6 +1,6 @@
-"""What the command benches of benches/ share: the ports of the netlist's cells, the run's
-.spiceinit, the values that a deck echoes as "PREFIX NAME VALUE" lines, and the printing of
-each cell's figures.
+"""What the command benches of benches/ share: sign-off's variables and netlist, the run's
+.spiceinit, one ngspice run of a deck with the values it echoes as "PREFIX NAME VALUE", the
+printing of each cell's figures, and the reading of printed "name = number" figures.
 
 A bench fails on anything it cannot read: a missing OSDI model, an ngspice error line, a
 garbled, missing, repeated or unexpected value, a run that did not reach its end, or more
@@ -8,7 +8,9 @@ time points than its limit.
 """
 
 import math
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -32,6 +34,27 @@ def subckt_ports(netlist_text: str) -> dict:
     return ports
 
 
+def signoff_env(keys) -> tuple[dict, dict]:
+    """(the SIGNOFF_* and PDK_ROOT variables KEYS, the netlist's subckt ports) for a bench that
+    sign-off runs; BenchError for one unset, a SIGNOFF_VDD that is no positive voltage, or a
+    netlist or header that cannot be read."""
+    env = {k: os.environ.get(k, "") for k in keys}
+    unset = [k for k, v in env.items() if not v]
+    if unset:
+        raise BenchError(f"{', '.join(unset)} not set (run by `signoff run` or `signoff sim`)")
+    try:
+        if "SIGNOFF_VDD" in env:
+            vdd = float(env["SIGNOFF_VDD"])
+            if not (math.isfinite(vdd) and vdd > 0):
+                raise ValueError(f"SIGNOFF_VDD {env['SIGNOFF_VDD']!r} is not a positive voltage")
+        ports = subckt_ports(Path(env["SIGNOFF_NETLIST"]).read_text())
+        if "SIGNOFF_HEADER" in env:
+            Path(env["SIGNOFF_HEADER"]).read_text()
+    except (OSError, ValueError) as e:
+        raise BenchError(str(e)) from None
+    return env, ports
+
+
 def spiceinit(pdk_root: str) -> str:
     """The run's .spiceinit: one thread, and the OSDI models that the kit's .spiceinit loads."""
     kit_init = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
@@ -50,6 +73,19 @@ def spiceinit(pdk_root: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+def _add(values: dict, name: str, word: str, what: str) -> None:
+    """values[name] = WORD as a finite number, given once; BenchError otherwise."""
+    try:
+        value = float(word)
+    except ValueError:
+        raise BenchError(f"{what}{name} is not a number: {word!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{what}{name} is {word}")
+    if name in values:
+        raise BenchError(f"{what}{name} printed twice")
+    values[name] = value
+
+
 def parse_echoes(text: str, prefix: str, names: list, max_points: int) -> dict:
     """The values a run echoed as "PREFIX NAME VALUE": name -> float. Any ngspice error, a
     garbled, non-finite, repeated, missing or unexpected value, no "PREFIX end" line, or a
@@ -65,16 +101,7 @@ def parse_echoes(text: str, prefix: str, names: list, max_points: int) -> dict:
             hit = result.match(line)
             if not hit:
                 raise BenchError(f"garbled ngspice output line: {line.strip()!r}")
-            name, word = hit.groups()
-            try:
-                value = float(word)
-            except ValueError:
-                raise BenchError(f"measure {name} is not a number: {word!r}") from None
-            if not math.isfinite(value):
-                raise BenchError(f"measure {name} is {word}")
-            if name in values:
-                raise BenchError(f"measure {name} printed twice")
-            values[name] = value
+            _add(values, *hit.groups(), what="measure ")
     if "end" not in values:
         raise BenchError("the ngspice run did not reach the end of its control block")
     missing = [n for n in names if n not in values]
@@ -86,6 +113,30 @@ def parse_echoes(text: str, prefix: str, names: list, max_points: int) -> dict:
         raise BenchError(f"unexpected measure {', '.join(unknown)}")
     if values["points"] > max_points:
         raise BenchError(f"{values['points']:.0f} time points, over the limit {max_points}")
+    return values
+
+
+def run_ngspice(folder: Path, deck_name: str, deck_text: str, pdk_root: str, prefix: str,
+                names: list, max_points: int) -> dict:
+    """Write DECK_TEXT and its .spiceinit into FOLDER, run ngspice on it in batch (one thread),
+    keep its output in ngspice.log, and return what it echoed (parse_echoes); any failure
+    names the log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
+    (folder / deck_name).write_text(deck_text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True,
+                              text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    text = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(text)
+    try:
+        values = parse_echoes(text, prefix, names, max_points)
+        if done.returncode != 0:
+            raise BenchError(f"ngspice exited {done.returncode}")
+    except BenchError as e:
+        raise BenchError(f"{e}; see {folder / 'ngspice.log'}") from None
     return values
 
 
@@ -102,3 +153,21 @@ def print_each(bench: str, cells, lines_of) -> int:
             continue
         print("\n".join(lines), flush=True)
     return 1 if failed else 0
+
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def printed_figures(text: str) -> dict:
+    """The "name = number" lines of a bench's output, as sign-off reads them; "# " lines and
+    blank lines are notes. Any other line, a value that is no finite number, or a name
+    printed twice fails."""
+    figures = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        hit = FIGURE.match(line.strip())
+        if not hit:
+            raise BenchError(f"not a figure: {line.strip()!r}")
+        _add(figures, *hit.groups(), what="")
+    return figures

@@ -4,8 +4,6 @@ import sys
 
 from . import minnick
 
-
-
 # name: PCell name in the library "ratioweight", its string parameters, the ports with
 # their directions (schematic order: inputs, outputs, supplies), whether it is a row cell,
 # and each output's Liberty function (with three_state: the Liberty condition under which

@@ -26,8 +26,8 @@ def layer(layout: db.Layout, name: str) -> int:
     return layout.layer(num, dt)
 
 
-def _device_shapes(device: str, params: dict):
-    """The kept layers of a cached device as Regions (dbu 0.001), and its Activ box."""
+def device_regions(device: str, params: dict, names) -> dict:
+    """Layers NAMES of a cached device as merged Regions (dbu 0.001), copied out of its GDS."""
     from . import dev   # here, so that `python -m ratioweight.dev` finds it not yet loaded
 
     path = dev.device(device, **params)
@@ -37,7 +37,7 @@ def _device_shapes(device: str, params: dict):
     if top is None:
         raise RuntimeError(f"{path}: no top cell")
     regions = {}
-    for name in DEVICE_LAYERS:
+    for name in names:
         num, dt = LAYERS[name]
         li = src.find_layer(num, dt)
         reg = db.Region()          # a copy: the source layout goes when this returns
@@ -47,8 +47,14 @@ def _device_shapes(device: str, params: dict):
                     reg.insert(it.shape().polygon.transformed(it.trans()))
         reg.merge()
         regions[name] = reg
+    return regions
+
+
+def _device_shapes(device: str, params: dict):
+    """The kept layers of a cached transistor as Regions, and its Activ box."""
+    regions = device_regions(device, params, DEVICE_LAYERS)
     if regions["Activ"].is_empty():
-        raise RuntimeError(f"{path}: the device has no Activ")
+        raise RuntimeError(f"{device} {params}: the device has no Activ")
     return regions, regions["Activ"].bbox()
 
 

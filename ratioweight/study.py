@@ -18,7 +18,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import minnick, tech
+from . import area, minnick, tech
+from .benchio import BenchError, printed_figures
 from .pcells import capnet
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,9 +36,6 @@ SLOW = "slow"
 # their node by at most a twentieth of it, a tenth together (the spec row capnet_coupling).
 WEIGHT_SHARE_EACH = 1 / 20
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
-
-
 class StudyError(Exception):
     """A figure that the study needs and cannot read."""
 
@@ -53,32 +51,20 @@ def corners(limits: Path = LIMITS) -> dict[str, dict]:
 
 def area_bar(limits: Path = LIMITS) -> float:
     """The binding cnt73_area row's bar, um2."""
-    data = tomllib.loads(limits.read_text())
-    for row in data.get("spec", []):
-        if row.get("name") == "cnt73_area":
-            return float(row["max"])
-    raise StudyError(f"{limits}: no spec row cnt73_area")
+    try:
+        return area.limit(limits, "cnt73_area")
+    except area.AreaError as err:
+        raise StudyError(str(err)) from None
 
 
 def bench_figures(log: Path) -> dict[str, float]:
-    """The "name = number" lines of one bench run's log; a repeated or unparsed value stops."""
+    """The figures of one bench run's log (benchio.printed_figures); a missing one stops."""
     if not log.is_file():
         raise StudyError(f"{log}: missing; run `signoff run signoff/ratioweight.toml` first")
-    figures = {}
-    for line in log.read_text().splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        hit = FIGURE.match(line)
-        if not hit:
-            continue
-        name, word = hit.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise StudyError(f"{log}: {name} = {word!r} is not a number") from None
-        if name in figures:
-            raise StudyError(f"{log}: {name} printed twice")
-        figures[name] = value
+    try:
+        figures = printed_figures(log.read_text())
+    except BenchError as err:
+        raise StudyError(f"{log}: {err}") from None
     for name in ("unit_ff", "node_ff", "sum_error_units", "plate_error_pct"):
         if name not in figures or not math.isfinite(figures[name]):
             raise StudyError(f"{log}: no figure {name}")

@@ -81,7 +81,6 @@ RULES = {
     "MIM.b": 0.60,   # MIM space
     "MIM.c": 0.60,   # Metal5 enclosure of MIM
     "MIM.d": 0.36,   # MIM enclosure of TopVia1 (Magic's cap_cmim keeps it round its Vmim)
-    "MIM.e": 0.60,   # TopMetal1 space to MIM
     "MIM.f": 1.30,   # MIM area, um2
     "TV1.a": 0.42,
     "TV1.b": 0.42,

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from ratioweight.benchio import printed_figures as printed
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "capcount"
 BENCH = ROOT / "benches" / "capcount.py"
@@ -27,18 +29,6 @@ def run_bench(tmp_path, netlist, *cells, **env):
     full.update(env)
     return subprocess.run([sys.executable, str(BENCH), *cells], cwd=ROOT, env=full,
                           capture_output=True, text=True)
-
-
-def printed(stdout):
-    """The 'name = number' lines of the bench's output, as sign-off reads them."""
-    out = {}
-    for line in stdout.splitlines():
-        if line.startswith("#") or not line.strip():
-            continue
-        name, value = line.split(" = ")
-        assert name not in out, f"{name} printed twice"
-        out[name] = float(value)
-    return out
 
 
 def notes(stdout):
@@ -117,17 +107,21 @@ def test_cell_named_on_the_command_line_only(tmp_path):
     assert all(line.startswith("# capnet: ") for line in lines)
 
 
-@pytest.mark.parametrize("word, value", [
-    ("1.65u", 1.65e-6), ("1.65e-6", 1.65e-6), ("1650n", 1.65e-6), ("1.65U", 1.65e-6),
-    ("1.65um", 1.65e-6), ("2", 2.0), ("1meg", 1e6), ("1m", 1e-3), (".5p", 0.5e-12)])
-def test_spice_numbers(word, value):
-    assert capcount.spice_number(word) == pytest.approx(value, rel=1e-12)
+@pytest.mark.parametrize("word", ["1.65u", "1.65e-6", "1650n", "1.65U", "1.65um"])
+def test_lengths_in_any_spice_notation(tmp_path, word):
+    """w and l are read as dev.py reads lengths: each notation gives 2.7225 um2."""
+    netlist = tmp_path / "notation.spice"
+    netlist.write_text(f".subckt capnet P0 T\nX0 T P0 cap_cmim l=1.65u w={word}\n.ends capnet\n")
+    figures, lines = counted(tmp_path, netlist, "capnet")
+    assert figures == {"capnet_devices": 1, "capnet_units": 1}
+    assert "2.7225 um2" in lines[0]
 
 
-@pytest.mark.parametrize("word", ["abc", "", "u1", "1.6.5u", "1,65u"])
-def test_garbled_spice_numbers_fail(word):
-    with pytest.raises(ValueError):
-        capcount.spice_number(word)
+@pytest.mark.parametrize("word", ["abc", "u1", "1.6.5u", "1,65u"])
+def test_garbled_lengths_fail(tmp_path, word):
+    netlist = tmp_path / "garbled.spice"
+    netlist.write_text(f".subckt capnet P0 T\nX0 T P0 cap_cmim l=1.65u w={word}\n.ends capnet\n")
+    failed(run_bench(tmp_path, netlist), f"w={word} is not a number")
 
 
 @pytest.mark.parametrize("m, units", [("1", 1), ("3", 3), ("2.0", 2)])

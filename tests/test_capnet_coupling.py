@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from ratioweight.benchio import printed_figures as printed
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "capnet_coupling"
 BENCH = ROOT / "benches" / "capnet_coupling.py"
@@ -51,17 +53,6 @@ def run_bench(tmp_path, netlist, head, *args, **env):
     return subprocess.run([sys.executable, str(BENCH), *args], cwd=ROOT,
                           env=bench_env(tmp_path, netlist, head, **env),
                           capture_output=True, text=True)
-
-
-def printed(stdout):
-    """The 'name = number' lines of the bench's output."""
-    out = {}
-    for line in stdout.splitlines():
-        if " = " in line and not line.startswith("#"):
-            name, value = line.split(" = ")
-            assert name not in out, f"{name} printed twice"
-            out[name] = float(value)
-    return out
 
 
 def good_log():

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from ratioweight.benchio import printed_figures as printed
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "benches" / "vs_kit.py"
@@ -35,16 +37,6 @@ def run_bench(tmp_path, netlist, header, *cells, **env):
             "PDK_ROOT": PDK_ROOT, **env}
     return subprocess.run([sys.executable, str(BENCH), *cells], cwd=ROOT, env=full,
                           capture_output=True, text=True)
-
-
-def printed(stdout):
-    """The 'name = number' lines of the bench's output."""
-    out = {}
-    for line in stdout.splitlines():
-        if " = " in line and not line.startswith("#"):
-            name, value = line.split(" = ")
-            out[name] = float(value)
-    return out
 
 
 # --- parser ----------------------------------------------------------------------------

@@ -20,7 +20,7 @@ import math
 import klayout.db as db
 
 from .. import tech
-from ..place import layer, pin, rect
+from ..place import device_regions, layer, pin, rect
 
 RULES = tech.RULES
 GRID = 0.005                 # the kit's drawing grid, um; a MIM centred on it has even sides
@@ -28,6 +28,7 @@ SIDE_STEP = 2 * GRID         # sides of a centred MIM are multiples of this
 WEIGHT_STEP = 0.5            # weights are whole units or halves
 MAX_PLATES = 64
 MAX_WEIGHT = 64
+MIM_LAYERS = ("MIM", "Vmim", "Metal5", "TopMetal1")   # what capnet keeps of a cached cap_cmim
 
 
 class CapnetError(ValueError):
@@ -91,16 +92,15 @@ def parse_weights(text) -> tuple[float, ...]:
 
 
 def parse_unit(text) -> float:
-    """The unit MIM's side in um ("1.65" or "1.65u"): on the grid, and large enough that its
-    half-unit MIM is drawable."""
-    word = str(text).strip()
-    if word.endswith("u"):
-        word = word[:-1]
+    """The unit MIM's side in um ("1.65", "1.65u" or "1.65e-6", as dev.py reads lengths): on
+    the grid, and large enough that its half-unit MIM is drawable."""
+    from .. import dev   # here, so that `python -m ratioweight.dev` finds it not yet loaded
+
     try:
-        side = float(word)
-    except ValueError:
-        raise CapnetError(f"capnet: unit {text!r} is not a length in um") from None
-    if not math.isfinite(side) or side <= 0:
+        side = dev.length_um("unit", text)
+    except dev.InputError as err:
+        raise CapnetError(f"capnet: {err}") from None
+    if side <= 0:
         raise CapnetError(f"capnet: unit {text!r} is not a positive length")
     if not _on_grid(side, SIDE_STEP):
         raise CapnetError(f"capnet: unit {side} um is off the {SIDE_STEP} um step of a centred MIM")
@@ -188,24 +188,10 @@ def footprint_budget(weights, unit: float) -> tuple[float, float]:
 
 def _mim_shapes(side: float) -> dict[str, db.Region]:
     """MIM, Vmim, Metal5 and TopMetal1 of one cached cap_cmim, centred on the origin."""
-    from .. import dev   # here, so that `python -m ratioweight.dev` finds it not yet loaded
-
-    path = dev.device("cap_cmim", w=side, l=side)
-    src = db.Layout()
-    src.read(str(path))
-    top = src.top_cell()
-    regions = {}
-    for name in ("MIM", "Vmim", "Metal5", "TopMetal1"):
-        li = src.find_layer(*tech.LAYERS[name])
-        region = db.Region()       # a copy: the source layout goes when this returns
-        if li is not None:
-            for it in top.begin_shapes_rec(li).each():
-                if not it.shape().is_text():
-                    region.insert(it.shape().polygon.transformed(it.trans()))
-        region.merge()
+    regions = device_regions("cap_cmim", {"w": side, "l": side}, MIM_LAYERS)
+    for name, region in regions.items():
         if region.is_empty():
-            raise CapnetError(f"capnet: cached cap_cmim {path} has no {name}")
-        regions[name] = region
+            raise CapnetError(f"capnet: the cached cap_cmim of {side} um has no {name}")
     box = regions["MIM"].bbox()
     if box.center() != db.Point(0, 0):
         shift = db.Trans(-box.center().x, -box.center().y)
