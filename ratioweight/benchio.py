@@ -25,9 +25,10 @@ class BenchError(Exception):
 
 
 def subckt_ports(netlist_text: str) -> dict:
-    """Each .subckt of a netlist: name -> ports in order (names as written)."""
+    """Each .subckt of a netlist: name -> ports in order (names as written; "+" continuation
+    lines joined, as Magic wraps a long port list)."""
     ports = {}
-    for line in netlist_text.splitlines():
+    for line in re.sub(r"\n\+", " ", netlist_text).splitlines():
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt":
             ports[words[1]] = [w for w in words[2:] if "=" not in w]
