@@ -37,6 +37,35 @@ CELLS = {
         "function": {},
         "three_state": {},
     },
+    # The STTL gate's leaf cells, blocks that the gate's layout places and wires.
+    "sttl_drv": {
+        "pcell": "sttl_drv",
+        "params": {},
+        "ports": {"X": "INPUT", "R": "INPUT", "P": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"},
+        "row": False,
+        "function": {"P": "X|R"},
+        "three_state": {},
+    },
+    "sttl_en1": {
+        "pcell": "sttl_en",
+        "params": {"gates": "1"},
+        "ports": {"Q0": "INPUT", "QB0": "INPUT", "EN": "OUTPUT", "ENB": "OUTPUT",
+                  "VDD": "INOUT", "VSS": "INOUT"},
+        "row": False,
+        "function": {"ENB": "!(Q0&QB0)", "EN": "Q0&QB0"},
+        "three_state": {},
+    },
+    "sttl_en3": {
+        "pcell": "sttl_en",
+        "params": {"gates": "3"},
+        "ports": {"Q0": "INPUT", "QB0": "INPUT", "Q1": "INPUT", "QB1": "INPUT",
+                  "Q2": "INPUT", "QB2": "INPUT", "EN": "OUTPUT", "ENB": "OUTPUT",
+                  "VDD": "INOUT", "VSS": "INOUT"},
+        "row": False,
+        "function": {"EN": "!(!(Q0&QB0)&!(Q1&QB1)&!(Q2&QB2))",
+                     "ENB": "!(Q0&QB0)&!(Q1&QB1)&!(Q2&QB2)"},
+        "three_state": {},
+    },
 }
 
 

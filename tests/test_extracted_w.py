@@ -1,6 +1,6 @@
-"""R4 after extraction: every transistor of mux2_x1 and ebufn_x2, as `signoff extract`
-writes it, has the width per finger that the cell asked Magic's generator for (w is per
-finger)."""
+"""R4 after extraction: every transistor of mux2_x1, ebufn_x2 and the STTL leaf cells, as
+`signoff extract` writes it, has the width per finger that the cell asked Magic's generator
+for (w is per finger)."""
 
 import re
 import shutil
@@ -10,9 +10,23 @@ from pathlib import Path
 
 import pytest
 
-from ratioweight.pcells import mux, tristate
+from ratioweight.pcells import mux, sttl_drv, sttl_en, tristate
 
-FAMILY = {"mux2_x1": mux, "ebufn_x2": tristate}
+
+def _row(w_n, w_p):
+    """(model, w) of every transistor of a cell, sorted."""
+    return sorted([("sg13_lv_nmos", w) for w in w_n] + [("sg13_lv_pmos", w) for w in w_p])
+
+
+# Each cell's drawn transistors: six of one width a band in the row cells, the listed
+# widths in the STTL leaf cells.
+FAMILY = {
+    "mux2_x1": _row([mux.W_N] * 6, [mux.W_P] * 6),
+    "ebufn_x2": _row([tristate.W_N] * 6, [tristate.W_P] * 6),
+    "sttl_drv": _row(sttl_drv.W_N, sttl_drv.W_P),
+    "sttl_en1": _row(sttl_en.W1_N, sttl_en.W1_P),
+    "sttl_en3": _row(sttl_en.W3_N, sttl_en.W3_P),
+}
 
 ROOT = Path(__file__).resolve().parents[1]
 DEVICE = re.compile(r"^X\S+\s+(?:\S+\s+){4}(sg13_lv_[np]mos)\s+(.*)$")
@@ -46,11 +60,10 @@ def extract(cell: str) -> str:
 
 @pytest.mark.parametrize("cell", sorted(FAMILY))
 def test_each_finger_has_the_asked_width(cell):
-    family = FAMILY[cell]
     found = widths(extract(cell))
-    assert sorted(m for m, _, _ in found) == ["sg13_lv_nmos"] * 6 + ["sg13_lv_pmos"] * 6
+    assert [m for m, _ in FAMILY[cell]] == sorted(m for m, _, _ in found)
+    assert [(m, round(w, 6)) for m, w in FAMILY[cell]] == sorted((m, round(w, 6)) for m, w, _ in found)
     for model, w, l in found:
-        assert w == pytest.approx(family.W_N if model == "sg13_lv_nmos" else family.W_P, abs=1e-6)
         assert l == pytest.approx(0.13, abs=1e-6)
 
 

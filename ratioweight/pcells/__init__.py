@@ -2,6 +2,8 @@
 
 from .capnet import Capnet
 from .mux import Mux2
+from .sttl_drv import SttlDrv
+from .sttl_en import SttlEn
 from .tristate import Ebufn
 
-PCELLS = {"mux2": Mux2, "ebufn": Ebufn, "capnet": Capnet}
+PCELLS = {"mux2": Mux2, "ebufn": Ebufn, "capnet": Capnet, "sttl_drv": SttlDrv, "sttl_en": SttlEn}
