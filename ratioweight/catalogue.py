@@ -8,7 +8,9 @@ from . import minnick
 # their directions (schematic order: inputs, outputs, supplies), whether it is a row cell,
 # and each output's Liberty function (with three_state: the Liberty condition under which
 # that output is high impedance). Liberty and the Verilog models are written from these;
-# a cell with no function (capnet) has neither.
+# a cell with no function (capnet) has neither. The STTL leaf cells are blocks inside the
+# counter with "liberty": False: no Liberty and no characterisation, their functions judged
+# by sign-off's logic check against the hand-written models in cells/models/.
 CELLS = {
     "mux2_x1": {
         "pcell": "mux2",
@@ -45,6 +47,7 @@ CELLS = {
         "row": False,
         "function": {"P": "X|R"},
         "three_state": {},
+        "liberty": False,
     },
     "sttl_en1": {
         "pcell": "sttl_en",
@@ -54,6 +57,7 @@ CELLS = {
         "row": False,
         "function": {"ENB": "!(Q0&QB0)", "EN": "Q0&QB0"},
         "three_state": {},
+        "liberty": False,
     },
     "sttl_en3": {
         "pcell": "sttl_en",
@@ -65,6 +69,7 @@ CELLS = {
         "function": {"EN": "!(!(Q0&QB0)&!(Q1&QB1)&!(Q2&QB2))",
                      "ENB": "!(Q0&QB0)&!(Q1&QB1)&!(Q2&QB2)"},
         "three_state": {},
+        "liberty": False,
     },
 }
 
@@ -80,12 +85,12 @@ def lookup(name: str) -> dict:
 
 def main(argv=None) -> int:
     """Print the catalogue's cell names, one a line (for the Makefile); --row: the row cells,
-    --logic: the cells with a Liberty function (characterised, with Verilog models)."""
+    --logic: the cells characterised into the Liberty, with Verilog models written from it."""
     args = sys.argv[1:] if argv is None else argv
     if args and args[0] == "--row":
         names = [n for n, e in CELLS.items() if e["row"]]
     elif args and args[0] == "--logic":
-        names = [n for n, e in CELLS.items() if e["function"]]
+        names = [n for n, e in CELLS.items() if e["function"] and e.get("liberty", True)]
     else:
         names = list(CELLS)
     print("\n".join(sorted(names)))
