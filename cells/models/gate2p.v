@@ -1,0 +1,16 @@
+// gate2p: a self-timed threshold gate of seven unit inputs, threshold 2 (hand-written model).
+// E high is precharge: Q = QB = EN = 1. As E falls the gate decides popcount(X) >= 2:
+// Q holds that decision and QB its complement until E rises; EN = Q & QB (completion, as
+// sttl_en1 makes it) falls once one of them has fallen and rises with E.
+`timescale 1ns/1ps
+`celldefine
+module gate2p (X0, X1, X2, X3, X4, X5, X6, E, Q, QB, EN);
+  input X0, X1, X2, X3, X4, X5, X6, E;
+  output Q, QB, EN;
+  reg d;
+  always @(negedge E) d <= (X0 + X1 + X2 + X3 + X4 + X5 + X6) >= 2;
+  assign Q = E ? 1'b1 : d;
+  assign QB = E ? 1'b1 : ~d;
+  assign EN = Q & QB;
+endmodule
+`endcelldefine
