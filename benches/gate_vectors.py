@@ -35,7 +35,8 @@ from ratioweight import sttl_vectors as sv  # noqa: E402
 from ratioweight.benchio import BenchError, run_ngspice, signoff_env  # noqa: E402
 
 # The cycle, in one place.
-PERIOD_NS = 4.0         # one cycle: precharge, then evaluation, ns
+PERIOD_NS = 5.0         # one cycle: precharge, then evaluation, ns (the evaluation holds
+                        # the slow corner's sense enable, about 0.7 ns, and decision, up to 1.4 ns)
 PRECHARGE_NS = 2.0      # E high from the cycle's start, ns
 EDGE_PS = 50.0          # 0-100 % of every E and input edge, ps
 SAMPLE_PS = 5.0         # step of the written waveforms (ngspice linearize), ps
@@ -136,7 +137,8 @@ def main(argv=None) -> int:
     for gate in gates:
         try:
             verdicts[gate] = run_gate(gate, env, ports, plan)
-            print("\n".join(sv.gate_lines(sv.pick({gate: verdicts[gate]}).gates[0])), flush=True)
+            print("\n".join(sv.class_lines(gate, verdicts[gate])
+                            + sv.gate_lines(sv.pick({gate: verdicts[gate]}).gates[0])), flush=True)
         except (BenchError, ValueError) as e:
             print(f"{PREFIX}: {gate}: {e}", file=sys.stderr)
             failed += 1

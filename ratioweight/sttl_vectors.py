@@ -24,6 +24,7 @@ VECTORS = tuple(range(2 ** INPUTS))
 # The warm-up cycle's vector, not judged: all ones, so the first judged vector moves every input.
 WARMUP_VECTOR = 2 ** INPUTS - 1
 
+TAIL_NS = 0.1                   # the transient runs this far past the last cycle
 RAIL_BAND = 0.10                # a level within this fraction of VDD of a rail is that rail
 LEVEL = 0.5                     # crossings, dips and the SA - SB resolution, as a fraction of VDD
 
@@ -96,7 +97,9 @@ class Schedule:
 
     @property
     def stop_s(self) -> float:
-        return self.end_s(self.cycles - 1)
+        """The transient's end: TAIL_NS past the last cycle's end, so that the end of the last
+        evaluation lies inside the written waveforms whatever the rounding of the sample steps."""
+        return self.end_s(self.cycles - 1) + TAIL_NS * 1e-9
 
 
 def _pwl(points) -> str:
@@ -278,6 +281,7 @@ class Verdict:
     expected: int
     margin_mv: float
     reasons: tuple = ()
+    cm_v: float = math.nan          # (I1 + I2) / 2 as the sense enable falls
 
     @property
     def wrong(self) -> bool:
@@ -345,7 +349,8 @@ def judge_cycle(waves: Mapping, schedule: Schedule, cycle: int, gate: Watched,
     _, i1 = _window(time, trace["I1"], t_es, t_res)
     _, i2 = _window(time, trace["I2"], t_es, t_res)
     margin = min(sign * (a - b) for a, b in zip(i1, i2)) * 1e3
-    return Verdict(gate.name, vector, y, margin, tuple(reasons))
+    cm = (_at(time, trace["I1"], t_es) + _at(time, trace["I2"], t_es)) / 2
+    return Verdict(gate.name, vector, y, margin, tuple(reasons), cm)
 
 
 def judge(waves: Mapping, schedule: Schedule, gates: Sequence[Watched], vdd: float) -> dict:
@@ -402,6 +407,19 @@ def pick(verdicts: Mapping[str, Sequence[Verdict]]) -> Figures:
         gates.append(GateFigures(name, tuple(v for v in each if v.wrong),
                                  min(each, key=lambda v: v.margin_mv)))
     return Figures(tuple(gates))
+
+
+def class_lines(gate: str, verdicts: Sequence[Verdict]) -> list:
+    """"# " lines, one a popcount class: its least margin, that vector's common mode at the
+    sense enable, and how many of the class are wrong (doc/study.md reads them)."""
+    lines = []
+    for v in sorted({x.popcount for x in verdicts}):
+        each = [x for x in verdicts if x.popcount == v]
+        least = min(each, key=lambda x: x.margin_mv)
+        lines.append(f"# {gate}: class v = {v}: least margin {least.margin_mv:.3f} mV at "
+                     f"{bits(least.vector)}, common mode {least.cm_v:.4f} V, "
+                     f"{sum(x.wrong for x in each)} of {len(each)} wrong")
+    return lines
 
 
 def gate_lines(g: GateFigures) -> list:

@@ -113,7 +113,7 @@ def test_vectors_are_every_input_once_after_a_warm_up():
     assert sv.VECTORS == tuple(range(128))
     s = sv.Schedule(4.0, 2.0, 50.0)
     assert s.cycles == 129 and s.vector_of(0) == sv.WARMUP_VECTOR and s.vector_of(1) == 0
-    assert s.stop_s == pytest.approx(129 * 4e-9)
+    assert s.stop_s == pytest.approx(129 * 4e-9 + sv.TAIL_NS * 1e-9)
     assert sv.bits(0b0000001) == "0000001" and sv.bits(0b1000000) == "1000000"
 
 
@@ -453,7 +453,7 @@ def test_short_time_axis_fails(tmp_path):
     s, columns, waves, path = good_file(tmp_path)
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:-3]) + "\n")
-    with pytest.raises(BenchError, match="before the last cycle's end at 20.0000 ns"):
+    with pytest.raises(BenchError, match="before the last cycle's end at 20.1000 ns"):
         sv.read_waves(path, columns, s.stop_s, 10)
 
 
@@ -475,12 +475,12 @@ def test_time_that_does_not_rise_fails(tmp_path):
 
 
 def test_sample_rows_of_the_bench_schedule():
-    assert sv.sample_rows(sv.Schedule(4.0, 2.0, 50.0), 5.0) == 103200
-    assert math.isclose(sv.Schedule(4.0, 2.0, 50.0).stop_s / 5e-12, 103200)
+    assert sv.sample_rows(sv.Schedule(4.0, 2.0, 50.0), 5.0) == 103220
+    assert math.isclose(sv.Schedule(4.0, 2.0, 50.0).stop_s / 5e-12, 103220)
 
 
 def test_control_lines_write_every_column():
     lines = sv.control_lines(plan(), ["q", "x.i1"], "w.txt", 5.0, 5.0, "bench")
     assert lines[-1] == "wrdata w.txt v(q) v(x.i1)"
     assert lines[-2] == "linearize v(q) v(x.i1)"
-    assert "tran 5p 2e-08 0 5p" in lines and 'echo "bench points $&points"' in lines
+    assert "tran 5p 2.01e-08 0 5p" in lines and 'echo "bench points $&points"' in lines
