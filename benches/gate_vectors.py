@@ -14,6 +14,7 @@ It prints
 
     GATE_wrong = N          vectors judged wrong on GATE
     GATE_margin_mv = x      GATE's least margin over all 128 vectors, mV
+    GATE_unit_mv = x        U: I1's step for each input at 0, from the first vector (all zeros)
     wrong = N               the sum over the gates
     margin_mv = x           the least margin over the gates, mV
 
@@ -96,8 +97,9 @@ def watched(gate: str) -> sv.Watched:
     return sv.Watched(gate, THRESHOLDS[gate], NODES)
 
 
-def run_gate(gate: str, env: dict, ports: dict, plan: sv.Schedule) -> list:
-    """Write, run and read GATE's deck in $SIGNOFF_DIR/GATE; its verdicts, one a vector."""
+def run_gate(gate: str, env: dict, ports: dict, plan: sv.Schedule) -> tuple:
+    """Write, run and read GATE's deck in $SIGNOFF_DIR/GATE; its verdicts, one a vector, and
+    U in mV from the first judged cycle."""
     if gate not in ports:
         raise BenchError(f"no .subckt {gate} in {env['SIGNOFF_NETLIST']}")
     check_ports(gate, ports[gate])
@@ -110,7 +112,7 @@ def run_gate(gate: str, env: dict, ports: dict, plan: sv.Schedule) -> list:
     g = watched(gate)
     waves = sv.read_waves(folder / WAVES, sv.nets([g]), plan.stop_s,
                           sv.sample_rows(plan, SAMPLE_PS))
-    return sv.judge(waves, plan, [g], vdd)[gate]
+    return sv.judge(waves, plan, [g], vdd)[gate], sv.unit_step_mv(waves, plan, 1, g, vdd)
 
 
 def main(argv=None) -> int:
@@ -136,9 +138,10 @@ def main(argv=None) -> int:
     verdicts, failed = {}, 0
     for gate in gates:
         try:
-            verdicts[gate] = run_gate(gate, env, ports, plan)
+            verdicts[gate], unit_mv = run_gate(gate, env, ports, plan)
             print("\n".join(sv.class_lines(gate, verdicts[gate])
-                            + sv.gate_lines(sv.pick({gate: verdicts[gate]}).gates[0])), flush=True)
+                            + sv.gate_lines(sv.pick({gate: verdicts[gate]}).gates[0])
+                            + [f"{gate}_unit_mv = {unit_mv:.3f}"]), flush=True)
         except (BenchError, ValueError) as e:
             print(f"{PREFIX}: {gate}: {e}", file=sys.stderr)
             failed += 1

@@ -353,6 +353,22 @@ def judge_cycle(waves: Mapping, schedule: Schedule, cycle: int, gate: Watched,
     return Verdict(gate.name, vector, y, margin, tuple(reasons), cm)
 
 
+def unit_step_mv(waves: Mapping, schedule: Schedule, cycle: int, gate: Watched, vdd: float) -> float:
+    """One unit's step of I1 in mV (U, design review R2): I1 as E falls less I1 as the sense
+    enable falls, over the number of inputs at 0 in the cycle's vector (their plates fell)."""
+    zeros = INPUTS - popcount(schedule.vector_of(cycle))
+    if zeros == 0:
+        raise BenchError(f"cycle {cycle}: vector {bits(schedule.vector_of(cycle))} moves no plate")
+    time = waves["time"]
+    tp, te = schedule.evaluate_s(cycle), schedule.end_s(cycle)
+    ts, es = _window(time, waves[gate.nodes["ES"].lower()], tp, te)
+    t_es = _first(ts, es, LEVEL * vdd, rising=False)
+    if t_es is None:
+        raise BenchError(f"cycle {cycle}: ES does not fall")
+    i1 = waves[gate.nodes["I1"].lower()]
+    return (_at(time, i1, tp) - _at(time, i1, t_es)) / zeros * 1e3
+
+
 def judge(waves: Mapping, schedule: Schedule, gates: Sequence[Watched], vdd: float) -> dict:
     """Every judged cycle of every gate: gate name -> its verdicts, in the vectors' order."""
     if not (isinstance(vdd, (int, float)) and math.isfinite(vdd) and vdd > 0):

@@ -62,15 +62,17 @@ def test_standin_gates_are_right_with_half_a_unit_of_margin(tmp_path):
     done = run_bench(tmp_path, STANDIN)
     assert done.returncode == 0, done.stderr
     got = printed_figures(done.stdout)
-    assert set(got) == {f"{g}_{f}" for g in GATES for f in ("wrong", "margin_mv")} | {
+    assert set(got) == {f"{g}_{f}" for g in GATES for f in ("wrong", "margin_mv", "unit_mv")} | {
         "wrong", "margin_mv"}
     for gate in GATES:
         assert got[f"{gate}_wrong"] == 0
         assert got[f"{gate}_margin_mv"] == pytest.approx(35.0, abs=0.5)
+        # the stand-in steps I1 by 70 mV an input at 0: U = 70 mV
+        assert got[f"{gate}_unit_mv"] == pytest.approx(70.0, abs=0.5)
     assert got["wrong"] == 0 and got["margin_mv"] == pytest.approx(35.0, abs=0.5)
     names = done.stdout.splitlines()
     order = [line.split(" = ")[0] for line in names if not line.startswith("#")]
-    assert order == [f"{g}_{f}" for g in GATES for f in ("wrong", "margin_mv")] + [
+    assert order == [f"{g}_{f}" for g in GATES for f in ("wrong", "margin_mv", "unit_mv")] + [
         "wrong", "margin_mv"]
     # Each gate's least margin is at v = T or v = T - 1, the vectors next to its threshold.
     for gate, t in gv.THRESHOLDS.items():

@@ -484,3 +484,37 @@ def test_control_lines_write_every_column():
     assert lines[-1] == "wrdata w.txt v(q) v(x.i1)"
     assert lines[-2] == "linearize v(q) v(x.i1)"
     assert "tran 5p 2.01e-08 0 5p" in lines and 'echo "bench points $&points"' in lines
+
+
+# --- U from the first vector's step ---------------------------------------------------------
+
+def step_waves(schedule, cycle, drop_v, es_falls=True):
+    """I1 at VDD until E falls, then DROP_V lower from 50 ps on; ES falls at 100 ps."""
+    tp = schedule.evaluate_s(cycle)
+    i1, es = Trace(VDD), Trace(VDD)
+    i1.ramp(tp + 20e-12, tp + 50e-12, VDD - drop_v)
+    if es_falls:
+        es.ramp(tp + 90e-12, tp + 110e-12, 0.0)
+    nets = {"x.i1": i1, "x.es": es}
+    return waves_of(nets, schedule.stop_s)
+
+
+def test_unit_step_is_the_drop_over_the_inputs_at_zero():
+    s = plan((0b0000011,))                       # v = 2: five plates fall
+    gate = sv.Watched("gate", 4, NODES)
+    assert sv.unit_step_mv(step_waves(s, 1, 5 * UNIT), s, 1, gate, VDD) == pytest.approx(70.0)
+    # a factor of two in the drop is a factor of two in U
+    assert sv.unit_step_mv(step_waves(s, 1, 10 * UNIT), s, 1, gate, VDD) == pytest.approx(140.0)
+
+
+def test_unit_step_of_a_vector_that_moves_no_plate_fails():
+    s = plan((0b1111111,))
+    with pytest.raises(BenchError, match="moves no plate"):
+        sv.unit_step_mv(step_waves(s, 1, 0.0), s, 1, sv.Watched("gate", 4, NODES), VDD)
+
+
+def test_unit_step_without_a_sense_enable_fails():
+    s = plan((0,))
+    with pytest.raises(BenchError, match="ES does not fall"):
+        sv.unit_step_mv(step_waves(s, 1, 7 * UNIT, es_falls=False), s, 1,
+                        sv.Watched("gate", 4, NODES), VDD)

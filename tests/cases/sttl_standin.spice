@@ -1,6 +1,7 @@
 * Stand-in STTL gates gate2p, gate4p and gate6p for benches/gate_vectors.py's tests: B-sources
 * and capacitors, no transistors. One unit U = 70 mV: I1 = VDD - (7 - v) U for v inputs at 1,
-* I2 = VDD - (7 - T + 1/2) U, so I1 - I2 = (v - T + 1/2) U and every decision has 35 mV.
+* I2 = VDD - (7 - T + 1/2) U once E has fallen (both at VDD while E is high, as the reset holds
+* them), so I1 - I2 = (v - T + 1/2) U and every decision has 35 mV.
 * ES falls about 60 ps after E; then SA rises when I1 > I2, SB otherwise; QB falls on SA, Q on
 * SB; EN = Q AND QB falls after the output. E high holds SA = SB = 0 and Q = QB = EN = VDD.
 * A B-source current (target - V) x 1 mS into a capacitor is a first-order lag.
@@ -8,9 +9,9 @@
 .subckt sttl_standin X0 X1 X2 X3 X4 X5 X6 E Q QB EN VDD VSS I1 I2 SA SB ES t=4
 .param unit=0.07 slope=50
 .func hi(x) {(1 + tanh((x - V(VDD,VSS) / 2) * slope)) / 2}
-BI1 I1 VSS V = V(VDD,VSS) - (7 - (V(X0,VSS) + V(X1,VSS) + V(X2,VSS) + V(X3,VSS) + V(X4,VSS)
-+ + V(X5,VSS) + V(X6,VSS)) / max(V(VDD,VSS), 0.1)) * unit
-BI2 I2 VSS V = V(VDD,VSS) - (7 - t + 0.5) * unit
+BI1 I1 VSS V = V(VDD,VSS) - (1 - hi(V(E,VSS))) * (7 - (V(X0,VSS) + V(X1,VSS) + V(X2,VSS)
++ + V(X3,VSS) + V(X4,VSS) + V(X5,VSS) + V(X6,VSS)) / max(V(VDD,VSS), 0.1)) * unit
+BI2 I2 VSS V = V(VDD,VSS) - (1 - hi(V(E,VSS))) * (7 - t + 0.5) * unit
 * the sense enable: E through two 20 ps lags, squared up
 BE1 VSS e1 I = (V(E,VSS) - V(e1,VSS)) * 1m
 CE1 e1 VSS 20f
