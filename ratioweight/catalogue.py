@@ -37,6 +37,16 @@ CELLS = {
         "function": {},
         "three_state": {},
     },
+    # The STTL gate's event order from its enable E: RB = !E first, R = E next, ES = E last.
+    "sttl_phase": {
+        "pcell": "sttl_phase",
+        "params": {},
+        "ports": {"E": "INPUT", "RB": "OUTPUT", "R": "OUTPUT", "ES": "OUTPUT",
+                  "VDD": "INOUT", "VSS": "INOUT"},
+        "row": False,
+        "function": {"RB": "!E", "R": "E", "ES": "E"},
+        "three_state": {},
+    },
 }
 
 

@@ -2,6 +2,7 @@
 
 from .capnet import Capnet
 from .mux import Mux2
+from .sttl_phase import SttlPhase
 from .tristate import Ebufn
 
-PCELLS = {"mux2": Mux2, "ebufn": Ebufn, "capnet": Capnet}
+PCELLS = {"mux2": Mux2, "ebufn": Ebufn, "capnet": Capnet, "sttl_phase": SttlPhase}
