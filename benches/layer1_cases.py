@@ -121,7 +121,7 @@ def s4(env: Mapping[str, str], ports, folder: Path) -> list:
             vectors = [k for k in sv.VECTORS if sv.popcount(k) == popcount]
             build = s4_build(trimmed, label, offset)
             verdicts = l1.run_vectors(build, env, ports, folder / f"{label}_v{popcount}",
-                                      l1.schedule(vectors))[label]
+                                      l1.schedule(vectors))[0][label]
             lines += s4_lines(label, popcount, offset, verdicts)
             wrong += sum(v.wrong for v in verdicts)
     return lines + [f"s4_wrong = {wrong}"]

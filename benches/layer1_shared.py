@@ -29,10 +29,12 @@ the shared I1, ES and the shared EN. It prints
     GATE_c_i2_ff = x        C(I2) of GATE with its ballast, at the same level, fF
     GATE_ballast_units = x  the ballast on GATE's I2, units (halves of a unit)
     g2_wrong = N, g2_margin_mv = x, and the same for g4 and g6 (sttl_vectors.gate_lines)
+    unit_mv = x             U: I1's step for each input at 0, from the first vector (all zeros)
     wrong = N               the sum over the three gates
     margin_mv = x           the least margin over the three gates, mV
 
-with "# " lines giving each level and untrimmed C(I2), each wrong vector and each least margin.
+with "# " lines giving each level and untrimmed C(I2), each popcount class's least margin and
+common mode, each wrong vector and each least margin.
 
 Usage (from the project's root, with sign-off's SIGNOFF_* variables set):
     python3 benches/layer1_shared.py
@@ -535,11 +537,7 @@ def simulate(build: Build, env: Mapping[str, str], ports, folder: Path, plan: sv
                                plan, labels, waves, inputs, extra),
                 env["PDK_ROOT"], PREFIX, ["points"], MAX_POINTS)
     columns = sv.nets([watched(build, g) for g in labels]) + list(extra)
-    read = sv.read_waves(folder / waves, columns, plan.stop_s, sv.sample_rows(plan, gv.SAMPLE_PS))
-    # wrdata's nine digits can leave the last sample a rounding short of the schedule's end,
-    # which read_waves accepts and the judge must reach.
-    read["time"][-1] = max(read["time"][-1], plan.stop_s)
-    return read
+    return sv.read_waves(folder / waves, columns, plan.stop_s, sv.sample_rows(plan, gv.SAMPLE_PS))
 
 
 def schedule(vectors: Sequence[int] = sv.VECTORS) -> sv.Schedule:
@@ -548,20 +546,28 @@ def schedule(vectors: Sequence[int] = sv.VECTORS) -> sv.Schedule:
 
 
 def run_vectors(build: Build, env: Mapping[str, str], ports, folder: Path,
-                plan: sv.Schedule | None = None) -> dict:
-    """Every vector of PLAN (default: the warm-up and all 128) on BUILD; label -> verdicts."""
+                plan: sv.Schedule | None = None) -> tuple:
+    """Every vector of PLAN (default: the warm-up and all 128) on BUILD: (label -> verdicts,
+    U in mV from the first vector, or None when that vector moves no plate)."""
     plan = plan or schedule()
+    vdd = float(env["SIGNOFF_VDD"])
     waves = simulate(build, env, ports, folder, plan, build.gates)
-    return sv.judge(waves, plan, [watched(build, g) for g in build.gates],
-                    float(env["SIGNOFF_VDD"]))
+    gates = [watched(build, g) for g in build.gates]
+    unit = None
+    if sv.popcount(plan.vectors[0]) < sv.INPUTS:
+        unit = sv.unit_step_mv(waves, plan, 1, gates[0], vdd)
+    return sv.judge(waves, plan, gates, vdd), unit
 
 
-def layer1_lines(verdicts: Mapping[str, list]) -> list:
-    """Each gate's figures (sttl_vectors.gate_lines), then those over the gates."""
+def layer1_lines(verdicts: Mapping[str, list], unit_mv: float | None) -> list:
+    """Each gate's popcount classes and figures (sttl_vectors.class_lines and gate_lines),
+    I1's unit step, then the figures over the gates."""
     figures = sv.pick(verdicts)
     lines = []
     for g in figures.gates:
-        lines += sv.gate_lines(g)
+        lines += sv.class_lines(g.gate, verdicts[g.gate]) + sv.gate_lines(g)
+    if unit_mv is not None:
+        lines.append(f"unit_mv = {unit_mv:.3f}")
     return lines + sv.total_lines(figures)
 
 
@@ -582,8 +588,8 @@ def run(build: Build, env: Mapping[str, str], ports, folder: Path,
         plan: sv.Schedule | None = None) -> tuple:
     """BUILD trimmed and run through every vector: (the lines it prints, the verdicts)."""
     trimmed, _, _, lines = trim(build, env, ports, folder)
-    verdicts = run_vectors(trimmed, env, ports, folder / "vectors", plan)
-    return lines + layer1_lines(verdicts), verdicts
+    verdicts, unit = run_vectors(trimmed, env, ports, folder / "vectors", plan)
+    return lines + layer1_lines(verdicts, unit), verdicts
 
 
 def main(argv=None) -> int:
