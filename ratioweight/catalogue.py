@@ -4,6 +4,11 @@ import sys
 
 from . import minnick
 
+# Ports of sttl_sense in schematic order: the summing inputs, the sense enable and its
+# complement, the reset gate, the outputs, the supplies.
+SENSE_PORTS = {"I1": "INPUT", "I2": "INPUT", "E": "INPUT", "EB": "INPUT", "RB": "INPUT",
+               "Q": "OUTPUT", "QB": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+
 # name: PCell name in the library "ratioweight", its string parameters, the ports with
 # their directions (schematic order: inputs, outputs, supplies), whether it is a row cell,
 # and each output's Liberty function (with three_state: the Liberty condition under which
@@ -33,6 +38,24 @@ CELLS = {
         "pcell": "capnet",
         "params": {"weights": ",".join(f"{w:g}" for w in minnick.input_weights(7))},
         "ports": {**{f"P{k}": "INPUT" for k in range(7)}, "T": "INOUT"},
+        "row": False,
+        "function": {},
+        "three_state": {},
+    },
+    # The STTL gate's sense amplifier with reset switches on I1 and I2, and with I2's alone
+    # (I1 reset elsewhere). No Liberty function; its Verilog model is written separately.
+    "sttl_sense": {
+        "pcell": "sttl_sense",
+        "params": {"reset": "both"},
+        "ports": SENSE_PORTS,
+        "row": False,
+        "function": {},
+        "three_state": {},
+    },
+    "sttl_sense_i2": {
+        "pcell": "sttl_sense",
+        "params": {"reset": "i2"},
+        "ports": SENSE_PORTS,
         "row": False,
         "function": {},
         "three_state": {},

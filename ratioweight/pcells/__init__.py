@@ -2,6 +2,7 @@
 
 from .capnet import Capnet
 from .mux import Mux2
+from .sttl_sense import SttlSense
 from .tristate import Ebufn
 
-PCELLS = {"mux2": Mux2, "ebufn": Ebufn, "capnet": Capnet}
+PCELLS = {"mux2": Mux2, "ebufn": Ebufn, "capnet": Capnet, "sttl_sense": SttlSense}
