@@ -16,21 +16,25 @@ margin read on the I1 that the pair sees (the offset included). A planted case t
 a listed miss: it is counted and named, and the bench still exits 0.
 
 R9. Gate 2+ alone (sttl_phase, seven sttl_drv, capnet, sttl_sense, its trimmed I2 network,
-sttl_en1 for EN; I1 ballasted to the shared deck's C(I1), so that U is cnt73's), one cycle after the warm-up, input X1 moving in the evaluation, both ways
-(v 1 -> 2 and 2 -> 1). A first run without the move gives E's, R's and ES's fall through VDD/2
-and the decision (|SA - SB| reaching VDD/2). (a) X1 moving AFTER_PS after the decision must
-leave Q, QB and EN where they were until E rises; (b) X1 moving half-way from R's fall to ES's
-must give the new vector's answer. Between the two, a bisection of at most BISECT_STEPS runs on
-the move time finds the latest move, after E falls through VDD/2, that still gives the new
-answer: the hold.
+sttl_en1 for EN; I1 ballasted to the shared deck's C(I1), so that U is cnt73's), one cycle of
+R9_PERIOD_NS after the warm-up, input X1 moving in the evaluation, both ways (v 1 -> 2 and
+2 -> 1). A first run without the move gives E's, R's and ES's fall through VDD/2 and the
+decision (|SA - SB| reaching VDD/2). (a) X1 moving AFTER_PS after the decision must leave Q,
+QB and EN where they were until E rises (the output that stays high within RAIL_BAND of VDD,
+the falling one and EN never turning back); (b) X1 moving half-way from R's fall to ES's must
+give the new vector's answer. Between the two, a bisection of at most BISECT_STEPS runs on the
+move time finds the latest move, after E falls through VDD/2, that still changes the decision
+(anything but the old answer, cleanly): the hold.
 
 It prints
 
     s4_GATE_vK_wrong = N        planted vectors of popcount K on GATE judged wrong
     s4_GATE_vK_margin_mv = x    their least margin with the offset, mV
     s4_wrong = N                the sum over the six cases
+    r9_DIR_unmoved_wrong = 0|1  1 when the cycle without a move is wrong (no hold is measured)
     r9_DIR_after_wrong = 0|1    (a), DIR rise or fall: 1 when the late move changed an output
-    r9_DIR_before_wrong = 0|1   (b): 1 when the early move did not give the new answer
+    r9_DIR_before_wrong = 0|1   (b): 1 when the early move did not give the new answer (the
+                                bisection then starts from a move an edge after E's fall)
     hold_DIR_ps = x             the latest move after E that still changes the decision, ps
     hold_ps = x                 the later of the two
 
@@ -38,7 +42,8 @@ with "# " lines for every planted vector's verdict, each run's times and the bra
 
 Usage (from the project's root, with sign-off's SIGNOFF_* variables set):
     python3 benches/layer1_cases.py [s4] [r9]     default: both
-Exit 0 when every run was simulated, read and judged; otherwise one line on stderr.
+Exit 0 when every run was simulated, read and judged and both holds were measured; otherwise
+one line on stderr (after the lines of what was measured). A wrong planted case is no failure.
 """
 
 import sys
@@ -64,6 +69,9 @@ R9_GATE = "g2"
 R9_INPUT = 1                    # X1 moves
 R9_MOVES = {"rise": (0b0000001, 0b0000011), "fall": (0b0000011, 0b0000001)}
 AFTER_PS = 100.0                # (a): the move's middle this long after the decision, ps
+# R9's cycle: layer1_shared's precharge with a longer evaluation, since 2+ alone at v = 1
+# decides about 5.0 ns after E falls at slow, past the shared deck's 5 ns evaluation.
+R9_PERIOD_NS = 12.0
 BISECT_STEPS = 12               # runs of the bisection, at most
 BISECT_RESOLUTION_PS = 1.0      # the bisection stops once the bracket is this narrow, ps
 R9_CELLS = ("sttl_phase", "sttl_drv", "sttl_sense", "sttl_en1", "capnet")
@@ -183,7 +191,7 @@ class Hold:
 
     def waves(self, move_s: float | None) -> tuple:
         """(waveforms, plan) of one run with the move at MOVE_S (None: no move)."""
-        plan = l1.schedule([self.before])
+        plan = l1.schedule([self.before], R9_PERIOD_NS)
         self.runs += 1
         pwl = moving_input(plan, self.before, self.after, move_s, self.vdd)
         waves = l1.simulate(self.build, self.env, self.ports,
@@ -235,14 +243,15 @@ class Hold:
         waves, plan = self.waves(None)
         still = self.verdict(waves, plan, self.before)
         if still.wrong:
-            raise BenchError(f"r9 {d}: without a move {sv.bits(self.before)} is wrong: "
-                             + "; ".join(still.reasons))
+            return [f"# r9 {d}: without a move {sv.bits(self.before)} is wrong: "
+                    + "; ".join(still.reasons), f"r9_{d}_unmoved_wrong = 1"], None
         tp, te = plan.evaluate_s(1), plan.end_s(1)
         t_e = crossing(waves, "e", tp, te, half, rising=False)
         t_r = crossing(waves, "r", tp, te, half, rising=False)
         t_es = crossing(waves, self.gate.nodes["ES"], tp, te, half, rising=False)
         t_dec = decision_s(waves, self.gate, t_es, te, vdd)
-        lines = [f"# r9 {d}: {sv.bits(self.before)} -> {sv.bits(self.after)} on X{R9_INPUT}; "
+        lines = [f"r9_{d}_unmoved_wrong = 0",
+                 f"# r9 {d}: {sv.bits(self.before)} -> {sv.bits(self.after)} on X{R9_INPUT}; "
                  f"after E falls: R {(t_r - t_e) * 1e12:.1f} ps, ES {(t_es - t_e) * 1e12:.1f} ps, "
                  f"decision {(t_dec - t_e) * 1e12:.1f} ps"]
 
@@ -259,10 +268,21 @@ class Hold:
                      + ("new answer" if not judged.wrong else "; ".join(judged.reasons)))
         lines += [f"r9_{d}_after_wrong = {int(bool(reasons))}",
                   f"r9_{d}_before_wrong = {int(judged.wrong)}"]
-        if reasons or judged.wrong:
+        if reasons:
             return lines, None
+        lo = early
+        if judged.wrong:
+            # No bracket from (b): a move an edge after E's fall, before R's, may still change
+            # the decision, and the bisection starts there.
+            lo = t_e + plan.edge_ps * 1e-12
+            if not self.changes(lo):
+                lines.append(f"# r9 {d}: a move {(lo - t_e) * 1e12:.1f} ps after E does not "
+                             "change the decision either: no hold")
+                return lines, None
+            lines.append(f"# r9 {d}: a move {(lo - t_e) * 1e12:.1f} ps after E changes the "
+                         "decision; the bisection starts there")
 
-        lo, hi, steps = early, late, 0
+        hi, steps = late, 0
         while steps < BISECT_STEPS and hi - lo > BISECT_RESOLUTION_PS * 1e-12:
             mid = (lo + hi) / 2
             if self.changes(mid):
@@ -305,8 +325,9 @@ def r9(env: Mapping[str, str], ports, folder: Path) -> list:
         lines += more
     open_ = [d for d, h in holds.items() if h is None]
     if open_:
-        raise CaseError(f"no bracket for the hold of the {' and '.join(open_)} move: "
-                        "a late move changed an output or an early one did not", lines)
+        raise CaseError(f"no hold for the {' and '.join(open_)} move: the cycle without a "
+                        "move or the late move is wrong, or no early move changes the decision",
+                        lines)
     worst = max(holds, key=holds.get)
     return lines + [f"# the hold is the {worst} move's", f"hold_ps = {holds[worst]:.1f}"]
 

@@ -21,9 +21,9 @@ steps them together down a staircase; the charge of each step gives each node's 
 against its voltage. At each gate's deepest critical common mode (its half-unit vectors, from
 minnick.margins, at U = VDD Cu / C(I1) solved with the measured curve) the ballast in halves of
 a unit is the count nearest to C(I1) - C(I2). A second run measures the trimmed nodes. Then one
-transient through the warm-up and all 128 vectors (ratioweight/sttl_vectors.py, the cycle of
-benches/gate_vectors.py) is judged for 2+, 4+ and 6+, each with its own I2, SA, SB, Q and QB,
-the shared I1, ES and the shared EN. It prints
+transient through the warm-up and all 128 vectors (ratioweight/sttl_vectors.py: its schedule,
+with PERIOD_NS and PRECHARGE_NS below, and its judging) is judged for 2+, 4+ and 6+, each with
+its own I2, SA, SB, Q and QB, the shared I1, ES and the shared EN. It prints
 
     GATE_c_i1_ff = x        C(I1) at GATE's deepest critical common mode, fF (GATE: g2 g4 g6 y1 y0)
     GATE_c_i2_ff = x        C(I2) of GATE with its ballast, at the same level, fF
@@ -59,10 +59,10 @@ from ratioweight.pcells.capnet import DEFAULT_UNIT, half_side  # noqa: E402
 
 PREFIX = "layer1_shared"
 
-# The cycle: gate_vectors' edges, samples and loads, with the evaluation that a gate on the
-# shared I1 needs at slow (its sense enable comes about 0.8 ns after E falls and the deepest
-# decision takes over 2 ns more) and the precharge in which the reset switch brings I1 back
-# after R has pushed it over VDD.
+# The cycle: gate_vectors' edges, samples and loads, with the evaluation that the gates on the
+# shared I1 need at slow (the sense enable comes about 0.65 ns after E falls, EN up to about
+# 3.7 ns after it) and a precharge in which the reset switch brings I1 back after R has pushed
+# it over VDD (at slow it is still 5 to 11 mV over at the end of 3 ns).
 PERIOD_NS = 8.0                 # one cycle, ns
 PRECHARGE_NS = 3.0              # E high from the cycle's start, ns
 TMAX_PS = 20.0                  # largest time step of the transient, ps
@@ -540,9 +540,9 @@ def simulate(build: Build, env: Mapping[str, str], ports, folder: Path, plan: sv
     return sv.read_waves(folder / waves, columns, plan.stop_s, sv.sample_rows(plan, gv.SAMPLE_PS))
 
 
-def schedule(vectors: Sequence[int] = sv.VECTORS) -> sv.Schedule:
-    """The warm-up and VECTORS in this bench's cycle."""
-    return sv.Schedule(PERIOD_NS, PRECHARGE_NS, gv.EDGE_PS, vectors=tuple(vectors))
+def schedule(vectors: Sequence[int] = sv.VECTORS, period_ns: float = PERIOD_NS) -> sv.Schedule:
+    """The warm-up and VECTORS in this bench's cycle (or one of PERIOD_NS)."""
+    return sv.Schedule(period_ns, PRECHARGE_NS, gv.EDGE_PS, vectors=tuple(vectors))
 
 
 def run_vectors(build: Build, env: Mapping[str, str], ports, folder: Path,
