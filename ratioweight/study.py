@@ -1,5 +1,6 @@
-"""doc/study.md, first part: the unit U, the common mode and the half-unit margin of every gate
+"""doc/study.md. First part: the unit U, the common mode and the half-unit margin of every gate
 of the (7,3) counter at every vector class, at each corner, and the capacitor footprint budget.
+Second part (ratioweight/study_gate.py): the STTL gate as drawn.
 
     python -m ratioweight.study [--signoff build/signoff/ratioweight] [--out doc/study.md]
 
@@ -12,13 +13,14 @@ A missing or garbled figure stops it.
 
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from . import area, minnick, tech
+from . import area, minnick, study_gate, tech
 from .benchio import BenchError, printed_figures
 from .pcells import capnet
 
@@ -340,7 +342,9 @@ def render(figs, size, records, drawn, budget_shared, networks, bar, run) -> str
     return "\n".join(lines)
 
 
-def build(signoff_dir: Path, gds: Path, limits: Path = LIMITS, run: str | None = None) -> str:
+def build(signoff_dir: Path, gds: Path, limits: Path = LIMITS, run: str | None = None,
+          part2: bool = True) -> str:
+    """doc/study.md's text; PART2 False gives the first part alone."""
     corner_table = corners(limits)
     figs = capnet_figures(signoff_dir, list(corner_table))
     size = sizing(figs, corner_table)
@@ -352,8 +356,18 @@ def build(signoff_dir: Path, gds: Path, limits: Path = LIMITS, run: str | None =
         "Trims by gate capacitance": counter_networks(slow["cu"], 0.0, with_ballast=False),
         "Trims and ballast by MIM": counter_networks(slow["cu"], slow["ballast"], with_ballast=True),
     }
-    return render(figs, size, records, drawn_capnet(gds), budget_shared, networks,
-                  area_bar(limits), run if run is not None else commit())
+    run = run if run is not None else commit()
+    part1 = render(figs, size, records, drawn_capnet(gds), budget_shared, networks,
+                   area_bar(limits), run)
+    if not part2:
+        return part1
+    try:
+        part2 = study_gate.build(signoff_dir, corner_table,
+                                 {c: f["unit_ff"] for c, f in figs.items()}, limits, run,
+                                 ROOT / "build" / "study", os.cpu_count() or 1)
+    except study_gate.GateStudyError as err:
+        raise StudyError(str(err)) from None
+    return part1 + "\n" + part2
 
 
 def main(argv=None) -> int:

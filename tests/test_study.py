@@ -94,7 +94,7 @@ def test_networks_count_16_and_22_devices():
 
 def test_build_on_a_run(tmp_path, built):
     gds, _ = built("capnet")
-    text = study.build(CASES, gds, run="test")
+    text = study.build(CASES, gds, run="test", part2=False)
     assert "on commit test" in text
     assert "| capnet 1,1,1,1,1,1,1 | 21.39 x 2.85 | 21.39 x 2.85 | 60.96 |" in text
     assert "(deepest)" in text
@@ -105,7 +105,7 @@ def test_build_without_a_slow_log_stops(tmp_path, built):
     shutil.copytree(CASES / "spec", tmp_path / "spec")
     (tmp_path / "spec" / "capnet_coupling" / "slow" / "command.log").unlink()
     with pytest.raises(study.StudyError, match="slow/command.log: missing"):
-        study.build(tmp_path, gds, run="test")
+        study.build(tmp_path, gds, run="test", part2=False)
 
 
 def test_committed_study_names_its_generator():
