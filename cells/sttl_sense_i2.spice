@@ -24,7 +24,7 @@ XM11_6 n9 I2 cs VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
 XM11_7 n9 I2 cs VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
 XM11_8 n9 I2 cs VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
 * tail
-XM12 cs EB VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
+XM12 cs EB VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1
 * diode loads and their mirrors into SA and SB, 8 fingers of 1.0 um each
 XM8_1 n8 n8 VDD VDD sg13_lv_pmos w=1u l=0.25u ng=1
 XM8_2 n8 n8 VDD VDD sg13_lv_pmos w=1u l=0.25u ng=1
@@ -73,5 +73,5 @@ XMQBp QB SA VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
 XMQn Q SB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMQp Q SB VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
 * reset switch
-XMR2 I2 RB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMR2 I2 RB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 .ends sttl_sense_i2

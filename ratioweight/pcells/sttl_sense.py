@@ -5,19 +5,22 @@ section 3 and Fig. 2, with PMOS reset switches on its summing inputs (architectu
 One row of the template, 50 sites. Left to right, with the cell's vertical axis at x = 12.00:
 
     PMOS  QB |MQBp| VDD |M1 x8| |M8 x8| VDD |MR1| I1 : I2 |MR2| VDD |M9 x8| |M2 x8| VDD |MQp| Q
-    NMOS  QB |MQBn| VSS |M3 x2| VSS |M12| cs |M10 x8| cs |M11 x8| cs : VSS |M5|M7|M6| VSS |M4 x2| VSS |MQn| Q
+    NMOS  QB |MQBn| VSS |M3 x2| VSS |M12| cs |M10 x8| cs |M11 : x8| cs  VSS |M5|M7|M6| VSS |M4 x2| VSS |MQn| Q
 
 The PMOS row is mirror-symmetric about the axis: M1 M8 | M9 M2 side by side, the diode loads
-inside, MR1 and MR2 on the axis. M3 and M4 are mirror images about the axis at the two ends,
-each next to the output inverter that its drain drives; M10 and M11 sit side by side in one
-diffusion strip, sharing cs, their centre 0.17 um right of the axis (M12 on their left). The
-discharge and equaliser devices (M5, M7, M6) share one gate contact at the right end.
+inside, MR1 and MR2 on the axis, their Activ up to the band's top. M3 and M4 are mirror images
+about the axis at the two ends, each next to the output inverter that its drain drives; M10 and
+M11 sit side by side in one diffusion strip, sharing cs, their centre 1.23 um left of the axis
+(M12 on their left), so that the axis falls on M11's second finger. The discharge and
+equaliser devices (M5, M7, M6) share one gate contact at the right end.
 SA and SB each join their local half on Metal1 (M3's or M4's drain, the inverter's gate, the
 mirror's first drains) and cross the cell on a Metal2 track over the PMOS row to a Metal2
 riser down to the far latch gate; the tracks lie M2.b + 0.2 um apart to halve their coupling.
-n8 and n9 are Metal1 rows between the bands, cs is Metal2 over the pair, I1, I2 and RB are on
-the axis, E is at the right end and EB over M12. Each finger is a device from Magic's cache
-(ratioweight.dev) at its own width and length.
+n8 and n9 are Metal1 rows between the bands; n9's first drain, under I1's path to MR1, joins
+its second on Metal2. cs is Metal2 over the pair. I2 and RB are at the axis; I1 steps from MR1
+to a riser 0.87 um left of it and on to its contact on M10's last finger. E is at the right end
+and EB over M12. Each finger is a device from Magic's cache (ratioweight.dev) at its own width
+and length.
 
 reset = "both" draws MR1 and MR2; "i2" leaves MR1 out (I1 is then reset elsewhere) and keeps
 the I1 pin. Every number below is a position in um against the row template (template.py)
@@ -42,14 +45,14 @@ PMOS = "sg13_lv_pmos"
 # Device sizes (um): per finger width, length. Totals as the circuit: M10/M11 6.0, M8/M9/M1/M2
 # 8.0, M3/M4 1.0; the NMOS band holds 0.96 um of Activ, the PMOS band 1.24 um.
 PAIR = (0.75, 0.50)          # M10, M11: 8 fingers each
-TAIL = (0.30, 2.00)          # M12
+TAIL = (0.30, 0.60)          # M12
 LOAD = (1.00, 0.25)          # M8, M9, M1, M2: 8 fingers each
 LATCH = (0.50, 0.50)         # M3, M4: 2 fingers each
 DISCHARGE = (0.30, 0.13)     # M5, M6
 EQUALISER = (0.50, 0.13)     # M7
 INV_N = (0.50, 0.13)         # MQBn, MQn
 INV_P = (0.84, 0.13)         # MQBp, MQp
-RESET = (0.30, 0.13)         # MR1, MR2
+RESET = (0.60, 0.13)         # MR1, MR2
 FINGERS = 8
 
 CONT = RULES["Cnt.a"]                                        # 0.16
@@ -82,18 +85,18 @@ def gate_between(a: float, b: float) -> float:
     return round((a + b) / 2, 3)
 
 
-# NMOS: one strip QB .. cs (MQBn, M3, M12, M10, M11), a gap, and the right group; both ends
-# as far from the cell edges (N_MARGIN), so that M3 and M4 are mirror images about AXIS.
+# NMOS: one strip QB .. cs (MQBn, M3, M12, M10, M11), a gap, and the right group; both ends'
+# Activ N_MARGIN inside the cell edges, so that M3 and M4 are mirror images about AXIS.
 N_LEFT_LEN = round(2 * END + pitch(INV_N[1]) + 2 * pitch(LATCH[1]) + pitch(TAIL[1])
-                   + 2 * FINGERS * pitch(PAIR[1]), 3)                             # 19.03
+                   + 2 * FINGERS * pitch(PAIR[1]), 3)                             # 17.63
 N_RIGHT_LEN = round(2 * END + pitch(DISCHARGE[1]) + pitch(EQUALISER[1]) + pitch(DISCHARGE[1])
                     + 2 * pitch(LATCH[1]) + pitch(INV_N[1]), 3)                   # 4.10
-N_MARGIN = round((W - N_LEFT_LEN - RULES["Act.b"] - N_RIGHT_LEN) / 2, 3)         # 0.33
+N_MARGIN = 0.33          # the strip and the right group then lie 1.61 um apart (Act.b 0.21)
 C0 = round(N_MARGIN + END, 3)                    # 0.48, MQBn drain (QB)
 C1 = round(C0 + pitch(INV_N[1]), 3)              # 0.99, VSS
 C2 = round(C1 + pitch(LATCH[1]), 3)              # 1.87, SA (M3 drains)
 C3 = round(C2 + pitch(LATCH[1]), 3)              # 2.75, VSS (M3, M12)
-M1C = round(C3 + pitch(TAIL[1]), 3)              # 5.13, cs: M12 drain, first M10 source
+M1C = round(C3 + pitch(TAIL[1]), 3)              # 3.73, cs: M12 drain, first M10 source
 PAIR_COLS = [round(M1C + j * pitch(PAIR[1]), 3) for j in range(2 * FINGERS + 1)]
 R6 = mirror(C0)                                  # 23.52, MQn drain (Q)
 R5 = mirror(C1)                                  # 23.01
@@ -108,7 +111,8 @@ R0 = round(R1 - pitch(DISCHARGE[1]), 3)          # 19.72, VSS (M5)
 N_FLOOR = template.NMOS_BAND[0]                  # 0.48
 N_ROW = round(N_FLOOR + PAIR[0] / 2 + 0.17, 3)   # 1.025, contact row shared with M12 and the ends
 P_TOP = template.PMOS_BAND[1]                    # 3.30
-P_UPPER = round(P_TOP - LOAD[0] / 2 + 0.34, 3)   # 3.14, the loads' upper contact row, MR's contact
+P_UPPER = round(P_TOP - LOAD[0] / 2 + 0.34, 3)   # 3.14, the loads' upper contact row, MR's source
+RESET_CENTRE = round(P_TOP - RESET[0] / 2, 3)     # 3.00, MR1 and MR2 up to the band's top
 
 # ---------------------------------------------------------------- wiring coordinates
 
@@ -136,16 +140,25 @@ SB_RISER_X = (1.33, 1.53)        # Metal2: SB from its track down to M3's gate c
 SA_RISER_X = (mirror(1.53), mirror(1.33))        # Metal2: SA down to M4's gate contact
 SB_CONT_X = gate_between(C1, C2)                 # 1.43, M3a's gate contact, under the strip
 SA_CONT_X = mirror(SB_CONT_X)                    # 22.57, M4a's
-I1_X = (round(I1_COL - 0.11, 3), round(I1_COL + 0.10, 3))          # I1 riser 11.625 .. 11.835
+I1_SW_X = (round(I1_COL - 0.11, 3), round(I1_COL + 0.10, 3))       # 11.625 .. 11.835, from MR1
 I2_X = (round(mirror(I1_COL) - 0.125, 3), round(mirror(I1_COL) + 0.085, 3))   # 12.14 .. 12.35
+# n9's first drain lies under I1's path from MR1 to M10's gate: it joins n9's second drain on a
+# Metal2 hop (1.155 .. 1.365), clear of cs by more than M2.b and under the pins' Via1 landings.
+N9_HOP = PAIR_COLS[FINGERS + 1]                  # 11.65
+HOP_Y = 1.26
+# I1's riser down to M10's last gate, 0.21 wide for a landing: midway between M8's last drain
+# column (0.13 half width) and the hop's Via1 landing, more than M1.b from both.
+I1_MID = round((Q[2 * FINGERS - 1] + 0.13 + N9_HOP - RULES["V1.a"] / 2 - V1_SIDE) / 2, 3)
+I1_X = (round(I1_MID - 0.105, 3), round(I1_MID + 0.105, 3))       # 11.03 .. 11.24
+M12_GATE = gate_between(C3, M1C)                 # 3.24
 
 # Pins (um): each holds a Via1 landing (0.19 um cut, V1.c round it) with no Metal2 of the cell
 # within M2.b of a landing pad over it.
 PINS = {
-    "I1": (I1_X[0], 1.32, I1_X[1], 2.00),
+    "I1": (I1_X[0], GATE_TOP_Y[0], I1_X[1], ROW_Y[1]),
     "I2": (I2_X[0], 1.60, I2_X[1], 2.40),
     "E": (20.08, 0.40, 20.89, 0.61),
-    "EB": (3.76, 1.28, 4.12, 1.65),
+    "EB": (round(M12_GATE - 0.145, 3), 1.28, round(M12_GATE + 0.145, 3), 1.65),
     "RB": (12.53, 1.935, 12.74, 2.40),
     "Q": (mirror(QB_X[1]), 1.00, mirror(QB_X[0]), 2.20),
     "QB": (QB_X[0], 1.00, QB_X[1], 2.20),
@@ -237,18 +250,20 @@ def place_devices(cell: db.Cell, reset: str) -> None:
     # PMOS: MQBp, M1 x8, M8 x8 (and MR1) on the left; the mirror image on the right.
     p_centre = round(P_TOP - LOAD[0] / 2, 3)
     inv_centre = round(P_TOP - INV_P[0] / 2, 3)
-    reset_centre = P_UPPER
     pmos.fet(PMOS, INV_P, round(QB_P - END, 3), inv_centre, drop_contacts_at=(Q0,))
     pmos.chain(PMOS, Q0, p_centre, [LOAD] * (2 * FINGERS))
     right = [mirror(x) for x in Q][::-1]                    # s16 .. s0, left to right
     pmos.chain(PMOS, right[0], p_centre, [LOAD] * (2 * FINGERS))
     pmos.fet(PMOS, INV_P, round(mirror(Q0) - END, 3), inv_centre, drop_contacts_at=(mirror(Q0),))
+    # A switch's source column is a load's: the load's upper contact serves both, the switch's
+    # own (at RESET_CENTRE) is left out.
     shared = [mirror(Q[-1])]
     if reset == "both":
-        pmos.fet(PMOS, RESET, round(Q[-1] - END, 3), reset_centre)
+        pmos.fet(PMOS, RESET, round(Q[-1] - END, 3), RESET_CENTRE, drop_contacts_at=(Q[-1],))
         shared.append(Q[-1])
-    pmos.fet(PMOS, RESET, round(mirror(I1_COL) - END, 3), reset_centre)
-    # The loads' pads in a column shared with a switch keep only the switch's contact row.
+    pmos.fet(PMOS, RESET, round(mirror(I1_COL) - END, 3), RESET_CENTRE,
+             drop_contacts_at=(mirror(Q[-1]),))
+    # The loads' pads in a column shared with a switch keep only the upper contact row.
     for x in shared:
         pmos.cut("Metal1", (x - 0.2, template.PMOS_BAND[0], x + 0.2,
                             round(P_UPPER - CONT / 2 - 0.01, 3)))
@@ -279,7 +294,7 @@ def draw(cell: db.Cell, reset: str) -> None:
     m2 = lambda *b: metal(cell, "Metal2", b)         # noqa: E731
     vss_top = template.VSS_RAIL[1]
     vdd_bottom = template.VDD_RAIL[0]
-    half_l = {l: round(l / 2, 3) for l in (0.13, 0.25, 0.5, 2.0)}
+    half_l = {l: round(l / 2, 3) for _, l in (PAIR, LOAD, LATCH, DISCHARGE, INV_N, RESET)}
     n_end_bottom = round(N_ROW - LATCH[0] / 2, 3)    # 0.775, end groups' Activ bottom
     n_end_pad = (round(N_ROW - 0.18, 3), round(N_ROW + 0.18, 3))   # 0.845 .. 1.205
     pair_pad_top = round(N_FLOOR + PAIR[0] - 0.07, 3)               # 1.16
@@ -292,14 +307,14 @@ def draw(cell: db.Cell, reset: str) -> None:
         for x in (Q[j], mirror(Q[j])):
             m1(x - 0.13, p_pad[1] - 0.01, x + 0.13, vdd_bottom + 0.1)
 
-    # --- pair gates: one bar under M10's fingers (I1), one under M11's (I2); contacts on the
-    # fingers next to the axis, over the Activ.
+    # --- pair gates: one bar under M10's fingers (I1), one under M11's (I2); contacts over the
+    # Activ on M10's last finger and on M11's second, the one under the axis.
     hp = half_l[PAIR[1]]
     m10 = [gate_between(PAIR_COLS[j], PAIR_COLS[j + 1]) for j in range(FINGERS)]
     m11 = [gate_between(PAIR_COLS[j], PAIR_COLS[j + 1]) for j in range(FINGERS, 2 * FINGERS)]
     for gates in (m10, m11):
         poly(gates[0] - hp, POLY_BAR_PAIR[0], gates[-1] + hp, POLY_BAR_PAIR[1])
-    for x in (m10[-1], m11[0]):
+    for x in (m10[-1], m11[1]):
         poly(x - hp, N_FLOOR + PAIR[0], x + hp, 1.60)
         gate_contact(cell, x, sum(GATE_TOP_Y) / 2, pad=(x - hp, 1.30, x + hp, 1.60))
 
@@ -312,7 +327,7 @@ def draw(cell: db.Cell, reset: str) -> None:
     # --- n8, n9: the pair's drains up to a Metal1 row, the loads' drains down to it, and the
     # loads' gates: joined by a bar over the PMOS, contacted on the row.
     n8_drains = PAIR_COLS[1:FINGERS:2]
-    n9_drains = PAIR_COLS[FINGERS + 1::2]
+    n9_drains = PAIR_COLS[FINGERS + 3::2]          # and N9_HOP, joined to the first on Metal2
     m8_drains = Q[FINGERS + 1::2]
     m9_drains = [mirror(x) for x in m8_drains]
     m8_gates = [round(Q[j] + pitch(LOAD[1]) / 2, 3) for j in range(FINGERS, 2 * FINGERS)]
@@ -320,29 +335,39 @@ def draw(cell: db.Cell, reset: str) -> None:
     m1_gates = [round(Q[j] + pitch(LOAD[1]) / 2, 3) for j in range(FINGERS)]
     hl = half_l[LOAD[1]]
     for drains, loads, gates in ((n8_drains, m8_drains, m8_gates), (n9_drains, m9_drains, m9_gates)):
-        lo, hi = min(drains + loads) - 0.08, max(drains + loads) + 0.08
-        m1(lo, ROW_Y[0], hi, ROW_Y[1])
+        # The fingers next to the axis keep clear of I1 and RB: no contact on the row.
+        contacted = [x for x in gates if abs(x - AXIS) >= 1.2]
+        lo = min(min(drains + loads) - 0.08, min(contacted) - 0.13)
+        hi = max(max(drains + loads) + 0.08, max(contacted) + 0.13)
+        m1(round(lo, 3), ROW_Y[0], round(hi, 3), ROW_Y[1])
         for x in drains:
             m1(x - 0.08, pair_pad_top - 0.01, x + 0.08, ROW_Y[0])
         for x in loads:
             m1(x - 0.13, ROW_Y[1], x + 0.13, p_pad[0] + 0.01)
-        for x in gates:
-            if abs(x - AXIS) < 1.2:          # the finger next to RB's contact keeps clear of it
-                continue
+        for x in contacted:
             gate_contact(cell, x, sum(ROW_Y) / 2, pad=(x - 0.15, 1.93, x + 0.15, 2.23))
+    m1(N9_HOP - 0.08, pair_pad_top - 0.01, N9_HOP + 0.08, HOP_Y)
+    for x in (N9_HOP, n9_drains[0]):
+        via_stack(cell, x, HOP_Y, horizontal=False)
+    m2(N9_HOP - 0.095 - V1_END, HOP_Y - 0.095 - V1_SIDE, n9_drains[0] + 0.095 + V1_END,
+       HOP_Y + 0.095 + V1_SIDE)
     for gates in (m1_gates + m8_gates, [mirror(x) for x in m8_gates + m1_gates]):
         gates = sorted(gates)
         poly(gates[0] - hl, POLY_BAR_P[0], gates[-1] + hl, POLY_BAR_P[1])
 
-    # --- I1, I2: Metal1 from the reset switches' drains down to the pair's gate contacts.
-    i1_top = p_pad[1] - 0.01 if reset == "both" else PINS["I1"][3]
-    m1(I1_X[0], 1.32, I1_X[1], i1_top)
+    # --- I1, I2: Metal1 from the reset switches' drains down to the pair's gate contacts. I1
+    # steps left on ROW_Y, over the hop, to its riser; I2 comes straight down.
+    m1(round(m10[-1] - 0.13, 3), GATE_TOP_Y[0], I1_X[1], GATE_TOP_Y[1])
+    m1(I1_X[0], GATE_TOP_Y[0], I1_X[1], ROW_Y[1])
+    if reset == "both":
+        m1(I1_X[0], ROW_Y[0], I1_SW_X[1], ROW_Y[1])
+        m1(I1_SW_X[0], ROW_Y[0], I1_SW_X[1], p_pad[1] - 0.01)
     m1(I2_X[0], GATE_TOP_Y[0], I2_X[1], p_pad[1] - 0.01)
-    m1(I2_X[0], GATE_TOP_Y[0], round(m11[0] + 0.13, 3), GATE_TOP_Y[1])
+    m1(round(m11[1] - 0.13, 3), GATE_TOP_Y[0], I2_X[1], GATE_TOP_Y[1])
 
     # --- RB: the reset gates joined under the PMOS row, one contact right of I2.
     hr = half_l[RESET[1]]
-    reset_bottom = round(P_UPPER - RESET[0] / 2, 3)         # 2.99, the switches' Activ bottom
+    reset_bottom = round(RESET_CENTRE - RESET[0] / 2, 3)    # 2.70, the switches' Activ bottom
     mr2 = round(mirror(I1_COL) + pitch(RESET[1]) / 2, 3)
     mr1 = mirror(mr2)
     rb_x = round(PINS["RB"][0] + CONT / 2, 3)                 # 12.61
@@ -354,9 +379,8 @@ def draw(cell: db.Cell, reset: str) -> None:
     m1(*PINS["RB"])
 
     # --- EB: M12's gate contact over its Activ.
-    m12 = gate_between(C3, M1C)
-    poly(m12 - 0.15, 1.175, m12 + 0.15, 1.545)
-    gate_contact(cell, m12, 1.395)
+    poly(M12_GATE - 0.15, 1.175, M12_GATE + 0.15, 1.545)
+    gate_contact(cell, M12_GATE, 1.395)
     m1(*PINS["EB"])
 
     # --- latch gates: M3's fingers (SB) and M4's (SA) joined under the strip, contacted there.
