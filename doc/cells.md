@@ -135,6 +135,34 @@ capnet_unit_moved (tests/faults/capnet_unit_moved.patch) moves one unit from P1 
 the catalogue's weights and in the schematic alike; lvs still matches and the coupling row
 fails on it (0.9484 at typ, 0.9526 at slow units).
 
+## The STTL gate's leaf cells
+
+Blocks (row = false, LEF CLASS BLOCK) on the row template, which the gate's block places
+and wires; none has a kit cell beside it. Their logic is judged by sign-off against the
+hand-written models in cells/models/ at typ and slow; they have no Liberty. Figures from
+`signoff run signoff/ratioweight.toml --only drc,lvs,lef,original,pex,logic` on the tree of
+commit 85a86cc (all passed): the outline (width x 3.78 um), sign-off's area (the box of every
+layer, NWell 0.24 um past each side and the rails' halves past the outline included), the
+transistors as extracted (one a finger) and the wiring capacitance of the extraction.
+
+| cell | function | sites | outline um2 | sign-off area um2 | transistors | wiring fF (pex) |
+|---|---|---|---|---|---|---|
+| sttl_drv | P = X \| R (plate driver) | 5 | 9.072 | 12.643 | 6 | 2.330 |
+| sttl_en1 | ENB = !(Q0 & QB0), EN = !ENB | 5 | 9.072 | 12.643 | 6 | 2.379 |
+| sttl_en3 | EN = !(d0 & d1 & d2), d_k = !(Qk & QBk), ENB = !EN | 14 | 25.402 | 31.608 | 20 | 7.872 |
+| sttl_phase | RB = !E, R = E, ES = E (delayed) | 11 | 19.958 | 25.286 | 12 | 5.179 |
+| sttl_sense | the sense amplifier, resets on I1 and I2 | 50 | 90.720 | 107.470 | 62 | 26.280 |
+| sttl_sense_i2 | the sense amplifier, reset on I2 | 50 | 90.720 | 107.470 | 61 | 25.950 |
+
+sttl_sense is the paper's amplifier ("A Compact (m,n) Parallel Counter Circuit Based on
+Self-Timed Threshold Logic", Celinski et al., section 3 and Fig. 2) with an equaliser M7
+between SA and SB while E is high, and a reset switch on each summing node it resets, gated
+by RB. Sizes (W x L, um; W the total of the fingers): pair M10, M11 6.0 x 0.50 (8 fingers);
+tail M12 0.30 x 0.60; diode loads M8, M9 and mirrors M1, M2 8.0 x 0.25 (8 fingers); latch
+M3, M4 1.0 x 0.50 (2 fingers); discharge M5, M6 0.30 x 0.13; equaliser M7 0.50 x 0.13;
+output inverters 0.50 / 0.84 x 0.13; reset switches 0.60 x 0.13. doc/study.md gives the
+reasons (offset budget, headroom at the highest common mode, decision time).
+
 ## Liberty
 
 lib/ratioweight_typ.lib (tt, 1.2 V, 25 C) and lib/ratioweight_slow.lib (ss, 1.08 V, 125 C,
