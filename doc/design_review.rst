@@ -3,7 +3,7 @@ Design review: findings and what holds them
 
 The plan's design review found R1 to R10 in its first round, S1 to S5 in its second (the
 STTL gate) and T1 to T4 in its third (cnt73); a second reading of the plan and the
-specification found C1 to C4, and the parts built since found W1 to W9. Each row
+specification found C1 to C4, and the parts built since found W1 to W13. Each row
 gives the failing case, its severity, the fix (or the reason for none) and the test or run
 that holds the fix, with its status: *in place* (the test or run exists and passes now) or
 *open* (it arrives with the part named, and the part's row stands on ``signoff/pending``).
@@ -38,8 +38,9 @@ First round (R)
        sense enable alone.
      - cnt73_vectors at typ and slow; a test counting reset switches per summing node in the
        extracted netlist (each gate with sttl_gate, then cnt73).
-     - open: sttl_sense, sttl_gate, cnt73 (``brief:sttl_sense``, ``brief:sttl_gate``,
-       ``brief:cnt73``)
+     - in place in sttl_sense: one PMOS switch on each node it resets, gated by RB
+       (tests/test_sttl_sense.py); open: the count on the extracted gates and cnt73
+       (tests/test_gate_checks.py; ``brief:sttl_gate``, ``brief:cnt73``)
    * - R2
      - The deepest decision is y0 at v = 0 (I1 = VDD - 7U), not gate 2+ at 5.5U. With U near
        100 mV the pair sits at 0.3 to 0.4 V at 1.08 V, 125 C: y0 slow or wrong at the slow
@@ -167,7 +168,7 @@ Second round: the STTL gate (S)
        is measured.
      - Bench layer1_shared: 2+, 4+ and 6+ on one I1 with the two layer-2 pairs present, all
        128 vectors at typ and slow; then cnt73_vectors.
-     - open: sttl_sense, sttl_gate (``brief:sttl_sense``, ``brief:layer1_shared``)
+     - open: layer1_shared (``brief:layer1_shared``)
    * - S2
      - Gate 6+ with C(I1) = 30.1 fF: a scaled threshold asks 0.54 fF, under the smallest MIM;
        at v = 5 (false) I1 - I2 goes from -37 mV at the enable to +23 mV 100 ps later and the
@@ -199,7 +200,8 @@ Second round: the STTL gate (S)
        listed.
      - doc/study.md's offset budget; a bench case planting 5 sigma of the total against the
        answer at the critical vectors at slow.
-     - open: sttl_sense (``brief:sttl_sense``)
+     - open: the budget at the gates' measured common modes and the planted case
+       (``brief:study_cnt73``)
    * - S5
      - The draft had ENB low once done: the next stage stays in precharge after completion
        and evaluates with its resets closed during precharge; a model written from the same
@@ -208,7 +210,8 @@ Second round: the STTL gate (S)
      - ENB = NAND(Q, QB), high once done; EN, its inverse, the next stage's enable, falls
        once every watched gate is done.
      - gate_vectors checks EN on every vector.
-     - open: sttl_en, sttl_gate (``brief:sttl_en``, ``brief:gate_vectors``)
+     - in place: sttl_en1 and sttl_en3 as written (sign-off's logic check at typ and slow);
+       open: EN on every vector of the gates (``brief:gate_vectors``)
 
 Third round: cnt73 (T)
 ----------------------
@@ -423,4 +426,43 @@ Weaknesses found after the first landing (W)
      - minor
      - make_cell.py renames the top cell after deleting the variant.
      - tests/test_make_cell.py: test_one_flat_top_cell on every catalogue cell.
+     - in place
+   * - W10
+     - Without an equaliser between SA and SB, the discharge devices M5 and M6 release SA and
+       SB at their own thresholds as E falls, while the mirrors already drive them: one sigma
+       of M5's threshold moved the decision point by about 13 mV at a 0.61 V common mode and
+       150 mV at 0.95 V (slow, schematic, tail conducting from RB).
+     - critical
+     - An equaliser M7 (SA to SB, gate E) in sttl_sense.
+     - ratioweight/offset.py's budget device by device (doc/study.md, part 2): M5, M6 and M7
+       under 1 mV each; tests/test_offset.py.
+     - in place
+   * - W11
+     - sttl_sense with its tail M12 at 0.30 x 2.00 um had not decided 5.4 ns after its enable
+       at the slow corner with I1 and I2 half a unit apart at the deepest common mode (sign-off's
+       logic check, QB at 0.89 V).
+     - major
+     - M12 at 0.30 x 0.60 um (three times the current); the highest critical common mode keeps
+       the pair's headroom (the offset budget at 0.97 V in doc/study.md).
+     - sign-off's logic check of sttl_sense and sttl_sense_i2 at typ and slow (levels, legal,
+       vectors).
+     - in place
+   * - W12
+     - Reset switches of 0.30 um left a summing node up to 4 mV above VDD at the end of a 2 ns
+       precharge after a vector that raised its plates, more on I1 than on I2: an offset that
+       depends on the vector before.
+     - major
+     - MR1, MR2 at 0.60 x 0.13 um (about 1.3 mV left, schematic run at slow).
+     - gate_vectors: every vector after the one before it, in binary count (the carries move
+       up to seven plates at once).
+     - in place
+   * - W13
+     - The STTL leaf cells have no drive suffix; the characteriser stopped on them, and
+       sttl_en3's six inputs took over three minutes at two corners on eight cores, most of the
+       10-minute budget on two.
+     - minor
+     - Leaf cells carry no Liberty (catalogue "liberty": False): sign-off's logic check judges
+       them against hand-written models in cells/models/, and its liberty check accepts a
+       block with none.
+     - sign-off's logic check of every leaf cell at typ and slow.
      - in place
