@@ -187,22 +187,26 @@ def render(per_corner: dict, offsets_by_corner: dict, layer1: dict, hand: dict, 
     return "\n".join(lines)
 
 
+NEAR_V = 0.030      # a budget point this near a measured common mode stands for it
+
+
 def offset_points(corner: str, cms: list[float], cache: Path, workers: int) -> list[dict]:
-    """The offset budget at each common mode (ratioweight/offset.py), kept in CACHE as JSON so
-    that a second `make study` on the same run does not simulate again."""
+    """Budget points (ratioweight/offset.py) within NEAR_V of every common mode of CMS, kept in
+    CACHE as JSON: a point is simulated only where the cache has none that near, so that
+    `make study` on a later run does not simulate again."""
     from . import offset
     cache = Path(cache)
-    known = offsets(cache) if cache.is_file() else []
-    want = [round(cm, 4) for cm in cms]
-    have = {round(p["cm_v"], 4): p for p in known if p["corner"] == corner}
-    todo = [cm for cm in sorted(set(want)) if cm not in have]
+    known = [p for p in (offsets(cache) if cache.is_file() else []) if p["corner"] == corner]
+    todo = []
+    for cm in sorted(cms):
+        if all(abs(p["cm_v"] - cm) > NEAR_V for p in known + todo):
+            todo.append({"cm_v": round(cm, 4)})
     if todo:
         budget = offset.Budget(corner)
-        for cm in todo:
-            have[cm] = budget.at(cm, workers)
+        known += [budget.at(p["cm_v"], workers) for p in todo]
         cache.parent.mkdir(parents=True, exist_ok=True)
-        cache.write_text(json.dumps(sorted(have.values(), key=lambda p: p["cm_v"]), indent=1) + "\n")
-    return [have[cm] for cm in sorted(set(want))]
+        cache.write_text(json.dumps(sorted(known, key=lambda p: p["cm_v"]), indent=1) + "\n")
+    return sorted(known, key=lambda p: p["cm_v"])
 
 
 def build(signoff_dir: Path, corner_table: dict, unit_ff: dict, limits: Path, run: str,
