@@ -75,3 +75,28 @@ def test_device_groups_add_in_quadrature():
     assert g["pair (M10, M11)"] == pytest.approx(5.0)
     assert g["the rest"] == pytest.approx(1.0)
     assert g["latch (M3, M4)"] == 0.0
+
+
+def test_budget_points_simulated_only_where_none_is_near(tmp_path, monkeypatch):
+    from ratioweight import offset
+    cache = tmp_path / "offset_slow.json"
+    cache.write_text(json.dumps([{"corner": "slow", "cm_v": 0.60, "total_mv": 4.6, "devices": {}}]))
+    asked = []
+
+    class FakeBudget:
+        def __init__(self, corner):
+            assert corner == "slow"
+
+        def at(self, cm, workers):
+            asked.append(cm)
+            return {"corner": "slow", "cm_v": cm, "total_mv": 5.0, "devices": {}}
+
+    monkeypatch.setattr(offset, "Budget", FakeBudget)
+    # 0.62 is within 30 mV of the cached 0.60; 0.95 and 0.96 are one new point
+    points = sg.offset_points("slow", [0.62, 0.96, 0.95], cache, 1)
+    assert asked == [0.95]
+    assert [p["cm_v"] for p in points] == [0.60, 0.95]
+    assert [p["cm_v"] for p in sg.offsets(cache)] == [0.60, 0.95]
+    # a second call finds both in the cache
+    sg.offset_points("slow", [0.62, 0.96], cache, 1)
+    assert asked == [0.95]
