@@ -71,6 +71,17 @@ CELLS = {
         "three_state": {},
         "liberty": False,
     },
+    # The (7,3) counter's layer-1 gates: one STTL gate each, at thresholds 2, 4 and 6 (blocks;
+    # their Verilog model is written by hand with the bench, not from a Liberty function).
+    **{f"gate{t}p": {
+        "pcell": "sttl_gate",
+        "params": {"weights": "1,1,1,1,1,1,1", "threshold": str(t)},
+        "ports": {**{f"X{k}": "INPUT" for k in range(7)}, "E": "INPUT", "Q": "OUTPUT",
+                  "QB": "OUTPUT", "EN": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"},
+        "row": False,
+        "function": {},
+        "three_state": {},
+    } for t in (2, 4, 6)},
 }
 
 

@@ -192,3 +192,83 @@ def test_catalogue_capnet_is_the_shared_network():
     assert entry["params"]["weights"] == "1,1,1,1,1,1,1"
     assert not entry["row"] and not entry["function"]
     assert list(entry["ports"]) == [f"P{k}" for k in range(7)] + ["T"]
+
+
+# ---------------------------------------------------------------- the T tap
+
+def draw_tapped(weights, tap, unit=f"{capnet.DEFAULT_UNIT:g}"):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("capnet")
+    capnet.draw(cell, weights, unit, tap)
+    return layout, cell
+
+
+@pytest.mark.parametrize("tap", ["", "up", "Left", None])
+def test_bad_tap_is_a_clear_error(tap):
+    with pytest.raises(capnet.CapnetError, match="is not one of none, left, right"):
+        capnet.parse_tap(tap)
+
+
+def test_create_cell_refuses_a_bad_tap():
+    with pytest.raises(ValueError, match="tap 'up' is not drawn"):
+        ratioweight.create_cell(db.Layout(), "capnet", {"tap": "up"})
+
+
+def test_tap_budget_by_hand():
+    """The tap adds M5.e 0.24, TV1.c 0.10, TV1.a 0.42 and TV1.d 0.42: 1.18 um, so seven unit
+    plates are 21.39 + 1.18 = 22.57 um wide; the height stays 2.85 um."""
+    assert capnet.TAP_LENGTH == 1.18 and capnet.LANDING_SIDE == 0.62
+    values = capnet.parse_weights("1,1,1,1,1,1,1")
+    for tap in ("left", "right"):
+        assert capnet.footprint_budget(values, 1.65, tap) == (22.57, 2.85)
+    assert capnet.footprint_budget(values, 1.65, "none") == (21.39, 2.85)
+
+
+def test_no_tap_draws_what_the_library_cell_draws():
+    plain_layout, plain = draw("1,1,1,1,1,1,1")
+    layout, cell = draw_tapped("1,1,1,1,1,1,1", "none")
+    for name in ("Metal5", "MIM", "Vmim", "TopMetal1", "TopMetal1.pin", "Metal5.pin"):
+        assert (region(layout, cell, name) ^ region(plain_layout, plain, name)).is_empty(), name
+    assert region(layout, cell, "TopVia1").is_empty()
+    assert capnet.landing_box("1,1,1,1,1,1,1", tap="none") is None
+
+
+@pytest.mark.parametrize("weights", ["1,1,1,1,1,1,1,1,1,1,1,0.5", "5.5,1.5"])
+@pytest.mark.parametrize("tap", ["left", "right"])
+def test_tap_lands_on_metal5_under_the_sheet(weights, tap):
+    values = capnet.parse_weights(weights)
+    layout, cell = draw_tapped(weights, tap)
+    box = cell.dbbox()
+    assert (round(box.width(), 3), round(box.height(), 3)) == \
+        capnet.footprint_budget(values, capnet.DEFAULT_UNIT, tap)
+    landing = db.DBox(*capnet.landing_box(weights, tap=tap))
+    dbu = tech.DBU
+    metal5 = region(layout, cell, "Metal5")
+    assert metal5.count() == len(values) + 1                     # the landing stands alone
+    pad = db.Region(landing.to_itype(dbu))
+    assert (pad - metal5).is_empty()
+    plates = metal5 - metal5.interacting(pad)
+    gap = min(pad.bbox().left - p.bbox().right if tap == "right" else p.bbox().left - pad.bbox().right
+              for p in plates.each())
+    assert gap * dbu == pytest.approx(tech.RULES["M5.e"])
+    via = region(layout, cell, "TopVia1")
+    assert via.count() == 1
+    vbox = via.bbox()
+    assert vbox.width() * dbu == pytest.approx(tech.RULES["TV1.a"]) == vbox.height() * dbu
+    assert (via - pad.sized(-round(tech.RULES["TV1.c"] / dbu))).is_empty()
+    top = region(layout, cell, "TopMetal1")
+    assert top.count() == 1
+    assert (via.sized(round(tech.RULES["TV1.d"] / dbu)) - top).is_empty()
+    assert (via & region(layout, cell, "MIM")).is_empty()
+    assert labels(layout, cell, "Metal5.text")["T"] == landing.center().to_itype(dbu)
+    end = box.left if tap == "left" else box.right
+    assert min(abs(landing.left - end), abs(landing.right - end)) == \
+        pytest.approx(tech.RULES["TV1.d"] - tech.RULES["TV1.c"])     # the sheet's TV1.d past the via
+
+
+def test_left_tap_moves_the_plates_right():
+    layout, cell = draw_tapped("5.5,1.5", "left")
+    plates = sorted(p.bbox().left for p in region(layout, cell, "MIM").each())
+    before = sorted(p.bbox().left for p in region(*draw("5.5,1.5"), "MIM").each())
+    assert [a - b for a, b in zip(plates, before)] == [round(capnet.TAP_LENGTH / tech.DBU)] * len(before)

@@ -4,6 +4,8 @@ from .capnet import Capnet
 from .mux import Mux2
 from .sttl_drv import SttlDrv
 from .sttl_en import SttlEn
+from .sttl_gate import SttlGate
 from .tristate import Ebufn
 
-PCELLS = {"mux2": Mux2, "ebufn": Ebufn, "capnet": Capnet, "sttl_drv": SttlDrv, "sttl_en": SttlEn}
+PCELLS = {"mux2": Mux2, "ebufn": Ebufn, "capnet": Capnet, "sttl_drv": SttlDrv, "sttl_en": SttlEn,
+          "sttl_gate": SttlGate}

@@ -11,6 +11,10 @@ listed fallback of ratioweight/devices/ below that.
     P0 P1 ... Pk-1   Metal5 plates, labelled in the enclosure ring under their first MIM
     T                TopMetal1, the summing node
 
+With tap "left" or "right" the sheet runs on past that end, M5.e beyond the end plate, over a
+Metal5 landing that a TopVia1 joins to it: the landing (landing_box(), pin T on Metal5) is where
+a block comes up to T from below through a Via4. Tap "none" draws no landing.
+
 footprint_budget() gives the cell's size from the rule values alone (R3 of the design
 review), before anything is drawn; tests/test_capnet.py holds the drawing to it.
 """
@@ -29,6 +33,12 @@ WEIGHT_STEP = 0.5            # weights are whole units or halves
 MAX_PLATES = 64
 MAX_WEIGHT = 64
 MIM_LAYERS = ("MIM", "Vmim", "Metal5", "TopMetal1")   # what capnet keeps of a cached cap_cmim
+TAPS = ("none", "left", "right")
+
+# The T tap: a TopVia1 (TV1.a) in TV1.c of Metal5 (the landing), M5.e from the end plate; the
+# sheet covers the TopVia1 with TV1.d to spare. TAP_LENGTH is what the tap adds to the width.
+LANDING_SIDE = round(RULES["TV1.a"] + 2 * RULES["TV1.c"], 3)                        # 0.62
+TAP_LENGTH = round(RULES["M5.e"] + RULES["TV1.c"] + RULES["TV1.a"] + RULES["TV1.d"], 3)  # 1.18
 
 
 class CapnetError(ValueError):
@@ -110,6 +120,13 @@ def parse_unit(text) -> float:
     return round(side, 3)
 
 
+def parse_tap(text) -> str:
+    """The end of the sheet that carries the T tap: "none", "left" or "right"."""
+    if text not in TAPS:
+        raise CapnetError(f"capnet: tap {text!r} is not one of {', '.join(TAPS)}")
+    return text
+
+
 def half_side(unit: float) -> float:
     """Side of the half-unit MIM: on the grid, at least the smallest MIM, with the model
     capacitance nearest half of the unit's."""
@@ -132,15 +149,16 @@ def _column(weight: float, unit: float) -> list[float]:
     return sides
 
 
-def plan(weights, unit: float) -> dict:
+def plan(weights, unit: float, tap: str = "none") -> dict:
     """Where everything lies, in um, with the cell's lower left at the origin.
 
     Returns {"columns": [{"x": centre, "plate": box, "mims": [(box)]}], "sheet": box,
-    "size": (w, h)}. An empty plate (weight 0) is a unit-wide Metal5 square with no MIM.
+    "landing": box or None, "topvia": box or None, "size": (w, h)}. An empty plate (weight 0)
+    is a unit-wide Metal5 square with no MIM. A left tap moves the columns right by TAP_LENGTH.
     """
     enc, space = RULES["MIM.c"], RULES["M5.e"]
     columns = []
-    x = 0.0
+    x = TAP_LENGTH if tap == "left" else 0.0
     for weight in weights:
         sides = _column(weight, unit)
         width = max(sides) if sides else unit
@@ -154,7 +172,8 @@ def plan(weights, unit: float) -> dict:
         columns.append({"x": cx, "plate": (round(x, 3), 0.0, round(x + plate_w, 3), round(top, 3)),
                         "mims": mims})
         x += plate_w + space
-    width = round(x - space, 3)
+    plates_end = round(x - space, 3)
+    width = round(plates_end + (TAP_LENGTH if tap == "right" else 0.0), 3)
     height = round(max(c["plate"][3] for c in columns), 3)
     every = [m for c in columns for m in c["mims"]]
     half_tm = RULES["TM1.a"] / 2
@@ -163,13 +182,29 @@ def plan(weights, unit: float) -> dict:
     # Across the whole width, so that the end plates lie under TopMetal1 as the inner ones do.
     sheet = tuple(round(v, 3) for v in (0.0, min(b[1] for b in boxes),
                                         width, max(b[3] for b in boxes)))
-    return {"columns": columns, "sheet": sheet, "size": (width, height)}
+    landing = topvia = None
+    if tap != "none":
+        cy = round((sheet[1] + sheet[3]) / 2 / GRID) * GRID        # on the grid, so the via is TV1.a
+        x1 = RULES["TV1.d"] - RULES["TV1.c"] if tap == "left" else plates_end + RULES["M5.e"]
+        landing = tuple(round(v, 3) for v in (x1, cy - LANDING_SIDE / 2, x1 + LANDING_SIDE,
+                                              cy + LANDING_SIDE / 2))
+        c = RULES["TV1.c"]
+        topvia = tuple(round(v, 3) for v in (landing[0] + c, landing[1] + c,
+                                             landing[2] - c, landing[3] - c))
+    return {"columns": columns, "sheet": sheet, "landing": landing, "topvia": topvia,
+            "size": (width, height)}
 
 
-def footprint_budget(weights, unit: float) -> tuple[float, float]:
+def landing_box(weights: str, unit: str = f"{DEFAULT_UNIT:g}", tap: str = "right"):
+    """The Metal5 landing of T (x1, y1, x2, y2) in um in the cell, where a Via4 from below
+    reaches the summing node; None for tap "none"."""
+    return plan(parse_weights(weights), parse_unit(unit), parse_tap(tap))["landing"]
+
+
+def footprint_budget(weights, unit: float, tap: str = "none") -> tuple[float, float]:
     """(width, height) in um of a capnet from the rule values alone: each plate a column of
     its MIMs (MIM.b apart) in MIM.c of Metal5, columns M5.e apart; the TopMetal1 sheet
-    (TM1.a wide at least) lies inside."""
+    (TM1.a wide at least) lies inside; a tap adds M5.e, TV1.c, TV1.a and TV1.d to the width."""
     enc, gap, mim_space = RULES["MIM.c"], RULES["M5.e"], RULES["MIM.b"]
     half = half_side(unit)
     width = height = 0.0
@@ -183,6 +218,8 @@ def footprint_budget(weights, unit: float) -> tuple[float, float]:
             column_h = whole * unit + has_half * half + (count - 1) * mim_space + 2 * enc
         width += column_w + gap
         height = max(height, column_h)
+    if tap != "none":
+        width += RULES["M5.e"] + RULES["TV1.c"] + RULES["TV1.a"] + RULES["TV1.d"]
     return round(width - gap, 3), round(height, 3)
 
 
@@ -199,13 +236,14 @@ def _mim_shapes(side: float) -> dict[str, db.Region]:
     return regions
 
 
-def draw(cell: db.Cell, weights: str, unit: str) -> None:
-    """Draw capnet of WEIGHTS (string) and UNIT (side in um) into CELL (empty, dbu 0.001)."""
+def draw(cell: db.Cell, weights: str, unit: str, tap: str = "none") -> None:
+    """Draw capnet of WEIGHTS (string) and UNIT (side in um) into CELL (empty, dbu 0.001), with
+    T's landing at the TAP end of the sheet."""
     values = parse_weights(weights)
     side = parse_unit(unit)
     layout = cell.layout()
     dbu = layout.dbu
-    layout_plan = plan(values, side)
+    layout_plan = plan(values, side, parse_tap(tap))
     devices = {}
     for k, column in enumerate(layout_plan["columns"]):
         rect(cell, "Metal5", *column["plate"])
@@ -221,6 +259,10 @@ def draw(cell: db.Cell, weights: str, unit: str) -> None:
     sheet = layout_plan["sheet"]
     rect(cell, "TopMetal1", *sheet)
     pin(cell, "T", sheet, metal="TopMetal1")
+    if layout_plan["landing"] is not None:
+        rect(cell, "Metal5", *layout_plan["landing"])
+        rect(cell, "TopVia1", *layout_plan["topvia"])
+        pin(cell, "T", layout_plan["landing"], metal="Metal5")
     width, height = layout_plan["size"]
     rect(cell, "prBoundary", 0, 0, width, height)
 
@@ -233,15 +275,19 @@ class Capnet(db.PCellDeclarationHelper):
         self.param("weights", self.TypeString, "Weights in units, \"a,b,c...\" (halves allowed)",
                    default=DEFAULT_WEIGHTS)
         self.param("unit", self.TypeString, "Side of the unit MIM (um)", default=f"{DEFAULT_UNIT:g}")
+        self.param("tap", self.TypeString, "End of the sheet with T's Metal5 landing",
+                   default="none", choices=[(t, t) for t in TAPS])
 
     @staticmethod
     def validate(params: dict) -> None:
         """CapnetError (a ValueError) for weights or a unit that capnet cannot draw."""
         parse_weights(params.get("weights"))
         parse_unit(params.get("unit"))
+        parse_tap(params.get("tap", "none"))
 
     def display_text_impl(self):
-        return f"capnet({self.weights}; {self.unit} um)"
+        tap = "" if self.tap == "none" else f"; tap {self.tap}"
+        return f"capnet({self.weights}; {self.unit} um{tap})"
 
     def produce_impl(self):
-        draw(self.cell, str(self.weights), str(self.unit))
+        draw(self.cell, str(self.weights), str(self.unit), str(self.tap))

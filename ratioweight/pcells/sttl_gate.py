@@ -1,0 +1,725 @@
+"""sttl_gate: one self-timed threshold gate as a block, Q = 1 when at least T of X0..X6 are 1
+("A Compact (m,n) Parallel Counter Circuit Based on Self-Timed Threshold Logic", section 3 and
+Fig. 2).
+
+    E -> sttl_phase -> RB = !E, R (E delayed), ES (E delayed further)
+    Xk -> sttl_drv k (P = Xk | R) -> plate Pk of the I1 capnet
+    R -> the I2 capnet's threshold plates
+    sttl_sense: I1, I2; its E from ES, EB and RB from RB -> Q, QB
+    sttl_en1: Q0 = Q, QB0 = QB -> EN (ENB left open)
+
+I1 holds one unit on each input plate and BALLAST units on VSS; I2 holds t = n - T + 1/2 units
+on R and n - t + BALLAST on VSS, so the two summing nodes carry the same MIM. Every weight is
+split into plates of one unit and at most one half, so that each capnet is one MIM row.
+
+Layout: each leaf is its PCell's variant, placed in template rows (odd rows flipped, so that
+neighbouring rows share a rail) and copied flat into the gate without its port labels (the
+sense amplifier's SA and SB labels stay, as net names). The two capnets lie over the rows, I1
+below I2, with their T taps at the right end over the sense amplifier. The wiring is Metal2
+from leaf pins and ports, Metal3 trunks, and Metal4 up to the plates and T's landings (route()).
+"""
+
+import math
+
+import klayout.db as db
+
+from .. import tech, template
+from ..place import draw_row_frame, layer, pin, rect
+from . import capnet
+
+RULES = tech.RULES
+
+# Units of Cu on VSS beside the signal plates of each network: they bring each summing node to
+# about 77 fF, so that one unit steps it by about 70 mV at the slow corner (doc/study.md).
+BALLAST = 4.5
+INPUTS = 7
+DEFAULT_WEIGHTS = ",".join(["1"] * INPUTS)
+DEFAULT_THRESHOLD = "4"
+TAP = "right"
+
+# Ports in schematic order (inputs, outputs, supplies); the inner nets that carry a label.
+PORTS = [f"X{k}" for k in range(INPUTS)] + ["E", "Q", "QB", "EN", "VDD", "VSS"]
+PROBES = ("I1", "I2", "ES")
+# Labels of a leaf that stay in the gate, moved to their metal's drawing layer: net names only.
+KEPT_LABELS = ("SA", "SB")
+
+# The leaves: PCell, parameters, and each pin's net in the gate ({k} is the driver's index).
+LEAVES = {
+    "phase": ("sttl_phase", {}, {"E": "E", "RB": "RB", "R": "R", "ES": "ES"}),
+    "sense": ("sttl_sense", {"reset": "both"},
+              {"I1": "I1", "I2": "I2", "E": "ES", "EB": "RB", "RB": "RB", "Q": "Q", "QB": "QB"}),
+    "drv": ("sttl_drv", {}, {"X": "X{k}", "R": "R", "P": "P{k}"}),
+    "en": ("sttl_en", {"gates": "1"}, {"Q0": "Q", "QB0": "QB", "EN": "EN"}),
+}
+
+# Wiring rules of the kit (libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc), in um:
+# Via1..Via4 are V*.a square and V*.b apart; Metal2..Metal4 M*.a wide and M*.b apart (M*.e
+# beside a wide line), with M*.c1's endcap past a via and M*.d's least area.
+VIA = RULES["V1.a"]                 # 0.19 (V2.a, V3.a, V4.a alike)
+VIA_SPACE = RULES["V1.b"]           # 0.22 (V2.b, V3.b, V4.b alike)
+WIRE = RULES["M2.a"]                # 0.20 (M3.a, M4.a alike)
+WIRE_SPACE = RULES["M2.b"]          # 0.21 (M3.b, M4.b alike)
+WIDE_SPACE = RULES["M5.e"]          # 0.24, M2.e..M5.e, kept to any leaf shape
+ENDCAP = 0.05                       # M2.c1..M5.c1, V1.c1..V4.c1
+SIDE_ENCLOSURE = 0.01               # V1.c, Metal1 round Via1
+MIN_AREA = 0.144                    # M2.d..M5.d, um2
+PAD = 0.38                          # a via stack's landing where no wire passes: 0.38 x 0.38 > MIN_AREA
+TRACK = 0.21                        # step of the Metal3 trunks' candidate heights
+X_STEP = 0.10                       # step of the candidate via columns in a pin or a plate
+
+# Cut between each metal and the next one up, and the metals the router draws on.
+CUT = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+ROUTED = ("Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4")
+
+
+class GateError(ValueError):
+    """Weights, a threshold or a floorplan that sttl_gate cannot draw."""
+
+
+class RouteError(GateError):
+    """A net that found no route among those already drawn."""
+
+    def __init__(self, net: str, message: str):
+        super().__init__(message)
+        self.net = net
+
+
+# ---------------------------------------------------------------- parameters and networks
+
+def parse_weights(text) -> tuple[int, ...]:
+    """The input weights "1,1,1,1,1,1,1": seven inputs of weight 1 (the only ones drawn)."""
+    if not isinstance(text, str) or not text.strip():
+        raise GateError(f"sttl_gate: weights are empty; give {INPUTS} weights of 1 as \"1,1,...\"")
+    words = [w.strip() for w in text.split(",")]
+    if len(words) != INPUTS:
+        raise GateError(f"sttl_gate: {len(words)} weights in {text!r}; the gate has {INPUTS} inputs")
+    for k, word in enumerate(words):
+        try:
+            value = float(word)
+        except ValueError:
+            raise GateError(f"sttl_gate: weight {k} {word!r} is not a number") from None
+        if value != 1:
+            raise GateError(f"sttl_gate: weight {k} is {word}; only unit weights (1) are drawn")
+    return (1,) * INPUTS
+
+
+def parse_threshold(text, n: int = INPUTS) -> int:
+    """The threshold T, an integer from 1 to n (the sum of the weights), given as a string."""
+    word = text.strip() if isinstance(text, str) else text
+    try:
+        value = int(word)
+    except (TypeError, ValueError):
+        raise GateError(f"sttl_gate: threshold {text!r} is not an integer") from None
+    if value < 1 or value > n:
+        raise GateError(f"sttl_gate: threshold {value} is outside 1..{n}")
+    return value
+
+
+def split_units(total: float) -> list[float]:
+    """TOTAL units as plates of one unit, then one half where TOTAL has a half."""
+    whole = int(total)
+    return [1.0] * whole + ([0.5] if total - whole else [])
+
+
+def networks(weights: str, threshold: str) -> dict:
+    """Each summing node's plates as [(weight, net)]: I1 the inputs and BALLAST on VSS, I2
+    t = n - T + 1/2 on R and n - t + BALLAST on VSS; both hold n + BALLAST units."""
+    values = parse_weights(weights)
+    n = sum(values)
+    t = n - parse_threshold(threshold, n) + 0.5
+    i1 = [(1.0, f"P{k}") for k in range(len(values))] + [(w, "VSS") for w in split_units(BALLAST)]
+    i2 = [(w, "R") for w in split_units(t)] + [(w, "VSS") for w in split_units(n - t + BALLAST)]
+    return {"I1": i1, "I2": i2}
+
+
+def weights_text(plates) -> str:
+    """A network's plates as capnet's weights string."""
+    return ",".join(f"{w:g}" for w, _ in plates)
+
+
+# ---------------------------------------------------------------- geometry helpers (dbu)
+
+def _d(value: float) -> int:
+    return int(round(value / tech.DBU))
+
+
+def _box(x1, y1, x2, y2) -> db.Box:
+    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def _centred(x: int, y: int, side: int) -> db.Box:
+    h = side // 2
+    return db.Box(x - h, y - h, x + side - h, y + side - h)
+
+
+def _segment(x1: int, y1: int, x2: int, y2: int, fixed=None) -> db.Box:
+    """A wire from (x1, y1) to (x2, y2) along one axis: WIRE wide, ENDCAP past the cuts at its
+    ends, MIN_AREA at least (a point is a PAD square). FIXED: a y where a vertical wire stops
+    short of any endcap and from which it may not grow (a port's edge)."""
+    half, cap = _d(WIRE) // 2, _d(VIA) // 2 + _d(ENDCAP)
+    least = math.ceil(MIN_AREA / WIRE / tech.DBU / 10) * 10         # 720 nm of a 0.20 wire
+    if (x1, y1) == (x2, y2) and fixed is None:
+        return _centred(x1, y1, _d(PAD))
+    if x1 == x2:
+        lo, hi = min(y1, y2) - cap, max(y1, y2) + cap
+        if fixed is not None:
+            lo, hi = (fixed, hi) if fixed <= min(y1, y2) else (lo, fixed)
+        short = least - (hi - lo)
+        if short > 0:
+            if fixed is None:
+                lo, hi = lo - short // 10 * 5, hi + short - short // 10 * 5
+            elif fixed == lo:
+                hi += short
+            else:
+                lo -= short
+        return db.Box(x1 - half, lo, x1 + half, hi)
+    lo, hi = min(x1, x2) - cap, max(x1, x2) + cap
+    short = least - (hi - lo)
+    if short > 0:
+        lo, hi = lo - short // 10 * 5, hi + short - short // 10 * 5
+    return db.Box(lo, y1 - half, hi, y1 + half)
+
+
+def _gap(a: db.Box, b: db.Box) -> float:
+    """Euclidean distance between two boxes in dbu (0 where they touch or overlap)."""
+    dx = max(0, b.left - a.right, a.left - b.right)
+    dy = max(0, b.bottom - a.top, a.bottom - b.top)
+    return math.hypot(dx, dy)
+
+
+# ---------------------------------------------------------------- terminals
+
+class Terminal:
+    """Where a net reaches one leaf pin, plate, landing, rail or block edge: candidate via
+    points (dbu) and the cut it starts on (Via1 on Metal1, Via4 under Metal5, or a Metal2 port)."""
+
+    def __init__(self, net: str, kind: str, points, edge=None, name="", box=None):
+        self.net, self.kind, self.points, self.edge, self.name = net, kind, list(points), edge, name
+        self.box = box
+        if not self.points:
+            raise GateError(f"sttl_gate: {name or kind} of net {net} has no room for a via")
+
+    def __repr__(self):
+        return f"<{self.kind} {self.name} {self.net}>"
+
+
+def _spread(lo: int, hi: int, step: int) -> list[int]:
+    """Grid positions (5 nm) from LO to HI, centre first, then outwards by STEP."""
+    if hi < lo:
+        return []
+    mid = (lo + hi) // 10 * 5
+    found = [mid]
+    k = 1
+    while mid - k * step >= lo or mid + k * step <= hi:
+        for x in (mid - k * step, mid + k * step):
+            if lo <= x <= hi:
+                found.append(x)
+        k += 1
+    if lo not in found:
+        found.append(lo - lo % 5 + (5 if lo % 5 else 0))
+    if hi not in found:
+        found.append(hi - hi % 5)
+    return found
+
+
+def pin_points(box: db.Box) -> list[tuple[int, int]]:
+    """Via1 centres inside a Metal1 pin box: ENDCAP past the cut along one axis and the side
+    enclosure along the other, centre first."""
+    cap, side = _d(VIA) // 2 + _d(ENDCAP), _d(VIA) // 2 + _d(SIDE_ENCLOSURE)
+    points = []
+    for ex, ey in ((cap, side), (side, cap)):
+        xs = _spread(box.left + ex, box.right - ex, _d(X_STEP))
+        ys = _spread(box.bottom + ey, box.top - ey, _d(X_STEP))
+        points += [(x, y) for y in ys[:3] for x in xs]
+    seen, ordered = set(), []
+    centre = box.center()
+    for p in sorted(points, key=lambda p: abs(p[0] - centre.x) + abs(p[1] - centre.y)):
+        if p not in seen:
+            seen.add(p)
+            ordered.append(p)
+    return ordered
+
+
+# ---------------------------------------------------------------- the router
+
+class Wiring:
+    """The drawn wires and cuts by layer, each with its net, in buckets of BUCKET um for the
+    spacing checks; leaf shapes are obstacles of no net, kept WIDE_SPACE away."""
+
+    SPACE = {"Metal2": WIRE_SPACE, "Metal3": WIRE_SPACE, "Metal4": WIRE_SPACE,
+             "Via1": VIA_SPACE, "Via2": VIA_SPACE, "Via3": VIA_SPACE, "Via4": VIA_SPACE}
+    BUCKET = 2.0
+
+    def __init__(self):
+        self.buckets = {name: {} for name in ROUTED}
+        self.size = _d(self.BUCKET)
+        self.reach = _d(WIDE_SPACE)
+
+    def _keys(self, box: db.Box):
+        s, r = self.size, self.reach
+        for i in range((box.left - r) // s, (box.right + r) // s + 1):
+            for j in range((box.bottom - r) // s, (box.top + r) // s + 1):
+                yield i, j
+
+    def obstacle(self, name: str, region: db.Region) -> None:
+        for poly in region.merged().each():
+            for piece in poly.decompose_trapezoids():
+                self.add(name, piece.bbox(), None)
+
+    def near(self, name: str, box: db.Box):
+        seen = set()
+        for key in self._keys(box):
+            for item in self.buckets[name].get(key, ()):
+                if id(item) not in seen:
+                    seen.add(id(item))
+                    yield item
+
+    def clear(self, name: str, box: db.Box, net: str) -> bool:
+        """True when BOX of NET on layer NAME keeps its space to every other shape there and
+        to the Metal2 over every other net's pins."""
+        space, wide = _d(self.SPACE[name]), _d(WIDE_SPACE)
+        for other, owner in self.near(name, box):
+            gap = _gap(box, other)
+            if owner is None:
+                if gap < wide:
+                    return False
+            elif isinstance(owner, tuple):
+                if owner[1] != net and gap < space:
+                    return False              # over another net's pin
+            elif owner != net:
+                if gap < space:
+                    return False
+            elif 0 < gap < space:
+                return False                  # a notch in one net
+            elif name.startswith("Via") and gap == 0 and other != box:
+                return False                  # two cuts of one net that overlap
+        return True
+
+    def reserve(self, box: db.Box, net: str) -> None:
+        """Keep the Metal2 over a pin of NET for NET's own riser."""
+        self.add("Metal2", box, ("pin", net))
+
+    def copy(self) -> "Wiring":
+        other = Wiring()
+        other.buckets = {name: {k: list(v) for k, v in b.items()} for name, b in self.buckets.items()}
+        return other
+
+    def add(self, name: str, box: db.Box, net) -> None:
+        item = (box, net)
+        for key in self._keys(box):
+            bucket = self.buckets[name].setdefault(key, [])
+            if net is None or item not in bucket:
+                bucket.append(item)
+
+
+def _branch(term: Terminal, point, trunk_y: int, height: int) -> list[tuple[str, db.Box]]:
+    """The shapes from a terminal's via at POINT to the trunk at TRUNK_Y: Via1 and a Metal2
+    riser to a Via2 (pins, rails), a Metal2 riser from the edge (ports), or Via4 and a Metal4
+    riser to a Via3 (plates, landings). On an edge rail the riser starts from a flat Metal2
+    landing (ENDCAP to the sides), so that nothing crosses the block's edge."""
+    x, y = point
+    v = _d(VIA)
+    if term.kind == "port":
+        edge = 0 if term.edge == "bottom" else height
+        return [("Metal2", _segment(x, edge, x, trunk_y, fixed=edge)), ("Via2", _centred(x, trunk_y, v))]
+    if term.kind in ("pin", "rail"):
+        shapes = [("Via1", _centred(x, y, v))]
+        if term.kind == "rail" and term.edge:
+            half, cap = _d(WIRE) // 2, v // 2 + _d(ENDCAP)
+            stop = y - half if term.edge == "bottom" else y + half
+            shapes.append(("Metal2", db.Box(x - cap, y - half, x + cap, y + half)))
+            shapes.append(("Metal2", _segment(x, y, x, trunk_y, fixed=stop)))
+        else:
+            shapes.append(("Metal2", _segment(x, y, x, trunk_y)))
+        return shapes + [("Via2", _centred(x, trunk_y, v))]
+    return [("Via4", _centred(x, y, v)), ("Metal4", _segment(x, y, x, trunk_y)),
+            ("Via3", _centred(x, trunk_y, v))]
+
+
+class Router:
+    """Routes each net as one Metal3 trunk with a riser to each terminal (Metal2 below, Metal4
+    above), trying trunk heights and via columns nearest first until every shape keeps its
+    space; a port with one pin goes straight along Metal2 where it can. A net that finds no
+    route stops the drawing with its name."""
+
+    def __init__(self, wiring: Wiring, height: int):
+        self.wiring, self.height = wiring, height
+        self.routes = {}
+
+    def _fits(self, shapes, net) -> bool:
+        for i, (name, box) in enumerate(shapes):
+            if not self.wiring.clear(name, box, net):
+                return False
+            space = _d(Wiring.SPACE[name])
+            for other_name, other in shapes[:i]:
+                if other_name == name and box != other:
+                    gap = _gap(box, other)
+                    if 0 < gap < space or (name.startswith("Via") and gap == 0):
+                        return False
+        return True
+
+    def _commit(self, net, shapes):
+        for name, box in shapes:
+            self.wiring.add(name, box, net)
+        self.routes.setdefault(net, []).extend(shapes)
+
+    def _edge(self, port: Terminal) -> int:
+        return 0 if port.edge == "bottom" else self.height
+
+    def _straight(self, net: str, port: Terminal, other: Terminal) -> bool:
+        """The port's Metal2 straight from its edge onto the pin's Via1, if the column is free."""
+        edge = self._edge(port)
+        for x, y in sorted(other.points, key=lambda p: abs(p[1] - edge)):
+            shapes = [("Via1", _centred(x, y, _d(VIA))), ("Metal2", _segment(x, edge, x, y, fixed=edge))]
+            if self._fits(shapes, net):
+                self._commit(net, shapes)
+                other.chosen, port.chosen = (x, y), (x, edge)
+                return True
+        return False
+
+    def route(self, net: str, terminals: list[Terminal]) -> None:
+        ports = [t for t in terminals if t.kind == "port"]
+        others = [t for t in terminals if t.kind != "port"]
+        if len(ports) == 1 and len(others) == 1 and others[0].kind == "pin":
+            if self._straight(net, ports[0], others[0]):
+                return
+        first = [t.points[0] for t in others]
+        centre_x = sum(p[0] for p in first) / len(first)
+        lo, hi = _d(0.42), self.height - _d(0.42)
+        tracks = list(range(lo, hi + 1, _d(TRACK)))
+
+        def cost(y):
+            rise = sum(abs(y - p[1]) for p in first)
+            rise += sum(abs(y - self._edge(t)) for t in ports)
+            return rise
+
+        for trunk_y in sorted(tracks, key=cost):
+            chosen, shapes = [], []
+            for term in terminals:
+                points = term.points
+                if term.kind in ("port", "rail"):
+                    points = sorted(points, key=lambda p: abs(p[0] - centre_x))
+                for point in points:
+                    candidate = _branch(term, point, trunk_y, self.height)
+                    if self._fits(shapes + candidate, net):
+                        chosen.append(point)
+                        shapes += candidate
+                        break
+                else:
+                    break
+            else:
+                xs = [p[0] for p in chosen]
+                trunk = ("Metal3", _segment(min(xs), trunk_y, max(xs), trunk_y))
+                if self._fits(shapes + [trunk], net):
+                    for term, point in zip(terminals, chosen):
+                        term.chosen = (point[0], self._edge(term)) if term.kind == "port" else point
+                    self._commit(net, shapes + [trunk])
+                    return
+        names = ", ".join(t.name for t in terminals)
+        raise RouteError(net, f"sttl_gate: no route for net {net} ({names})")
+
+
+# The summing nodes first, alike; then the ports that go straight, the plate nets, the rest.
+ORDER = (["I1", "I2"] + [f"X{k}" for k in range(INPUTS)] + [f"P{k}" for k in range(INPUTS)]
+         + ["R", "VSS", "VDD", "RB", "ES", "Q", "QB", "EN", "E"])
+
+
+def route_all(wiring: Wiring, terms: dict, height: int) -> Router:
+    """Every net of TERMS in ORDER; a net that finds no route moves to the front and all are
+    drawn again, until one order routes them all or an order comes back."""
+    order = [net for net in ORDER if net in terms]
+    extra = sorted(set(terms) - set(order))
+    if extra:
+        raise GateError(f"sttl_gate: nets {', '.join(extra)} have no place in the routing order")
+    for pins in terms.values():
+        for term in pins:
+            if term.kind == "pin":
+                wiring.reserve(term.box, term.net)
+    tried = {tuple(order)}
+    while True:
+        router = Router(wiring.copy(), height)
+        try:
+            for net in order:
+                router.route(net, terms[net])
+            return router
+        except RouteError as err:
+            order = [err.net] + [net for net in order if net != err.net]
+            if tuple(order) in tried:
+                raise
+            tried.add(tuple(order))
+
+
+# ---------------------------------------------------------------- leaves and floorplan
+
+GAP_SITES = 1                 # free sites between neighbouring leaves in a row
+NAMES = {numbers: name for name, numbers in tech.LAYERS.items()}
+
+
+class Leaf:
+    """One leaf's variant, made in a scratch layout: its cell, its width in sites, its rows,
+    and its Metal1 pin boxes in dbu by label."""
+
+    def __init__(self, scratch: db.Layout, kind: str):
+        import ratioweight
+
+        pcell, params, self.nets = LEAVES[kind]
+        self.kind = kind
+        try:
+            self.cell = ratioweight.create_cell(scratch, pcell, dict(params))
+        except ValueError as err:
+            raise GateError(f"sttl_gate: leaf {pcell}: {err}") from None
+        index = scratch.find_layer(*tech.LAYERS["prBoundary"])
+        box = db.Region(self.cell.begin_shapes_rec(index)).bbox() if index is not None else db.Box()
+        site, row = _d(template.SITE_W), _d(template.ROW_H)
+        if box.empty() or box.left or box.bottom or box.width() % site or box.height() % row:
+            raise GateError(f"sttl_gate: leaf {pcell}'s prBoundary {box} is not whole sites and rows")
+        self.sites, self.rows = box.width() // site, box.height() // row
+        pins = scratch.find_layer(*tech.LAYERS["Metal1.pin"])
+        texts = scratch.find_layer(*tech.LAYERS["Metal1.text"])
+        shapes = [s.bbox() for s in db.Region(self.cell.begin_shapes_rec(pins)).each()] if pins is not None else []
+        self.pins = {}
+        for text in (db.Texts(self.cell.begin_shapes_rec(texts)).each() if texts is not None else ()):
+            point = text.position()
+            for box in shapes:
+                if box.contains(point):
+                    self.pins[text.string] = box
+        missing = sorted(set(self.nets) - set(self.pins))
+        if missing:
+            raise GateError(f"sttl_gate: leaf {pcell} has no Metal1 pin {', '.join(missing)}")
+
+
+class Place:
+    """A leaf instance: its name, kind, first row and x in sites, and its transformation (dbu)."""
+
+    def __init__(self, name: str, leaf: Leaf, row: int, x: int):
+        self.name, self.leaf, self.row, self.x = name, leaf, row, x
+        dx, row_h = x * _d(template.SITE_W), _d(template.ROW_H)
+        if leaf.rows == 1 and row % 2:
+            self.trans = db.Trans(db.Trans.M0, dx, (row + 1) * row_h)
+        else:
+            self.trans = db.Trans(dx, row * row_h)
+
+
+def floorplan(leaves: dict, sites: int) -> tuple[int, list[Place]]:
+    """(rows, places): the sense amplifier at the right end of the bottom rows, under the T
+    taps; the drivers from the left of row 0; the phase generator after them, and the
+    completion detector against the sense amplifier's left side. Rows grow until all fit."""
+    sense, drv, phase, en = (leaves[k] for k in ("sense", "drv", "phase", "en"))
+    for rows in range(max(2, sense.rows), 9):
+        left, right = [0] * rows, [sites] * rows
+        places = [Place("xsense", sense, 0, sites - sense.sites)]
+        for r in range(sense.rows):
+            right[r] = sites - sense.sites - GAP_SITES
+
+        def from_left(name, leaf):
+            for r in range(rows):
+                if left[r] + leaf.sites <= right[r]:
+                    places.append(Place(name, leaf, r, left[r]))
+                    left[r] += leaf.sites + GAP_SITES
+                    return True
+            return False
+
+        def from_right(name, leaf):
+            for r in list(range(1, rows)) + [0]:
+                if right[r] - leaf.sites >= left[r]:
+                    places.append(Place(name, leaf, r, right[r] - leaf.sites))
+                    right[r] -= leaf.sites + GAP_SITES
+                    return True
+            return False
+
+        if sense.sites <= sites and all(from_left(f"xdrv{k}", drv) for k in range(INPUTS)) \
+                and from_left("xphase", phase) and from_right("xen", en):
+            return rows, places
+    raise GateError(f"sttl_gate: the leaves do not fit {sites} sites in up to 8 rows")
+
+
+# ---------------------------------------------------------------- drawing
+
+def _copy(cell: db.Cell, source: db.Cell, trans: db.Trans, keep=()) -> None:
+    """SOURCE's shapes into CELL under TRANS, without prBoundary, pin shapes or labels; labels
+    named in KEEP go onto their metal's drawing layer, as net names only."""
+    src, layout = source.layout(), cell.layout()
+    for index in src.layer_indexes():
+        info = src.get_info(index)
+        name = NAMES.get((info.layer, info.datatype), "")
+        if name == "prBoundary" or name.endswith(".pin"):
+            continue
+        target = layout.layer(info.layer, info.datatype)
+        region = db.Region(source.begin_shapes_rec(index))
+        if not region.is_empty():
+            cell.shapes(target).insert(region.transformed(trans))
+        for text in db.Texts(source.begin_shapes_rec(index)).each():
+            if text.string in keep and name.endswith(".text"):
+                moved = text.transformed(trans)
+                cell.shapes(layer(layout, name.split(".")[0])).insert(moved)
+
+
+def _capnet_cell(scratch: db.Layout, plates) -> db.Cell:
+    import ratioweight
+
+    return ratioweight.create_cell(scratch, "capnet", {"weights": weights_text(plates), "tap": TAP})
+
+
+def stack(plans: list[dict]) -> list[float]:
+    """The y of each capnet above the first (um): its plates M5.e above the one below, and its
+    TopMetal1 sheet TM1.b above the sheet below."""
+    ys = [0.0]
+    for below, above in zip(plans, plans[1:]):
+        y = max(ys[-1] + below["size"][1] + RULES["M5.e"],
+                ys[-1] + below["sheet"][3] + RULES["TM1.b"] - above["sheet"][1])
+        ys.append(round(math.ceil(y / 0.005 - 1e-9) * 0.005, 3))
+    return ys
+
+
+class Drawn:
+    """What draw() made, for tests: sizes in um, the places, the capnets' origins, the routes."""
+
+    def __init__(self, **fields):
+        self.__dict__.update(fields)
+
+
+def _terminals(places, nets, plans, origin, rows, width, height) -> dict:
+    """{net: [Terminal]}: the leaves' pins, the capnets' plates and T landings, the rails that
+    must be joined (every VSS rail; the VDD rails where there are two), and the ports."""
+    terms = {}
+
+    def add(term):
+        terms.setdefault(term.net, []).append(term)
+
+    for place in places:
+        for pin_name, net in place.leaf.nets.items():
+            if place.leaf.kind == "drv":
+                net = net.format(k=place.name[len("xdrv"):])
+            box = place.leaf.pins[pin_name].transformed(place.trans)
+            add(Terminal(net, "pin", pin_points(box), name=f"{place.name}.{pin_name}", box=box))
+    ring = _d(RULES["MIM.c"]) // 2                       # the middle of the plate's Metal5 ring
+    cap = _d(VIA) // 2 + _d(ENDCAP)
+    for name, plan in plans.items():
+        dx, dy = (_d(v) for v in origin[name])
+        for k, ((_, net), column) in enumerate(zip(nets[name], plan["columns"])):
+            x1, y1, x2, y2 = (_d(v) for v in column["plate"])
+            xs = _spread(x1 + cap + dx, x2 - cap + dx, _d(X_STEP))
+            points = [(x, y1 + dy + ring) for x in xs] + [(x, y2 + dy - ring) for x in xs]
+            add(Terminal(net, "plate", points, name=f"{name}.P{k}"))
+        land = db.Box(*(_d(v) for v in plan["landing"])).moved(dx, dy)
+        add(Terminal(name, "landing", [(land.center().x, land.center().y)], name=f"{name}.T"))
+    site, row_h = _d(template.SITE_W), _d(template.ROW_H)
+    rail_xs = list(range(site // 2, width - site // 2 + 1, site))
+    inset = _d(template.RAIL_HALF) - _d(SIDE_ENCLOSURE) - _d(VIA) // 2
+    for r in range(rows + 1):
+        net = "VSS" if r % 2 == 0 else "VDD"
+        if net == "VDD" and rows < 3:
+            continue                                      # the one VDD rail needs no wire
+        y, edge = r * row_h, None
+        if r == 0:
+            y, edge = y + inset, "bottom"
+        elif r == rows:
+            y, edge = y - inset, "top"
+        add(Terminal(net, "rail", [(x, y) for x in rail_xs], edge=edge, name=f"rail {r}"))
+    for net in PORTS[:-2]:
+        pins = [t for t in terms.get(net, ()) if t.kind == "pin"]
+        if not pins:
+            raise GateError(f"sttl_gate: port {net} reaches no leaf pin")
+        cx = sum(t.points[0][0] for t in pins) // len(pins)
+        cy = sum(t.points[0][1] for t in pins) / len(pins)
+        lo, hi = max(_d(0.3), cx - _d(3.0)), min(width - _d(0.3), cx + _d(3.0))
+        edge = "bottom" if cy < height / 2 else "top"
+        points = [(x, 0 if edge == "bottom" else height) for x in _spread(lo, hi, _d(X_STEP))]
+        add(Terminal(net, "port", points, edge=edge, name=f"port {net}"))
+    return terms
+
+
+def draw(cell: db.Cell, weights: str, threshold: str) -> Drawn:
+    """Draw sttl_gate of WEIGHTS and THRESHOLD (strings) into CELL (empty, dbu 0.001). All is
+    drawn in a scratch layout first, so that a gate that cannot be drawn leaves CELL empty."""
+    nets = networks(weights, threshold)
+    scratch = db.Layout()
+    scratch.dbu = cell.layout().dbu
+    leaves = {kind: Leaf(scratch, kind) for kind in LEAVES}
+    order = ("I1", "I2")
+    plans = {n: capnet.plan(tuple(w for w, _ in nets[n]), capnet.DEFAULT_UNIT, TAP) for n in order}
+    sites = math.ceil(max(plans[n]["size"][0] for n in order) / template.SITE_W - 1e-9)
+    rows, places = floorplan(leaves, sites)
+    width, height = template.width(sites), round(rows * template.ROW_H, 3)
+    offsets = stack([plans[n] for n in order])
+    cap_h = offsets[-1] + plans[order[-1]]["size"][1]
+    if cap_h > height:
+        raise GateError(f"sttl_gate: the capnets ({cap_h:.3f} um) are taller than {rows} rows")
+    base = round(math.floor((height - cap_h) / 2 / 0.005) * 0.005, 3)
+    origin = {n: (0.0, round(base + dy, 3)) for n, dy in zip(order, offsets)}
+
+    work = scratch.create_cell("sttl_gate")
+    frame = scratch.create_cell("row_frame")
+    draw_row_frame(frame, sites)
+    row_h = _d(template.ROW_H)
+    for r in range(rows):
+        _copy(work, frame, db.Trans(db.Trans.M0, 0, (r + 1) * row_h) if r % 2 else db.Trans(0, r * row_h))
+    for place in places:
+        _copy(work, place.leaf.cell, place.trans, KEPT_LABELS)
+    for name in order:
+        _copy(work, _capnet_cell(scratch, nets[name]), db.Trans(*(_d(v) for v in origin[name])))
+
+    wiring = Wiring()
+    for name in ROUTED:
+        index = scratch.find_layer(*tech.LAYERS[name])
+        if index is not None:
+            wiring.obstacle(name, db.Region(work.begin_shapes(index)))
+    w_dbu, h_dbu = _d(width), _d(height)
+    terms = _terminals(places, nets, plans, origin, rows, w_dbu, h_dbu)
+    router = route_all(wiring, terms, h_dbu)
+    for net, shapes in router.routes.items():
+        for name, box in shapes:
+            work.shapes(layer(scratch, name)).insert(box)
+
+    dbu = scratch.dbu
+    for net in PORTS[:-2]:
+        x, edge = next(t for t in terms[net] if t.kind == "port").chosen
+        reach = _d(0.4)
+        y1, y2 = (0, reach) if edge == 0 else (h_dbu - reach, h_dbu)
+        pin(work, net, ((x - _d(WIRE) // 2) * dbu, y1 * dbu, (x + _d(WIRE) // 2) * dbu, y2 * dbu),
+            metal="Metal2")
+    for r in range(rows + 1):
+        y = round(r * template.ROW_H, 3)
+        pin(work, "VSS" if r % 2 == 0 else "VDD",
+            (0, y - template.RAIL_HALF, width, y + template.RAIL_HALF))
+    for net in PROBES:
+        trunk = next((box for name, box in router.routes.get(net, ()) if name == "Metal3"), None)
+        if trunk is None:
+            raise GateError(f"sttl_gate: the inner net {net} has no Metal3 trunk to label")
+        work.shapes(layer(scratch, "Metal3")).insert(db.Text(net, db.Trans(trunk.center().x, trunk.center().y)))
+    rect(work, "prBoundary", 0, 0, width, height)
+    _copy_all(cell, work)
+    return Drawn(width=width, height=height, sites=sites, rows=rows, places=places,
+                 origin=origin, plans=plans, networks=nets, routes=router.routes, terminals=terms)
+
+
+def _copy_all(cell: db.Cell, source: db.Cell) -> None:
+    """Every shape and label of SOURCE, flat, into CELL."""
+    src, layout = source.layout(), cell.layout()
+    for index in src.layer_indexes():
+        info = src.get_info(index)
+        target = layout.layer(info.layer, info.datatype)
+        shapes = cell.shapes(target)
+        for it in source.begin_shapes_rec(index):
+            shapes.insert(it.shape(), it.trans())
+
+
+class SttlGate(db.PCellDeclarationHelper):
+    """sttl_gate: seven unit-weight inputs X0..X6, threshold T, outputs Q, QB and EN."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("weights", self.TypeString, "Input weights \"1,1,...\" (unit weights)",
+                   default=DEFAULT_WEIGHTS)
+        self.param("threshold", self.TypeString, "Threshold T (1..n)", default=DEFAULT_THRESHOLD)
+
+    @staticmethod
+    def validate(params: dict) -> None:
+        """GateError (a ValueError) for weights or a threshold that sttl_gate cannot draw."""
+        networks(params.get("weights"), params.get("threshold"))
+
+    def display_text_impl(self):
+        return f"sttl_gate({self.weights}; T = {self.threshold})"
+
+    def produce_impl(self):
+        draw(self.cell, str(self.weights), str(self.threshold))

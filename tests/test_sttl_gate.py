@@ -1,0 +1,242 @@
+"""sttl_gate and the library gates gate2p, gate4p and gate6p: the two networks by hand and
+against minnick.py's capacitor table (t = n - T + 1/2 units on R, I1 and I2 with equal MIM),
+weights and thresholds refused past their limits, the capnets' stacking by hand, and each
+built gate: a block of whole sites and rows with full-width rails, its ports on Metal2 at its
+edge, I1, I2 and ES labelled as inner nets, no leaf's label left over, 24 MIMs in two equal
+networks."""
+
+import math
+
+import klayout.db as db
+import pytest
+
+import ratioweight
+from ratioweight import catalogue, minnick, tech, template
+from ratioweight.pcells import capnet, sttl_gate
+
+GATES = {"gate2p": 2, "gate4p": 4, "gate6p": 6}
+UNITS = "1,1,1,1,1,1,1"
+DBU = tech.DBU
+
+
+def um(x: float) -> int:
+    return int(round(x / DBU))
+
+
+def read(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout, layout.top_cell()
+
+
+def region(layout, cell, name):
+    index = layout.find_layer(*tech.LAYERS[name])
+    return db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+
+
+def texts(layout, cell, name):
+    index = layout.find_layer(*tech.LAYERS[name])
+    if index is None:
+        return []
+    return [(s.text.string, s.text.trans.disp.to_p()) for s in cell.shapes(index).each(db.Shapes.STexts)]
+
+
+# ---------------------------------------------------------------- parameters
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (None, "empty"),
+    ("1,1,1,1,1,1", "6 weights"),                 # one input short
+    ("1,1,1,1,1,1,1,1", "8 weights"),             # one input over
+    ("1,1,1,1,1,1,2", "only unit weights"),
+    ("1,1,1,1,1,1,0.5", "only unit weights"),
+    ("1,1,1,1,1,1,a", "is not a number"),
+])
+def test_bad_weights_are_a_clear_error(text, message):
+    with pytest.raises(sttl_gate.GateError, match=message):
+        sttl_gate.parse_weights(text)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0", "outside 1..7"),                        # just under
+    ("8", "outside 1..7"),                        # just over
+    ("-1", "outside 1..7"),
+    ("2.5", "not an integer"),
+    ("", "not an integer"),
+    (None, "not an integer"),
+    ("four", "not an integer"),
+])
+def test_bad_threshold_is_a_clear_error(text, message):
+    with pytest.raises(sttl_gate.GateError, match=message):
+        sttl_gate.parse_threshold(text)
+
+
+def test_threshold_limits_are_drawable():
+    """T = 1: 6.5 units on R, 5 on VSS; T = 7: 0.5 on R, 11 on VSS."""
+    for threshold, on_r, on_vss in (("1", 6.5, 5.0), ("7", 0.5, 11.0)):
+        i2 = sttl_gate.networks(UNITS, threshold)["I2"]
+        assert sum(w for w, net in i2 if net == "R") == on_r
+        assert sum(w for w, net in i2 if net == "VSS") == on_vss
+
+
+def test_create_cell_refuses_before_drawing():
+    layout = db.Layout()
+    with pytest.raises(ValueError, match="outside 1..7"):
+        ratioweight.create_cell(layout, "sttl_gate", {"threshold": "8"})
+    with pytest.raises(ValueError, match="only unit weights"):
+        ratioweight.create_cell(layout, "sttl_gate", {"weights": "2,1,1,1,1,1,1"})
+    assert layout.cells() == 0
+
+
+# ---------------------------------------------------------------- the networks
+
+def test_networks_by_hand():
+    """I1: seven input plates and 4.5 units of ballast as 1,1,1,1,0.5; I2 at T = 2: 5.5 units
+    on R (1,1,1,1,1,0.5) and 7 - 5.5 + 4.5 = 6 on VSS; T = 4: 3.5 and 8; T = 6: 1.5 and 10."""
+    nets = sttl_gate.networks(UNITS, "2")
+    assert sttl_gate.weights_text(nets["I1"]) == "1,1,1,1,1,1,1,1,1,1,1,0.5"
+    assert [net for _, net in nets["I1"]] == [f"P{k}" for k in range(7)] + ["VSS"] * 5
+    assert sttl_gate.weights_text(nets["I2"]) == "1,1,1,1,1,0.5,1,1,1,1,1,1"
+    assert [net for _, net in nets["I2"]] == ["R"] * 6 + ["VSS"] * 6
+    assert sttl_gate.weights_text(sttl_gate.networks(UNITS, "4")["I2"]) == "1,1,1,0.5" + ",1" * 8
+    assert sttl_gate.weights_text(sttl_gate.networks(UNITS, "6")["I2"]) == "1,0.5" + ",1" * 10
+
+
+@pytest.mark.parametrize("gate, threshold", sorted(GATES.items()))
+def test_networks_are_minnicks_table(gate, threshold):
+    """Each net's units are those of minnick.py's table for gate T+ with BALLAST units on VSS."""
+    table = minnick.capacitor_table(minnick.counter(7), unit_ff=1.0, ballast_ff=sttl_gate.BALLAST)
+    nets = sttl_gate.networks(UNITS, str(threshold))
+    for node, name in (("I1", "I1"), (f"I2:{threshold}+", "I2")):
+        want = {}
+        for cap in table:
+            if cap.node == node:
+                plate = f"P{cap.plate[1:]}" if cap.plate.startswith("X") else cap.plate
+                want[plate] = want.get(plate, 0) + cap.units
+        got = {}
+        for w, net in nets[name]:
+            got[net] = got.get(net, 0) + w
+        assert got == pytest.approx(want)
+    assert catalogue.lookup(gate)["params"] == {"weights": UNITS, "threshold": str(threshold)}
+
+
+@pytest.mark.parametrize("threshold", range(1, 8))
+def test_i1_and_i2_carry_equal_mim(threshold):
+    """Both nodes hold n + BALLAST = 11.5 units as eleven unit MIMs and one half: equal MIM area,
+    equal plate counts, so the two capnets are one width."""
+    nets = sttl_gate.networks(UNITS, str(threshold))
+    unit, half = capnet.DEFAULT_UNIT, capnet.half_side(capnet.DEFAULT_UNIT)
+    area = {name: sum(unit ** 2 if w == 1 else half ** 2 for w, _ in plates) for name, plates in nets.items()}
+    assert sum(w for w, _ in nets["I1"]) == sum(w for w, _ in nets["I2"]) == 7 + sttl_gate.BALLAST
+    assert area["I1"] == pytest.approx(area["I2"])
+    assert len(nets["I1"]) == len(nets["I2"]) == 12
+    widths = {capnet.footprint_budget(tuple(w for w, _ in p), unit, "right") for p in nets.values()}
+    assert len(widths) == 1
+
+
+def test_split_units():
+    assert sttl_gate.split_units(4.5) == [1.0, 1.0, 1.0, 1.0, 0.5]
+    assert sttl_gate.split_units(3.0) == [1.0, 1.0, 1.0]
+    assert sttl_gate.split_units(0.5) == [0.5]
+
+
+def test_stack_by_hand():
+    """I1's sheet reaches down to 0.355 um under its half MIM and up to 2.25 um; a capnet of whole
+    units has its sheet from 0.60 to 2.25 um. Above I1's sheet by TM1.b 1.64: 2.25 + 1.64 - 0.355
+    = 3.535 um (the sheets bind, not the plates' 2.85 + 0.24); the other way round 2.25 + 1.64
+    - 0.60 = 3.29 um."""
+    halfway = capnet.plan(capnet.parse_weights("1,1,0.5"), 1.65, "right")
+    whole = capnet.plan(capnet.parse_weights("1,1,1"), 1.65, "right")
+    assert halfway["sheet"][1] == 0.355 and whole["sheet"][1] == 0.6
+    assert sttl_gate.stack([whole, halfway]) == [0.0, 3.535]
+    assert sttl_gate.stack([halfway, whole]) == [0.0, 3.29]
+
+
+# ---------------------------------------------------------------- the built gates
+
+@pytest.mark.parametrize("gate", sorted(GATES))
+def test_gate_is_a_block_of_whole_sites_and_rows(built, gate):
+    gds, lef = built(gate)
+    layout, top = read(gds)
+    assert top.name == gate
+    outline = region(layout, top, "prBoundary")
+    assert outline.count() == 1
+    frame = outline.bbox()
+    assert (frame.left, frame.bottom) == (0, 0)
+    assert frame.width() % um(template.SITE_W) == 0
+    assert frame.height() % um(template.ROW_H) == 0 and frame.height() >= 2 * um(template.ROW_H)
+    text = lef.read_text()
+    assert "CLASS BLOCK ;" in text and "SITE" not in text
+    assert catalogue.lookup(gate)["row"] is False and catalogue.lookup(gate)["function"] == {}
+
+
+@pytest.mark.parametrize("gate", sorted(GATES))
+def test_rails_full_width_and_shared(built, gate):
+    """Every rail is Metal1 across the whole width and carries its pin: VSS at rows 0, 2, ...,
+    VDD between, as the flipped odd rows share them."""
+    gds, _ = built(gate)
+    layout, top = read(gds)
+    frame = region(layout, top, "prBoundary").bbox()
+    metal1 = region(layout, top, "Metal1")
+    labels = texts(layout, top, "Metal1.text")
+    rows = frame.height() // um(template.ROW_H)
+    for r in range(rows + 1):
+        y = r * um(template.ROW_H)
+        rail = db.Box(0, y - um(template.RAIL_HALF), frame.width(), y + um(template.RAIL_HALF))
+        assert (db.Region(rail) - metal1).is_empty(), f"rail {r}"
+        assert [name for name, p in labels if rail.contains(p)] == ["VSS" if r % 2 == 0 else "VDD"]
+    assert sorted({name for name, _ in labels}) == ["VDD", "VSS"]
+
+
+@pytest.mark.parametrize("gate", sorted(GATES))
+def test_ports_on_metal2_at_the_edge(built, gate):
+    gds, lef = built(gate)
+    layout, top = read(gds)
+    frame = region(layout, top, "prBoundary").bbox()
+    metal2 = region(layout, top, "Metal2")
+    pins = list(region(layout, top, "Metal2.pin").each())
+    labels = dict(texts(layout, top, "Metal2.text"))
+    signals = [p for p in catalogue.lookup(gate)["ports"] if p not in ("VDD", "VSS")]
+    assert sorted(labels) == sorted(signals)
+    for name in signals:
+        holding = [p for p in pins if p.bbox().contains(labels[name])]
+        assert len(holding) == 1, name
+        box = holding[0].bbox()
+        assert box.bottom == frame.bottom or box.top == frame.top, f"{name} at {box}"
+        assert (db.Region(box) - metal2).is_empty(), name
+        assert f"PIN {name}\n" in lef.read_text()
+    assert len(pins) == len(signals)
+
+
+@pytest.mark.parametrize("gate", sorted(GATES))
+def test_no_leaf_label_left_and_inner_nets_named(built, gate):
+    """The leaves' port labels are gone; I1, I2 and ES carry a label on their Metal3 trunks and
+    SA, SB on the sense amplifier's Metal1, all on the drawing layers (names, not pins)."""
+    gds, _ = built(gate)
+    layout, top = read(gds)
+    for name in ("Metal1.text", "Metal2.text", "Metal5.text", "TopMetal1.text"):
+        assert {t for t, _ in texts(layout, top, name)} <= set(catalogue.lookup(gate)["ports"]), name
+    for name in ("Metal5.pin", "TopMetal1.pin"):
+        assert region(layout, top, name).is_empty()
+    metal3 = region(layout, top, "Metal3")
+    inner = dict(texts(layout, top, "Metal3"))
+    assert sorted(inner) == sorted(sttl_gate.PROBES)
+    for name, point in inner.items():
+        assert metal3.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1, name
+    assert {t for t, _ in texts(layout, top, "Metal1")} == set(sttl_gate.KEPT_LABELS)
+
+
+@pytest.mark.parametrize("gate", sorted(GATES))
+def test_two_equal_networks_of_mim(built, gate):
+    """24 MIMs under two TopMetal1 sheets, each sheet over eleven units and one half."""
+    gds, _ = built(gate)
+    layout, top = read(gds)
+    mims = region(layout, top, "MIM")
+    sheets = list(region(layout, top, "TopMetal1").each())
+    assert mims.count() == 24 and len(sheets) == 2
+    unit, half = capnet.DEFAULT_UNIT, capnet.half_side(capnet.DEFAULT_UNIT)
+    for sheet in sheets:
+        under = mims & db.Region(sheet)
+        assert under.count() == 12
+        assert under.area() * DBU ** 2 == pytest.approx(11 * unit ** 2 + half ** 2)
+    assert not math.isclose(sheets[0].bbox().bottom, sheets[1].bbox().bottom)
