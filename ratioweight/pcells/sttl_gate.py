@@ -638,7 +638,8 @@ def draw(cell: db.Cell, weights: str, threshold: str) -> Drawn:
     leaves = {kind: Leaf(scratch, kind) for kind in LEAVES}
     order = ("I1", "I2")
     plans = {n: capnet.plan(tuple(w for w, _ in nets[n]), capnet.DEFAULT_UNIT, TAP) for n in order}
-    sites = math.ceil(max(plans[n]["size"][0] for n in order) / template.SITE_W - 1e-9)
+    cap_w = max(plans[n]["size"][0] for n in order)
+    sites = max(math.ceil(cap_w / template.SITE_W - 1e-9), max(leaf.sites for leaf in leaves.values()))
     rows, places = floorplan(leaves, sites)
     width, height = template.width(sites), round(rows * template.ROW_H, 3)
     offsets = stack([plans[n] for n in order])
@@ -646,7 +647,9 @@ def draw(cell: db.Cell, weights: str, threshold: str) -> Drawn:
     if cap_h > height:
         raise GateError(f"sttl_gate: the capnets ({cap_h:.3f} um) are taller than {rows} rows")
     base = round(math.floor((height - cap_h) / 2 / 0.005) * 0.005, 3)
-    origin = {n: (0.0, round(base + dy, 3)) for n, dy in zip(order, offsets)}
+    # right-aligned, so that the T landings lie over the sense amplifier
+    left = round(math.floor((width - cap_w) / 0.005) * 0.005, 3)
+    origin = {n: (left, round(base + dy, 3)) for n, dy in zip(order, offsets)}
 
     work = scratch.create_cell("sttl_gate")
     frame = scratch.create_cell("row_frame")
