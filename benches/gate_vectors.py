@@ -14,6 +14,7 @@ It prints
 
     GATE_wrong = N          vectors judged wrong on GATE
     GATE_margin_mv = x      GATE's least margin over all 128 vectors, mV
+    GATE_unit_mv = x        U: I1's step for each input at 0, from the first vector (all zeros)
     wrong = N               the sum over the gates
     margin_mv = x           the least margin over the gates, mV
 
@@ -35,7 +36,8 @@ from ratioweight import sttl_vectors as sv  # noqa: E402
 from ratioweight.benchio import BenchError, run_ngspice, signoff_env  # noqa: E402
 
 # The cycle, in one place.
-PERIOD_NS = 4.0         # one cycle: precharge, then evaluation, ns
+PERIOD_NS = 5.0         # one cycle: precharge, then evaluation, ns (the evaluation holds
+                        # the slow corner's sense enable, about 0.7 ns, and decision, up to 1.4 ns)
 PRECHARGE_NS = 2.0      # E high from the cycle's start, ns
 EDGE_PS = 50.0          # 0-100 % of every E and input edge, ps
 SAMPLE_PS = 5.0         # step of the written waveforms (ngspice linearize), ps
@@ -95,8 +97,9 @@ def watched(gate: str) -> sv.Watched:
     return sv.Watched(gate, THRESHOLDS[gate], NODES)
 
 
-def run_gate(gate: str, env: dict, ports: dict, plan: sv.Schedule) -> list:
-    """Write, run and read GATE's deck in $SIGNOFF_DIR/GATE; its verdicts, one a vector."""
+def run_gate(gate: str, env: dict, ports: dict, plan: sv.Schedule) -> tuple:
+    """Write, run and read GATE's deck in $SIGNOFF_DIR/GATE; its verdicts, one a vector, and
+    U in mV from the first judged cycle."""
     if gate not in ports:
         raise BenchError(f"no .subckt {gate} in {env['SIGNOFF_NETLIST']}")
     check_ports(gate, ports[gate])
@@ -109,7 +112,7 @@ def run_gate(gate: str, env: dict, ports: dict, plan: sv.Schedule) -> list:
     g = watched(gate)
     waves = sv.read_waves(folder / WAVES, sv.nets([g]), plan.stop_s,
                           sv.sample_rows(plan, SAMPLE_PS))
-    return sv.judge(waves, plan, [g], vdd)[gate]
+    return sv.judge(waves, plan, [g], vdd)[gate], sv.unit_step_mv(waves, plan, 1, g, vdd)
 
 
 def main(argv=None) -> int:
@@ -135,8 +138,10 @@ def main(argv=None) -> int:
     verdicts, failed = {}, 0
     for gate in gates:
         try:
-            verdicts[gate] = run_gate(gate, env, ports, plan)
-            print("\n".join(sv.gate_lines(sv.pick({gate: verdicts[gate]}).gates[0])), flush=True)
+            verdicts[gate], unit_mv = run_gate(gate, env, ports, plan)
+            print("\n".join(sv.class_lines(gate, verdicts[gate])
+                            + sv.gate_lines(sv.pick({gate: verdicts[gate]}).gates[0])
+                            + [f"{gate}_unit_mv = {unit_mv:.3f}"]), flush=True)
         except (BenchError, ValueError) as e:
             print(f"{PREFIX}: {gate}: {e}", file=sys.stderr)
             failed += 1

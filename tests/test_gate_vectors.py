@@ -62,15 +62,17 @@ def test_standin_gates_are_right_with_half_a_unit_of_margin(tmp_path):
     done = run_bench(tmp_path, STANDIN)
     assert done.returncode == 0, done.stderr
     got = printed_figures(done.stdout)
-    assert set(got) == {f"{g}_{f}" for g in GATES for f in ("wrong", "margin_mv")} | {
+    assert set(got) == {f"{g}_{f}" for g in GATES for f in ("wrong", "margin_mv", "unit_mv")} | {
         "wrong", "margin_mv"}
     for gate in GATES:
         assert got[f"{gate}_wrong"] == 0
         assert got[f"{gate}_margin_mv"] == pytest.approx(35.0, abs=0.5)
+        # the stand-in steps I1 by 70 mV an input at 0: U = 70 mV
+        assert got[f"{gate}_unit_mv"] == pytest.approx(70.0, abs=0.5)
     assert got["wrong"] == 0 and got["margin_mv"] == pytest.approx(35.0, abs=0.5)
     names = done.stdout.splitlines()
     order = [line.split(" = ")[0] for line in names if not line.startswith("#")]
-    assert order == [f"{g}_{f}" for g in GATES for f in ("wrong", "margin_mv")] + [
+    assert order == [f"{g}_{f}" for g in GATES for f in ("wrong", "margin_mv", "unit_mv")] + [
         "wrong", "margin_mv"]
     # Each gate's least margin is at v = T or v = T - 1, the vectors next to its threshold.
     for gate, t in gv.THRESHOLDS.items():
@@ -100,7 +102,7 @@ def test_deck_holds_the_gate_its_loads_and_every_column():
     for net in ("q", "qb", "en"):
         assert f"cl{net} {net} 0 2f" in lines
     assert "set num_threads=1" in lines
-    assert "tran 5p 5.16e-07 0 5p" in lines
+    assert "tran 5p 6.451e-07 0 5p" in lines
     assert ("wrdata waves.txt v(q) v(qb) v(en) v(xdut.i1) v(xdut.i2) v(xdut.sa) v(xdut.sb) "
             "v(xdut.es)") in lines
     assert sum(line.startswith("vx") for line in lines) == 7
