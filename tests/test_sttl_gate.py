@@ -240,3 +240,112 @@ def test_two_equal_networks_of_mim(built, gate):
         assert under.count() == 12
         assert under.area() * DBU ** 2 == pytest.approx(11 * unit ** 2 + half ** 2)
     assert not math.isclose(sheets[0].bbox().bottom, sheets[1].bbox().bottom)
+
+
+# ---------------------------------------------------------------- the router's rules
+
+def box(x1, y1, x2, y2):
+    return db.Box(um(x1), um(y1), um(x2), um(y2))
+
+
+def test_wire_space_just_past_the_limit():
+    """Two nets' Metal2 wires M2.b 0.21 apart pass, 0.205 apart do not, whichever came first;
+    a leaf's line wider than 0.39 keeps them M2.e 0.24 away, one of 0.39 M2.b; one net's wires
+    may touch but not nearly touch."""
+    for first, second in (("a", "b"), ("b", "a")):
+        wiring = sttl_gate.Wiring()
+        wiring.add("Metal2", box(0, 0, 0.2, 2), first)
+        assert wiring.clear("Metal2", box(0.41, 0, 0.61, 2), second)
+        assert not wiring.clear("Metal2", box(0.405, 0, 0.605, 2), second)
+    wiring = sttl_gate.Wiring()
+    wiring.obstacle("Metal2", db.Region(box(0, 0, 0.4, 2)))           # wider than 0.39: M2.e
+    assert wiring.clear("Metal2", box(0.64, 0, 0.84, 2), "a")
+    assert not wiring.clear("Metal2", box(0.635, 0, 0.835, 2), "a")
+    wiring = sttl_gate.Wiring()
+    wiring.obstacle("Metal2", db.Region(box(0, 0, 0.39, 2)))          # a line of 0.39: M2.b
+    assert wiring.clear("Metal2", box(0.6, 0, 0.8, 2), "a")
+    assert not wiring.clear("Metal2", box(0.595, 0, 0.795, 2), "a")
+    wiring = sttl_gate.Wiring()
+    wiring.add("Metal2", box(0, 0, 0.2, 2), "a")
+    assert wiring.clear("Metal2", box(0.2, 0, 0.4, 2), "a")          # touching: one wire
+    assert not wiring.clear("Metal2", box(0.3, 0, 0.5, 2), "a")      # a 0.10 notch
+    wiring.add("Via1", box(0, 0, 0.19, 0.19), "a")
+    assert wiring.clear("Via1", box(0.41, 0, 0.6, 0.19), "b")        # V1.b 0.22
+    assert not wiring.clear("Via1", box(0.405, 0, 0.595, 0.19), "b")
+
+
+def test_a_pin_keeps_room_for_its_via_until_wired():
+    """Another net's Metal2 may pass a pin not yet wired only where one of the pin's Via1
+    landings stays M2.b clear; the pin's own net may cover it, and once wired anyone may."""
+    pin = sttl_gate.Terminal("X0", "pin", [(um(0.2), um(0.2)), (um(0.2), um(1.0))], name="x.X")
+    wiring = sttl_gate.Wiring()
+    wiring.expect(pin)
+    across = box(0.1, -1, 0.3, 2)                                    # over both landings
+    low = box(0.1, -1, 0.3, 0.6)                                     # the upper one stays free
+    assert wiring.clear("Metal2", across, "X0")
+    assert not wiring.clear("Metal2", across, "R")
+    assert wiring.clear("Metal2", low, "R")
+    assert wiring.clear("Metal2", box(0.1, -1, 0.3, 0.645), "R")     # 0.21 under the landing
+    assert not wiring.clear("Metal2", box(0.1, -1, 0.3, 0.65), "R")  # 0.205
+    wiring.settle("X0")
+    assert wiring.clear("Metal2", across, "R")
+
+
+def test_segments_keep_endcap_and_area():
+    """A wire 0.20 wide reaches ENDCAP 0.05 past the cut at each end and at least M2.d's
+    0.144 um2 (0.72 um long); a port's wire stops at the edge; a point is a 0.38 um pad."""
+    wire = sttl_gate._segment(0, 0, 0, um(2.0))
+    assert (wire.width(), wire.bottom, wire.top) == (um(0.2), -um(0.145), um(2.145))
+    short = sttl_gate._segment(0, 0, 0, um(0.1))
+    assert short.width() * short.height() * DBU ** 2 >= sttl_gate.MIN_AREA - 1e-9
+    assert short.bottom <= -um(0.145) and short.top >= um(0.245)
+    port = sttl_gate._segment(0, 0, 0, um(0.2), fixed=0)
+    assert port.bottom == 0 and port.height() >= um(0.72)
+    top = sttl_gate._segment(0, um(5.0), 0, um(4.9), fixed=um(5.0))
+    assert top.top == um(5.0) and top.height() >= um(0.72)
+    pad = sttl_gate._segment(0, 0, 0, 0)
+    assert pad.width() == pad.height() == um(0.38)
+    for b in (wire, short, port, top, pad):
+        assert all(v % 5 == 0 for v in (b.left, b.bottom, b.right, b.top)), b
+
+
+def test_pin_points_hold_a_via():
+    """Every Via1 centre in a pin box keeps ENDCAP along one axis and V1.c along the other; a
+    box too small for either gives none."""
+    pin = box(0.73, 1.38, 1.21, 1.59)
+    metal1 = db.Region(pin)
+    points = sttl_gate.pin_points(pin)
+    assert points and all(sttl_gate._landing(metal1, p) for p in points)
+    assert sttl_gate.pin_points(box(0, 0, 0.2, 0.2)) == []
+    assert not sttl_gate._landing(metal1, (um(0.80), um(1.485)))      # 0.025 endcap only
+
+
+def test_a_net_with_no_room_names_itself():
+    wiring = sttl_gate.Wiring()
+    wiring.obstacle("Metal2", db.Region(box(0, 0, 10, 10)))
+    router = sttl_gate.Router(wiring, um(10))
+    terms = [sttl_gate.Terminal("ES", "pin", [(um(2), um(2))], name="a.ES"),
+             sttl_gate.Terminal("ES", "pin", [(um(8), um(8))], name="b.E")]
+    with pytest.raises(sttl_gate.RouteError, match="no route for net ES .a.ES, b.E.") as err:
+        router.route("ES", terms)
+    assert err.value.net == "ES"
+
+
+class FakeLeaf:
+    def __init__(self, sites, rows=1):
+        self.sites, self.rows, self.kind = sites, rows, "fake"
+
+
+def test_floorplan_rows_grow_and_overflow_fails():
+    """Seven drivers of 5 sites, a phase generator of 11 and a detector of 5 beside a sense
+    amplifier of 50 fit two rows of 79 sites; at 50 sites (the sense amplifier's own width)
+    they take three; a block narrower than the sense amplifier fits none."""
+    leaves = {"sense": FakeLeaf(50), "drv": FakeLeaf(5), "phase": FakeLeaf(11), "en": FakeLeaf(5)}
+    rows, places = sttl_gate.floorplan(leaves, 79)
+    assert rows == 2 and len(places) == 10
+    for r in range(rows):
+        spans = sorted((p.x, p.x + p.leaf.sites) for p in places if p.row == r)
+        assert all(a[1] < b[0] for a, b in zip(spans, spans[1:])) and spans[-1][1] <= 79
+    assert sttl_gate.floorplan(leaves, 50)[0] == 3
+    with pytest.raises(sttl_gate.GateError, match="do not fit 49 sites"):
+        sttl_gate.floorplan(leaves, 49)

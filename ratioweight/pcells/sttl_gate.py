@@ -59,12 +59,17 @@ VIA = RULES["V1.a"]                 # 0.19 (V2.a, V3.a, V4.a alike)
 VIA_SPACE = RULES["V1.b"]           # 0.22 (V2.b, V3.b, V4.b alike)
 WIRE = RULES["M2.a"]                # 0.20 (M3.a, M4.a alike)
 WIRE_SPACE = RULES["M2.b"]          # 0.21 (M3.b, M4.b alike)
-WIDE_SPACE = RULES["M5.e"]          # 0.24, M2.e..M5.e, kept to any leaf shape
+WIDE_SPACE = RULES["M5.e"]          # 0.24, M2.e..M5.e, kept to a leaf's line wider than WIDE_LINE
+WIDE_LINE = 0.39                    # M2.e..M5.e: a line wider than this needs WIDE_SPACE
 ENDCAP = 0.05                       # M2.c1..M5.c1, V1.c1..V4.c1
 SIDE_ENCLOSURE = 0.01               # V1.c, Metal1 round Via1
 MIN_AREA = 0.144                    # M2.d..M5.d, um2
 PAD = 0.38                          # a via stack's landing where no wire passes: 0.38 x 0.38 > MIN_AREA
-TRACK = 0.21                        # step of the Metal3 trunks' candidate heights
+TRACK = 0.105                       # step of the Metal3 trunks' candidate heights
+# How far I2's T landing stands left of I1's: a Metal4 riser (WIRE) from I2's landing passes a
+# PAD on I1's, WIRE_SPACE apart, with each via at its landing's far side (LANDING_SIDE less the
+# via and its endcaps): 0.19 + 0.21 + 0.10 - 0.33 = 0.17 um.
+STAGGER = round(PAD / 2 + WIRE_SPACE + WIRE / 2 - (capnet.LANDING_SIDE - VIA - 2 * ENDCAP), 3)
 X_STEP = 0.10                       # step of the candidate via columns in a pin or a plate
 
 # Cut between each metal and the next one up, and the metals the router draws on.
@@ -230,7 +235,7 @@ def pin_points(box: db.Box) -> list[tuple[int, int]]:
     for ex, ey in ((cap, side), (side, cap)):
         xs = _spread(box.left + ex, box.right - ex, _d(X_STEP))
         ys = _spread(box.bottom + ey, box.top - ey, _d(X_STEP))
-        points += [(x, y) for y in ys[:3] for x in xs]
+        points += [(x, y) for y in ys for x in xs]
     seen, ordered = set(), []
     centre = box.center()
     for p in sorted(points, key=lambda p: abs(p[0] - centre.x) + abs(p[1] - centre.y)):
@@ -240,11 +245,20 @@ def pin_points(box: db.Box) -> list[tuple[int, int]]:
     return ordered
 
 
+def _landing(metal1: db.Region, point) -> bool:
+    """True when Metal1 holds a Via1 at POINT with ENDCAP along one axis and the side
+    enclosure along the other."""
+    x, y = point
+    cap, side = _d(VIA) // 2 + _d(ENDCAP), _d(VIA) // 2 + _d(SIDE_ENCLOSURE)
+    return any((db.Region(db.Box(x - a, y - b, x + a, y + b)) - metal1).is_empty()
+               for a, b in ((cap, side), (side, cap)))
+
+
 # ---------------------------------------------------------------- the router
 
 class Wiring:
     """The drawn wires and cuts by layer, each with its net, in buckets of BUCKET um for the
-    spacing checks; leaf shapes are obstacles of no net, kept WIDE_SPACE away."""
+    spacing checks; leaf shapes are obstacles of no net (WIDE_SPACE away where wide)."""
 
     SPACE = {"Metal2": WIRE_SPACE, "Metal3": WIRE_SPACE, "Metal4": WIRE_SPACE,
              "Via1": VIA_SPACE, "Via2": VIA_SPACE, "Via3": VIA_SPACE, "Via4": VIA_SPACE}
@@ -252,6 +266,7 @@ class Wiring:
 
     def __init__(self):
         self.buckets = {name: {} for name in ROUTED}
+        self.pending = []
         self.size = _d(self.BUCKET)
         self.reach = _d(WIDE_SPACE)
 
@@ -275,17 +290,14 @@ class Wiring:
                     yield item
 
     def clear(self, name: str, box: db.Box, net: str) -> bool:
-        """True when BOX of NET on layer NAME keeps its space to every other shape there and
-        to the Metal2 over every other net's pins."""
-        space, wide = _d(self.SPACE[name]), _d(WIDE_SPACE)
+        """True when BOX of NET on layer NAME keeps its space to every other shape there, and
+        leaves every other net's pin not yet wired a Via1 with its Metal2."""
+        space, wide, wide_line = _d(self.SPACE[name]), _d(WIDE_SPACE), _d(WIDE_LINE)
         for other, owner in self.near(name, box):
             gap = _gap(box, other)
             if owner is None:
-                if gap < wide:
+                if gap < (wide if min(other.width(), other.height()) > wide_line else space):
                     return False
-            elif isinstance(owner, tuple):
-                if owner[1] != net and gap < space:
-                    return False              # over another net's pin
             elif owner != net:
                 if gap < space:
                     return False
@@ -293,15 +305,40 @@ class Wiring:
                 return False                  # a notch in one net
             elif name.startswith("Via") and gap == 0 and other != box:
                 return False                  # two cuts of one net that overlap
+        if name in ("Via1", "Metal2"):
+            for owner, reach, landings in self.pending:
+                if owner == net or _gap(box, reach) >= space:
+                    continue
+                if not any(_gap(box, via if name == "Via1" else wire) >= space
+                           for via, wire in landings):
+                    return False
         return True
 
-    def reserve(self, box: db.Box, net: str) -> None:
-        """Keep the Metal2 over a pin of NET for NET's own riser."""
-        self.add("Metal2", box, ("pin", net))
+    def expect(self, term: "Terminal") -> None:
+        """Keep room for TERM's Via1 and the least Metal2 over it until its net is wired."""
+        v, half, cap = _d(VIA), _d(WIRE) // 2, _d(VIA) // 2 + _d(ENDCAP)
+        landings = [(_centred(x, y, v), db.Box(x - half, y - cap, x + half, y + cap))
+                    for x, y in term.points]
+        landings = [(via, wire) for via, wire in landings
+                    if self._free_of_leaves("Via1", via) and self._free_of_leaves("Metal2", wire)]
+        reach = db.Box()
+        for _, wire in landings:
+            reach += wire
+        self.pending.append((term.net, reach, landings))
+
+    def _free_of_leaves(self, name: str, box: db.Box) -> bool:
+        space, wide, wide_line = _d(self.SPACE[name]), _d(WIDE_SPACE), _d(WIDE_LINE)
+        return all(_gap(box, other) >= (wide if min(other.width(), other.height()) > wide_line else space)
+                   for other, owner in self.near(name, box) if owner is None)
+
+    def settle(self, net: str) -> None:
+        """NET is wired: its pins need no more room kept."""
+        self.pending = [item for item in self.pending if item[0] != net]
 
     def copy(self) -> "Wiring":
         other = Wiring()
         other.buckets = {name: {k: list(v) for k, v in b.items()} for name, b in self.buckets.items()}
+        other.pending = list(self.pending)
         return other
 
     def add(self, name: str, box: db.Box, net) -> None:
@@ -312,28 +349,33 @@ class Wiring:
                 bucket.append(item)
 
 
-def _branch(term: Terminal, point, trunk_y: int, height: int) -> list[tuple[str, db.Box]]:
-    """The shapes from a terminal's via at POINT to the trunk at TRUNK_Y: Via1 and a Metal2
-    riser to a Via2 (pins, rails), a Metal2 riser from the edge (ports), or Via4 and a Metal4
-    riser to a Via3 (plates, landings). On an edge rail the riser starts from a flat Metal2
-    landing (ENDCAP to the sides), so that nothing crosses the block's edge."""
+def _branches(term: Terminal, point, trunk_y: int, height: int) -> list[list[tuple[str, db.Box]]]:
+    """The ways from a terminal's via at POINT to the trunk at TRUNK_Y, each a list of shapes:
+    Via1 and a Metal2 riser to a Via2 (pins, rails), a Metal2 riser from the edge (ports), or
+    Via4 and a Metal4 riser to a Via3 (plates, landings). A pin on the trunk's own height may
+    instead hold Via2 on its Via1 with a flat Metal2 landing to either side (MIN_AREA long),
+    where a riser has no room. On an edge rail the riser starts from a flat Metal2 landing
+    (ENDCAP to the sides), so that nothing crosses the block's edge."""
     x, y = point
     v = _d(VIA)
+    half, cap = _d(WIRE) // 2, v // 2 + _d(ENDCAP)
     if term.kind == "port":
         edge = 0 if term.edge == "bottom" else height
-        return [("Metal2", _segment(x, edge, x, trunk_y, fixed=edge)), ("Via2", _centred(x, trunk_y, v))]
+        return [[("Metal2", _segment(x, edge, x, trunk_y, fixed=edge)), ("Via2", _centred(x, trunk_y, v))]]
     if term.kind in ("pin", "rail"):
-        shapes = [("Via1", _centred(x, y, v))]
+        via1, via2 = ("Via1", _centred(x, y, v)), ("Via2", _centred(x, trunk_y, v))
         if term.kind == "rail" and term.edge:
-            half, cap = _d(WIRE) // 2, v // 2 + _d(ENDCAP)
             stop = y - half if term.edge == "bottom" else y + half
-            shapes.append(("Metal2", db.Box(x - cap, y - half, x + cap, y + half)))
-            shapes.append(("Metal2", _segment(x, y, x, trunk_y, fixed=stop)))
-        else:
-            shapes.append(("Metal2", _segment(x, y, x, trunk_y)))
-        return shapes + [("Via2", _centred(x, trunk_y, v))]
-    return [("Via4", _centred(x, y, v)), ("Metal4", _segment(x, y, x, trunk_y)),
-            ("Via3", _centred(x, trunk_y, v))]
+            return [[via1, ("Metal2", db.Box(x - cap, y - half, x + cap, y + half)),
+                     ("Metal2", _segment(x, y, x, trunk_y, fixed=stop)), via2]]
+        ways = [[via1, ("Metal2", _segment(x, y, x, trunk_y)), via2]]
+        if trunk_y == y and term.kind == "pin":
+            least = math.ceil(MIN_AREA / WIRE / tech.DBU / 10) * 10
+            ways.append([via1, ("Metal2", db.Box(x - cap, y - half, x - cap + least, y + half)), via2])
+            ways.append([via1, ("Metal2", db.Box(x + cap - least, y - half, x + cap, y + half)), via2])
+        return ways
+    return [[("Via4", _centred(x, y, v)), ("Metal4", _segment(x, y, x, trunk_y)),
+             ("Via3", _centred(x, trunk_y, v))]]
 
 
 class Router:
@@ -361,6 +403,7 @@ class Router:
     def _commit(self, net, shapes):
         for name, box in shapes:
             self.wiring.add(name, box, net)
+        self.wiring.settle(net)
         self.routes.setdefault(net, []).extend(shapes)
 
     def _edge(self, port: Terminal) -> int:
@@ -383,30 +426,43 @@ class Router:
         if len(ports) == 1 and len(others) == 1 and others[0].kind == "pin":
             if self._straight(net, ports[0], others[0]):
                 return
-        first = [t.points[0] for t in others]
+        if self._trunk(net, terminals):
+            return
+        if len(terminals) > 2 and self._tree(net, terminals):
+            return
+        names = ", ".join(t.name for t in terminals)
+        raise RouteError(net, f"sttl_gate: no route for net {net} ({names})")
+
+    def _trunk(self, net: str, terminals: list[Terminal]) -> bool:
+        """One Metal3 trunk with a riser to each terminal, if one fits."""
+        ports = [t for t in terminals if t.kind == "port"]
+        first = [t.points[0] for t in terminals if t.kind != "port"] or [p.points[0] for p in ports]
         centre_x = sum(p[0] for p in first) / len(first)
         lo, hi = _d(0.42), self.height - _d(0.42)
-        tracks = list(range(lo, hi + 1, _d(TRACK)))
+        tracks = set(range(lo, hi + 1, _d(TRACK)))
+        tracks |= {p[1] for t in terminals if t.kind == "pin" for p in t.points}
+        clear = _d(WIRE_SPACE) + _d(WIRE) // 2          # just clear of a Metal3 trunk drawn already
+        for bucket in self.wiring.buckets["Metal3"].values():
+            for box, _ in bucket:
+                tracks |= {box.top + clear, box.bottom - clear}
+        tracks = {y for y in tracks if lo <= y <= hi}
 
         def cost(y):
-            rise = sum(abs(y - p[1]) for p in first)
-            rise += sum(abs(y - self._edge(t)) for t in ports)
-            return rise
+            return sum(abs(y - p[1]) for p in first) + sum(abs(y - self._edge(t)) for t in ports)
 
-        for trunk_y in sorted(tracks, key=cost):
+        for trunk_y in sorted(tracks, key=lambda y: (cost(y), y)):
             chosen, shapes = [], []
             for term in terminals:
                 points = term.points
                 if term.kind in ("port", "rail"):
                     points = sorted(points, key=lambda p: abs(p[0] - centre_x))
-                for point in points:
-                    candidate = _branch(term, point, trunk_y, self.height)
-                    if self._fits(shapes + candidate, net):
-                        chosen.append(point)
-                        shapes += candidate
-                        break
-                else:
+                found = next(((point, way) for point in points
+                              for way in _branches(term, point, trunk_y, self.height)
+                              if self._fits(shapes + way, net)), None)
+                if found is None:
                     break
+                chosen.append(found[0])
+                shapes += found[1]
             else:
                 xs = [p[0] for p in chosen]
                 trunk = ("Metal3", _segment(min(xs), trunk_y, max(xs), trunk_y))
@@ -414,9 +470,44 @@ class Router:
                     for term, point in zip(terminals, chosen):
                         term.chosen = (point[0], self._edge(term)) if term.kind == "port" else point
                     self._commit(net, shapes + [trunk])
-                    return
-        names = ", ".join(t.name for t in terminals)
-        raise RouteError(net, f"sttl_gate: no route for net {net} ({names})")
+                    return True
+        return False
+
+    def _tree(self, net: str, terminals: list[Terminal]) -> bool:
+        """The nearest pair that one trunk joins, then each terminal left, nearest first, by a
+        trunk of its own to the nearest terminal already joined (at that one's via)."""
+
+        def spot(t):
+            return t.chosen if getattr(t, "chosen", None) and t in joined else t.points[0]
+
+        def far(a, b):
+            (ax, ay), (bx, by) = spot(a), spot(b)
+            return abs(ax - bx) + abs(ay - by)
+
+        joined = []
+        pairs = sorted(((a, b) for i, a in enumerate(terminals) for b in terminals[i + 1:]),
+                       key=lambda pair: far(*pair))
+        for a, b in pairs:
+            if self._trunk(net, [a, b]):
+                joined = [a, b]
+                break
+        else:
+            return False
+        left = [t for t in terminals if t not in joined]
+        while left:
+            for term in sorted(left, key=lambda t: min(far(t, j) for j in joined)):
+                for near in sorted(joined, key=lambda j: far(term, j)):
+                    anchor = Terminal(net, near.kind, [near.chosen], edge=near.edge, name=near.name)
+                    if self._trunk(net, [term, anchor]):
+                        joined.append(term)
+                        left.remove(term)
+                        break
+                else:
+                    continue
+                break
+            else:
+                return False
+        return True
 
 
 # The summing nodes first, alike; then the ports that go straight, the plate nets, the rest.
@@ -434,7 +525,7 @@ def route_all(wiring: Wiring, terms: dict, height: int) -> Router:
     for pins in terms.values():
         for term in pins:
             if term.kind == "pin":
-                wiring.reserve(term.box, term.net)
+                wiring.expect(term)
     tried = {tuple(order)}
     while True:
         router = Router(wiring.copy(), height)
@@ -486,6 +577,14 @@ class Leaf:
         missing = sorted(set(self.nets) - set(self.pins))
         if missing:
             raise GateError(f"sttl_gate: leaf {pcell} has no Metal1 pin {', '.join(missing)}")
+        metal1 = db.Region(self.cell.begin_shapes_rec(scratch.find_layer(*tech.LAYERS["Metal1"])))
+        metal1.merge()
+        self.points = {}
+        for name in self.nets:
+            landed = [p for p in pin_points(self.pins[name]) if _landing(metal1, p)]
+            if not landed:
+                raise GateError(f"sttl_gate: leaf {pcell}'s pin {name} holds no Via1 on its Metal1")
+            self.points[name] = landed
 
 
 class Place:
@@ -591,7 +690,9 @@ def _terminals(places, nets, plans, origin, rows, width, height) -> dict:
             if place.leaf.kind == "drv":
                 net = net.format(k=place.name[len("xdrv"):])
             box = place.leaf.pins[pin_name].transformed(place.trans)
-            add(Terminal(net, "pin", pin_points(box), name=f"{place.name}.{pin_name}", box=box))
+            points = [place.trans * db.Point(*p) for p in place.leaf.points[pin_name]]
+            add(Terminal(net, "pin", [(p.x, p.y) for p in points], name=f"{place.name}.{pin_name}",
+                         box=box))
     ring = _d(RULES["MIM.c"]) // 2                       # the middle of the plate's Metal5 ring
     cap = _d(VIA) // 2 + _d(ENDCAP)
     for name, plan in plans.items():
@@ -602,7 +703,12 @@ def _terminals(places, nets, plans, origin, rows, width, height) -> dict:
             points = [(x, y1 + dy + ring) for x in xs] + [(x, y2 + dy - ring) for x in xs]
             add(Terminal(net, "plate", points, name=f"{name}.P{k}"))
         land = db.Box(*(_d(v) for v in plan["landing"])).moved(dx, dy)
-        add(Terminal(name, "landing", [(land.center().x, land.center().y)], name=f"{name}.T"))
+        xs = _spread(land.left + cap, land.right - cap, _d(ENDCAP))
+        ys = _spread(land.bottom + cap, land.top - cap, _d(ENDCAP))
+        centre = land.center()
+        points = sorted(((x, y) for x in xs for y in ys),
+                        key=lambda p: (abs(p[1] - centre.y), abs(p[0] - centre.x)))
+        add(Terminal(name, "landing", points, name=f"{name}.T"))
     site, row_h = _d(template.SITE_W), _d(template.ROW_H)
     rail_xs = list(range(site // 2, width - site // 2 + 1, site))
     inset = _d(template.RAIL_HALF) - _d(SIDE_ENCLOSURE) - _d(VIA) // 2
@@ -639,7 +745,8 @@ def draw(cell: db.Cell, weights: str, threshold: str) -> Drawn:
     order = ("I1", "I2")
     plans = {n: capnet.plan(tuple(w for w, _ in nets[n]), capnet.DEFAULT_UNIT, TAP) for n in order}
     cap_w = max(plans[n]["size"][0] for n in order)
-    sites = max(math.ceil(cap_w / template.SITE_W - 1e-9), max(leaf.sites for leaf in leaves.values()))
+    sites = max(math.ceil((cap_w + STAGGER) / template.SITE_W - 1e-9),
+                max(leaf.sites for leaf in leaves.values()))
     rows, places = floorplan(leaves, sites)
     width, height = template.width(sites), round(rows * template.ROW_H, 3)
     offsets = stack([plans[n] for n in order])
@@ -647,9 +754,10 @@ def draw(cell: db.Cell, weights: str, threshold: str) -> Drawn:
     if cap_h > height:
         raise GateError(f"sttl_gate: the capnets ({cap_h:.3f} um) are taller than {rows} rows")
     base = round(math.floor((height - cap_h) / 2 / 0.005) * 0.005, 3)
-    # right-aligned, so that the T landings lie over the sense amplifier
+    # I1 against the right edge, over the sense amplifier, and I2 against the left edge: their T
+    # landings at least STAGGER apart, so that I2's Metal4 can pass I1's landing
     left = round(math.floor((width - cap_w) / 0.005) * 0.005, 3)
-    origin = {n: (left, round(base + dy, 3)) for n, dy in zip(order, offsets)}
+    origin = {"I1": (left, round(base + offsets[0], 3)), "I2": (0.0, round(base + offsets[1], 3))}
 
     work = scratch.create_cell("sttl_gate")
     frame = scratch.create_cell("row_frame")
@@ -666,7 +774,7 @@ def draw(cell: db.Cell, weights: str, threshold: str) -> Drawn:
     for name in ROUTED:
         index = scratch.find_layer(*tech.LAYERS[name])
         if index is not None:
-            wiring.obstacle(name, db.Region(work.begin_shapes(index)))
+            wiring.obstacle(name, db.Region(work.shapes(index)))
     w_dbu, h_dbu = _d(width), _d(height)
     terms = _terminals(places, nets, plans, origin, rows, w_dbu, h_dbu)
     router = route_all(wiring, terms, h_dbu)
