@@ -71,6 +71,8 @@ TRACK = 0.105                       # step of the Metal3 trunks' candidate heigh
 # via and its endcaps): 0.19 + 0.21 + 0.10 - 0.33 = 0.17 um.
 STAGGER = round(PAD / 2 + WIRE_SPACE + WIRE / 2 - (capnet.LANDING_SIDE - VIA - 2 * ENDCAP), 3)
 X_STEP = 0.10                       # step of the candidate via columns in a pin or a plate
+MAX_POINTS = 80                     # candidate Via1 centres a leaf pin offers, in its box first
+PORT_REACH = 3.0                    # a port lies at most this far along its edge from its pins
 
 # Cut between each metal and the next one up, and the metals the router draws on.
 CUT = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
@@ -245,6 +247,23 @@ def pin_points(box: db.Box) -> list[tuple[int, int]]:
     return ordered
 
 
+def wire_points(wire: db.Region) -> list[tuple[int, int]]:
+    """Via1 centres anywhere on a Metal1 shape: the columns and heights that pin_points gives
+    each of its pieces, and the heights ENDCAP or V1.c inside each piece's ends, kept where
+    _landing holds."""
+    cap, side = _d(VIA) // 2 + _d(ENDCAP), _d(VIA) // 2 + _d(SIDE_ENCLOSURE)
+    xs, ys = set(), set()
+    for poly in wire.each():
+        for piece in poly.decompose_trapezoids():
+            b = piece.bbox()
+            for x, y in pin_points(b):
+                xs.add(x)
+                ys.add(y)
+            ys |= {b.bottom + cap, b.top - cap, b.bottom + side, b.top - side}
+            xs |= {b.left + cap, b.right - cap, b.left + side, b.right - side}
+    return [(x, y) for x in sorted(xs) for y in sorted(ys) if _landing(wire, (x, y))]
+
+
 def _landing(metal1: db.Region, point) -> bool:
     """True when Metal1 holds a Via1 at POINT with ENDCAP along one axis and the side
     enclosure along the other."""
@@ -359,9 +378,8 @@ def _branches(term: Terminal, point, trunk_y: int, height: int) -> list[list[tup
     x, y = point
     v = _d(VIA)
     half, cap = _d(WIRE) // 2, v // 2 + _d(ENDCAP)
-    if term.kind == "port":
-        edge = 0 if term.edge == "bottom" else height
-        return [[("Metal2", _segment(x, edge, x, trunk_y, fixed=edge)), ("Via2", _centred(x, trunk_y, v))]]
+    if term.kind == "port":                                 # y is the edge, 0 or the height
+        return [[("Metal2", _segment(x, y, x, trunk_y, fixed=y)), ("Via2", _centred(x, trunk_y, v))]]
     if term.kind in ("pin", "rail"):
         via1, via2 = ("Via1", _centred(x, y, v)), ("Via2", _centred(x, trunk_y, v))
         if term.kind == "rail" and term.edge:
@@ -406,18 +424,15 @@ class Router:
         self.wiring.settle(net)
         self.routes.setdefault(net, []).extend(shapes)
 
-    def _edge(self, port: Terminal) -> int:
-        return 0 if port.edge == "bottom" else self.height
-
     def _straight(self, net: str, port: Terminal, other: Terminal) -> bool:
-        """The port's Metal2 straight from its edge onto the pin's Via1, if the column is free."""
-        edge = self._edge(port)
-        for x, y in sorted(other.points, key=lambda p: abs(p[1] - edge)):
-            shapes = [("Via1", _centred(x, y, _d(VIA))), ("Metal2", _segment(x, edge, x, y, fixed=edge))]
-            if self._fits(shapes, net):
-                self._commit(net, shapes)
-                other.chosen, port.chosen = (x, y), (x, edge)
-                return True
+        """The port's Metal2 straight from either edge onto the pin's Via1, if a column is free."""
+        for edge in sorted({p[1] for p in port.points}, key=lambda e: abs(e - other.points[0][1])):
+            for x, y in sorted(other.points, key=lambda p: abs(p[1] - edge)):
+                shapes = [("Via1", _centred(x, y, _d(VIA))), ("Metal2", _segment(x, edge, x, y, fixed=edge))]
+                if self._fits(shapes, net):
+                    self._commit(net, shapes)
+                    other.chosen, port.chosen = (x, y), (x, edge)
+                    return True
         return False
 
     def route(self, net: str, terminals: list[Terminal]) -> None:
@@ -448,14 +463,15 @@ class Router:
         tracks = {y for y in tracks if lo <= y <= hi}
 
         def cost(y):
-            return sum(abs(y - p[1]) for p in first) + sum(abs(y - self._edge(t)) for t in ports)
+            return sum(abs(y - p[1]) for p in first) + sum(min(abs(y - p[1]) for p in t.points)
+                                                           for t in ports)
 
         for trunk_y in sorted(tracks, key=lambda y: (cost(y), y)):
             chosen, shapes = [], []
             for term in terminals:
                 points = term.points
                 if term.kind in ("port", "rail"):
-                    points = sorted(points, key=lambda p: abs(p[0] - centre_x))
+                    points = sorted(points, key=lambda p: abs(p[0] - centre_x) + abs(p[1] - trunk_y))
                 found = next(((point, way) for point in points
                               for way in _branches(term, point, trunk_y, self.height)
                               if self._fits(shapes + way, net)), None)
@@ -468,7 +484,7 @@ class Router:
                 trunk = ("Metal3", _segment(min(xs), trunk_y, max(xs), trunk_y))
                 if self._fits(shapes + [trunk], net):
                     for term, point in zip(terminals, chosen):
-                        term.chosen = (point[0], self._edge(term)) if term.kind == "port" else point
+                        term.chosen = point
                     self._commit(net, shapes + [trunk])
                     return True
         return False
@@ -548,7 +564,8 @@ NAMES = {numbers: name for name, numbers in tech.LAYERS.items()}
 
 class Leaf:
     """One leaf's variant, made in a scratch layout: its cell, its width in sites, its rows,
-    and its Metal1 pin boxes in dbu by label."""
+    its Metal1 pin boxes in dbu by label, and where a Via1 lands on each pin's Metal1 (inside
+    the pin box first, then elsewhere on the same Metal1, nearest first)."""
 
     def __init__(self, scratch: db.Layout, kind: str):
         import ratioweight
@@ -581,10 +598,16 @@ class Leaf:
         metal1.merge()
         self.points = {}
         for name in self.nets:
-            landed = [p for p in pin_points(self.pins[name]) if _landing(metal1, p)]
+            box = self.pins[name]
+            wire = metal1.interacting(db.Region(box))             # the pin's whole Metal1
+            landed = [p for p in pin_points(box) if _landing(metal1, p)]
+            spread = wire_points(wire)
+            centre = box.center()
+            landed += sorted((p for p in spread if p not in landed and _landing(wire, p)),
+                             key=lambda p: abs(p[0] - centre.x) + abs(p[1] - centre.y))
             if not landed:
                 raise GateError(f"sttl_gate: leaf {pcell}'s pin {name} holds no Via1 on its Metal1")
-            self.points[name] = landed
+            self.points[name] = landed[:MAX_POINTS]
 
 
 class Place:
@@ -727,11 +750,11 @@ def _terminals(places, nets, plans, origin, rows, width, height) -> dict:
         if not pins:
             raise GateError(f"sttl_gate: port {net} reaches no leaf pin")
         cx = sum(t.points[0][0] for t in pins) // len(pins)
-        cy = sum(t.points[0][1] for t in pins) / len(pins)
-        lo, hi = max(_d(0.3), cx - _d(3.0)), min(width - _d(0.3), cx + _d(3.0))
-        edge = "bottom" if cy < height / 2 else "top"
-        points = [(x, 0 if edge == "bottom" else height) for x in _spread(lo, hi, _d(X_STEP))]
-        add(Terminal(net, "port", points, edge=edge, name=f"port {net}"))
+        cy = min(t.points[0][1] for t in pins)
+        lo, hi = max(_d(0.3), cx - _d(PORT_REACH)), min(width - _d(0.3), cx + _d(PORT_REACH))
+        near, far = (0, height) if cy < height / 2 else (height, 0)
+        xs = _spread(lo, hi, _d(X_STEP))
+        add(Terminal(net, "port", [(x, near) for x in xs] + [(x, far) for x in xs], name=f"port {net}"))
     return terms
 
 
