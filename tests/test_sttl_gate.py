@@ -65,6 +65,8 @@ def test_bad_weights_are_a_clear_error(text, message):
     ("", "not an integer"),
     (None, "not an integer"),
     ("four", "not an integer"),
+    (2.5, "not an integer"),
+    (True, "not an integer"),
 ])
 def test_bad_threshold_is_a_clear_error(text, message):
     with pytest.raises(sttl_gate.GateError, match=message):
@@ -73,6 +75,7 @@ def test_bad_threshold_is_a_clear_error(text, message):
 
 def test_threshold_limits_are_drawable():
     """T = 1: 6.5 units on R, 5 on VSS; T = 7: 0.5 on R, 11 on VSS."""
+    assert sttl_gate.parse_threshold(" 7 ") == sttl_gate.parse_threshold(7) == 7
     for threshold, on_r, on_vss in (("1", 6.5, 5.0), ("7", 0.5, 11.0)):
         i2 = sttl_gate.networks(UNITS, threshold)["I2"]
         assert sum(w for w, net in i2 if net == "R") == on_r

@@ -15,8 +15,9 @@ split into plates of one unit and at most one half, so that each capnet is one M
 Layout: each leaf is its PCell's variant, placed in template rows (odd rows flipped, so that
 neighbouring rows share a rail) and copied flat into the gate without its port labels (the
 sense amplifier's SA and SB labels stay, as net names). The two capnets lie over the rows, I1
-below I2, with their T taps at the right end over the sense amplifier. The wiring is Metal2
-from leaf pins and ports, Metal3 trunks, and Metal4 up to the plates and T's landings (route()).
+below I2, with their T taps at the right end over the sense amplifier. The wiring (Router,
+route_all) is Metal2 from leaf pins and ports, Metal3 trunks, and Metal4 up to the plates and
+T's landings; I1, I2 and ES carry labels on their trunks.
 """
 
 import math
@@ -74,8 +75,7 @@ X_STEP = 0.10                       # step of the candidate via columns in a pin
 MAX_POINTS = 80                     # candidate Via1 centres a leaf pin offers, in its box first
 PORT_REACH = 3.0                    # a port lies at most this far along its edge from its pins
 
-# Cut between each metal and the next one up, and the metals the router draws on.
-CUT = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+# The layers the router draws on.
 ROUTED = ("Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4")
 
 
@@ -112,11 +112,11 @@ def parse_weights(text) -> tuple[int, ...]:
 
 def parse_threshold(text, n: int = INPUTS) -> int:
     """The threshold T, an integer from 1 to n (the sum of the weights), given as a string."""
-    word = text.strip() if isinstance(text, str) else text
-    try:
-        value = int(word)
-    except (TypeError, ValueError):
-        raise GateError(f"sttl_gate: threshold {text!r} is not an integer") from None
+    value = text if isinstance(text, int) and not isinstance(text, bool) else None
+    if isinstance(text, str) and text.strip().lstrip("+-").isdigit():
+        value = int(text.strip())
+    if value is None:
+        raise GateError(f"sttl_gate: threshold {text!r} is not an integer")
     if value < 1 or value > n:
         raise GateError(f"sttl_gate: threshold {value} is outside 1..{n}")
     return value
@@ -148,10 +148,6 @@ def weights_text(plates) -> str:
 
 def _d(value: float) -> int:
     return int(round(value / tech.DBU))
-
-
-def _box(x1, y1, x2, y2) -> db.Box:
-    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
 def _centred(x: int, y: int, side: int) -> db.Box:
@@ -197,8 +193,10 @@ def _gap(a: db.Box, b: db.Box) -> float:
 # ---------------------------------------------------------------- terminals
 
 class Terminal:
-    """Where a net reaches one leaf pin, plate, landing, rail or block edge: candidate via
-    points (dbu) and the cut it starts on (Via1 on Metal1, Via4 under Metal5, or a Metal2 port)."""
+    """Where a net reaches a leaf pin, a capnet plate, a T landing, a rail or a port: its kind,
+    candidate via points in dbu (a port's: x and the edge's y), and the chosen one once routed.
+    A pin or rail starts with Via1 on Metal1, a plate or landing with Via4 under Metal5, a port
+    on Metal2 at the edge; EDGE marks a rail at the block's bottom or top."""
 
     def __init__(self, net: str, kind: str, points, edge=None, name="", box=None):
         self.net, self.kind, self.points, self.edge, self.name = net, kind, list(points), edge, name
@@ -296,11 +294,13 @@ class Wiring:
                 yield i, j
 
     def obstacle(self, name: str, region: db.Region) -> None:
+        """A leaf's shapes on layer NAME, as boxes of no net."""
         for poly in region.merged().each():
             for piece in poly.decompose_trapezoids():
                 self.add(name, piece.bbox(), None)
 
     def near(self, name: str, box: db.Box):
+        """The shapes on layer NAME in the buckets round BOX, each once."""
         seen = set()
         for key in self._keys(box):
             for item in self.buckets[name].get(key, ()):
@@ -346,6 +346,7 @@ class Wiring:
         self.pending.append((term.net, reach, landings))
 
     def _free_of_leaves(self, name: str, box: db.Box) -> bool:
+        """True when BOX on layer NAME keeps its space to every leaf shape."""
         space, wide, wide_line = _d(self.SPACE[name]), _d(WIDE_SPACE), _d(WIDE_LINE)
         return all(_gap(box, other) >= (wide if min(other.width(), other.height()) > wide_line else space)
                    for other, owner in self.near(name, box) if owner is None)
@@ -355,12 +356,14 @@ class Wiring:
         self.pending = [item for item in self.pending if item[0] != net]
 
     def copy(self) -> "Wiring":
+        """A copy to route on, so that a failed order leaves this one as it was."""
         other = Wiring()
         other.buckets = {name: {k: list(v) for k, v in b.items()} for name, b in self.buckets.items()}
         other.pending = list(self.pending)
         return other
 
     def add(self, name: str, box: db.Box, net) -> None:
+        """BOX of NET (None: a leaf's) on layer NAME."""
         item = (box, net)
         for key in self._keys(box):
             bucket = self.buckets[name].setdefault(key, [])
@@ -399,14 +402,15 @@ def _branches(term: Terminal, point, trunk_y: int, height: int) -> list[list[tup
 class Router:
     """Routes each net as one Metal3 trunk with a riser to each terminal (Metal2 below, Metal4
     above), trying trunk heights and via columns nearest first until every shape keeps its
-    space; a port with one pin goes straight along Metal2 where it can. A net that finds no
-    route stops the drawing with its name."""
+    space; else as a tree of such trunks, one a terminal. A port with one pin goes straight
+    along Metal2 where it can. A net that finds no route raises RouteError with its name."""
 
     def __init__(self, wiring: Wiring, height: int):
         self.wiring, self.height = wiring, height
         self.routes = {}
 
     def _fits(self, shapes, net) -> bool:
+        """True when SHAPES of NET keep their space to all drawn and to each other."""
         for i, (name, box) in enumerate(shapes):
             if not self.wiring.clear(name, box, net):
                 return False
@@ -419,6 +423,7 @@ class Router:
         return True
 
     def _commit(self, net, shapes):
+        """Draw SHAPES of NET; its pins need no more room kept."""
         for name, box in shapes:
             self.wiring.add(name, box, net)
         self.wiring.settle(net)
@@ -584,7 +589,8 @@ class Leaf:
         self.sites, self.rows = box.width() // site, box.height() // row
         pins = scratch.find_layer(*tech.LAYERS["Metal1.pin"])
         texts = scratch.find_layer(*tech.LAYERS["Metal1.text"])
-        shapes = [s.bbox() for s in db.Region(self.cell.begin_shapes_rec(pins)).each()] if pins is not None else []
+        shapes = [] if pins is None else [
+            s.bbox() for s in db.Region(self.cell.begin_shapes_rec(pins)).each()]
         self.pins = {}
         for text in (db.Texts(self.cell.begin_shapes_rec(texts)).each() if texts is not None else ()):
             point = text.position()
@@ -624,8 +630,8 @@ class Place:
 
 def floorplan(leaves: dict, sites: int) -> tuple[int, list[Place]]:
     """(rows, places): the sense amplifier at the right end of the bottom rows, under the T
-    taps; the drivers from the left of row 0; the phase generator after them, and the
-    completion detector against the sense amplifier's left side. Rows grow until all fit."""
+    taps; the drivers from the left of row 0 on; the phase generator after them; the completion
+    detector at the right end of the row above the sense amplifier. Rows grow until all fit."""
     sense, drv, phase, en = (leaves[k] for k in ("sense", "drv", "phase", "en"))
     for rows in range(max(2, sense.rows), 9):
         left, right = [0] * rows, [sites] * rows
@@ -670,10 +676,10 @@ def _copy(cell: db.Cell, source: db.Cell, trans: db.Trans, keep=()) -> None:
         region = db.Region(source.begin_shapes_rec(index))
         if not region.is_empty():
             cell.shapes(target).insert(region.transformed(trans))
+        metal = name.split(".")[0]
         for text in db.Texts(source.begin_shapes_rec(index)).each():
-            if text.string in keep and name.endswith(".text"):
-                moved = text.transformed(trans)
-                cell.shapes(layer(layout, name.split(".")[0])).insert(moved)
+            if text.string in keep and metal in tech.METALS and name in (metal, metal + ".text"):
+                cell.shapes(layer(layout, metal)).insert(text.transformed(trans))
 
 
 def _capnet_cell(scratch: db.Layout, plates) -> db.Cell:
@@ -820,7 +826,8 @@ def draw(cell: db.Cell, weights: str, threshold: str) -> Drawn:
         trunk = next((box for name, box in router.routes.get(net, ()) if name == "Metal3"), None)
         if trunk is None:
             raise GateError(f"sttl_gate: the inner net {net} has no Metal3 trunk to label")
-        work.shapes(layer(scratch, "Metal3")).insert(db.Text(net, db.Trans(trunk.center().x, trunk.center().y)))
+        label = db.Text(net, db.Trans(trunk.center().x, trunk.center().y))
+        work.shapes(layer(scratch, "Metal3")).insert(label)
     rect(work, "prBoundary", 0, 0, width, height)
     _copy_all(cell, work)
     return Drawn(width=width, height=height, sites=sites, rows=rows, places=places,
