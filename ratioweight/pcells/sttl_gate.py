@@ -72,7 +72,8 @@ TRACK = 0.105                       # step of the Metal3 trunks' candidate heigh
 # via and its endcaps): 0.19 + 0.21 + 0.10 - 0.33 = 0.17 um.
 STAGGER = round(PAD / 2 + WIRE_SPACE + WIRE / 2 - (capnet.LANDING_SIDE - VIA - 2 * ENDCAP), 3)
 X_STEP = 0.10                       # step of the candidate via columns in a pin or a plate
-MAX_POINTS = 80                     # candidate Via1 centres a leaf pin offers, in its box first
+Y_STEP = 0.025                      # step of the candidate via heights in a pin
+MAX_POINTS = 200                    # candidate Via1 centres a leaf pin offers, in its box first
 PORT_REACH = 3.0                    # a port lies at most this far along its edge from its pins
 
 # The layers the router draws on.
@@ -234,7 +235,7 @@ def pin_points(box: db.Box) -> list[tuple[int, int]]:
     points = []
     for ex, ey in ((cap, side), (side, cap)):
         xs = _spread(box.left + ex, box.right - ex, _d(X_STEP))
-        ys = _spread(box.bottom + ey, box.top - ey, _d(X_STEP))
+        ys = _spread(box.bottom + ey, box.top - ey, _d(Y_STEP))
         points += [(x, y) for y in ys for x in xs]
     seen, ordered = set(), []
     centre = box.center()
@@ -312,7 +313,10 @@ class Wiring:
         """True when BOX of NET on layer NAME keeps its space to every other shape there, and
         leaves every other net's pin not yet wired a Via1 with its Metal2."""
         space, wide, wide_line = _d(self.SPACE[name]), _d(WIDE_SPACE), _d(WIDE_LINE)
+        grown = box.enlarged(db.Vector(wide, wide))
         for other, owner in self.near(name, box):
+            if not grown.overlaps(other):
+                continue
             gap = _gap(box, other)
             if owner is None:
                 if gap < (wide if min(other.width(), other.height()) > wide_line else space):
@@ -325,8 +329,9 @@ class Wiring:
             elif name.startswith("Via") and gap == 0 and other != box:
                 return False                  # two cuts of one net that overlap
         if name in ("Via1", "Metal2"):
+            grown = box.enlarged(db.Vector(space, space))
             for owner, reach, landings in self.pending:
-                if owner == net or _gap(box, reach) >= space:
+                if owner == net or not grown.overlaps(reach) or _gap(box, reach) >= space:
                     continue
                 if not any(_gap(box, via if name == "Via1" else wire) >= space
                            for via, wire in landings):
@@ -531,9 +536,10 @@ class Router:
         return True
 
 
-# The summing nodes first, alike; then the ports that go straight, the plate nets, the rest.
-ORDER = (["I1", "I2"] + [f"X{k}" for k in range(INPUTS)] + [f"P{k}" for k in range(INPUTS)]
-         + ["R", "VSS", "VDD", "RB", "ES", "Q", "QB", "EN", "E"])
+# The sense amplifier's crowded pins first (RB between I2 and its Metal2), the summing nodes
+# alike; then the ports that go straight, the plate nets, the rest.
+ORDER = (["RB", "I2", "I1"] + [f"X{k}" for k in range(INPUTS)] + [f"P{k}" for k in range(INPUTS)]
+         + ["R", "VSS", "VDD", "ES", "Q", "QB", "EN", "E"])
 
 
 def route_all(wiring: Wiring, terms: dict, height: int) -> Router:
