@@ -105,8 +105,8 @@ CELLS = {
         "function": {},
         "three_state": {},
     },
-    # The (7,3) counter's layer-1 gates: one STTL gate each, at thresholds 2, 4 and 6 (blocks;
-    # their Verilog model is written by hand with the bench, not from a Liberty function).
+    # The (7,3) counter's layer-1 gates: one STTL gate each, at thresholds 2, 4 and 6 (blocks
+    # with no Liberty function; their Verilog models are written by hand, cells/models/).
     **{f"gate{t}p": {
         "pcell": "sttl_gate",
         "params": {"weights": "1,1,1,1,1,1,1", "threshold": str(t)},
