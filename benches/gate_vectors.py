@@ -48,9 +48,11 @@ LOAD_FF = 2.0           # on Q, QB and EN each, fF
 THRESHOLDS = {"gate2p": 2, "gate4p": 4, "gate6p": 6}
 PORTS = [f"X{i}" for i in range(sv.INPUTS)] + ["E", "Q", "QB", "EN", "VDD", "VSS"]
 INSTANCE = "xdut"
-# Each role's net: the outputs on the bench's own nets, the inner nets inside xdut.
+# Each role's net: the outputs on the bench's own nets, the inner nets inside xdut as sign-off's
+# extraction names them: I1, I2 and ES by the gate's labels, SA and SB after the sense
+# amplifier's instance xsense in the gate's schematic (cells/gate2p.spice).
 NODES = {"Q": "q", "QB": "qb", "EN": "en", "I1": f"{INSTANCE}.i1", "I2": f"{INSTANCE}.i2",
-         "SA": f"{INSTANCE}.sa", "SB": f"{INSTANCE}.sb", "ES": f"{INSTANCE}.es"}
+         "SA": f"{INSTANCE}.xsense_sa", "SB": f"{INSTANCE}.xsense_sb", "ES": f"{INSTANCE}.es"}
 WAVES = "waves.txt"
 PREFIX = "gate_vectors"
 

@@ -69,15 +69,16 @@ def transistors(netlist: str, cell: str) -> list[dict]:
 
 
 def reset_switches(netlist: str, cell: str, nodes=("I1", "I2"), vdd="VDD") -> dict:
-    """node -> [(gate net, w, l)] of each PMOS between NODE and VDD."""
+    """node -> [(gate net, w, l)] of each PMOS between NODE and VDD; net names compare in
+    lower case (sign-off's extraction writes inner nets so), gate nets come in lower case."""
     found = {n: [] for n in nodes}
     for t in transistors(netlist, cell):
         if t["model"] != "sg13_lv_pmos":
             continue
-        ends = {t["d"], t["s"]}
+        ends = {t["d"].lower(), t["s"].lower()}
         for n in nodes:
-            if ends == {n, vdd}:
-                found[n].append((t["g"], t["w"], t["l"]))
+            if ends == {n.lower(), vdd.lower()}:
+                found[n].append((t["g"].lower(), t["w"], t["l"]))
     return found
 
 
@@ -85,13 +86,14 @@ def with_ports(netlist: str, cell: str, nodes) -> tuple[str, list[str]]:
     """A copy of the netlist whose .subckt CELL also has NODES as ports (appended); the nodes
     must be nets of the subckt."""
     ports, body = subckt_lines(netlist, cell)
-    nets = {w for line in body for w in line.split()[1:] if "=" not in w}
-    missing = [n for n in nodes if n not in nets]
+    nets = {w.lower(): w for line in body for w in line.split()[1:] if "=" not in w}
+    missing = [n for n in nodes if n.lower() not in nets]
     if missing:
         raise CheckError(f"{cell}: no net {', '.join(missing)} in the netlist (are they labelled?)")
     joined = re.sub(r"\n\+", " ", netlist)
     head = re.compile(rf"^(\.subckt\s+{re.escape(cell)}\s[^\n]*)$", re.M | re.I)
-    return head.sub(lambda m: m.group(1) + " " + " ".join(nodes), joined, count=1), ports + list(nodes)
+    added = " ".join(nets[n.lower()] for n in nodes)
+    return head.sub(lambda m: m.group(1) + " " + added, joined, count=1), ports + list(nodes)
 
 
 def _corner(name: str, limits: Path) -> chardeck.Corner:

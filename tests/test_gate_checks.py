@@ -44,7 +44,7 @@ def test_one_reset_switch_a_summing_node(gate):
     sizes = {(w, l) for s in found.values() for _, w, l in s}
     gates = {g for s in found.values() for g, _, _ in s}
     assert len(sizes) == 1, sizes
-    assert gates == {"RB"}, gates
+    assert gates == {"rb"}, gates
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])

@@ -15,7 +15,7 @@ LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "ratioweight.limits.t
 
 def test_one_reset_switch_a_node_with_its_gate_and_size():
     found = sc.reset_switches(TINY, "tiny")
-    assert found == {"I1": [("RB", 1.0, 0.13)], "I2": [("RB", 1.0, 0.13)]}
+    assert found == {"I1": [("rb", 1.0, 0.13)], "I2": [("rb", 1.0, 0.13)]}
 
 
 def test_a_second_switch_is_counted():
@@ -46,6 +46,9 @@ def test_ports_added_only_for_nets_that_exist():
     text, ports = sc.with_ports(TINY, "tiny", ("I1", "I2"))
     assert ports == ["X0", "E", "Q", "VDD", "VSS", "I1", "I2"]
     assert ".subckt tiny X0 E Q VDD VSS I1 I2" in text
+    # names compare in lower case, as sign-off writes inner nets
+    lower, _ = sc.with_ports(TINY.replace("I1", "i1"), "tiny", ("I1", "I2"))
+    assert ".subckt tiny X0 E Q VDD VSS i1 I2" in lower
     with pytest.raises(sc.CheckError, match="no net I3"):
         sc.with_ports(TINY, "tiny", ("I1", "I3"))
 

@@ -1,4 +1,6 @@
 * Stand-in STTL gates gate2p, gate4p and gate6p for benches/gate_vectors.py's tests: B-sources
+* (inner nets named as sign-off's extraction of the drawn gates names them: i1, i2, es,
+* xsense_sa, xsense_sb)
 * and capacitors, no transistors. One unit U = 70 mV: I1 = VDD - (7 - v) U for v inputs at 1,
 * I2 = VDD - (7 - T + 1/2) U once E has fallen (both at VDD while E is high, as the reset holds
 * them), so I1 - I2 = (v - T + 1/2) U and every decision has 35 mV.
@@ -33,13 +35,13 @@ CEN EN VSS 20f
 .ends sttl_standin
 
 .subckt gate2p X0 X1 X2 X3 X4 X5 X6 E Q QB EN VDD VSS
-xcore X0 X1 X2 X3 X4 X5 X6 E Q QB EN VDD VSS I1 I2 SA SB ES sttl_standin t=2
+xcore X0 X1 X2 X3 X4 X5 X6 E Q QB EN VDD VSS I1 I2 xsense_sa xsense_sb ES sttl_standin t=2
 .ends gate2p
 
 .subckt gate4p X0 X1 X2 X3 X4 X5 X6 E Q QB EN VDD VSS
-xcore X0 X1 X2 X3 X4 X5 X6 E Q QB EN VDD VSS I1 I2 SA SB ES sttl_standin t=4
+xcore X0 X1 X2 X3 X4 X5 X6 E Q QB EN VDD VSS I1 I2 xsense_sa xsense_sb ES sttl_standin t=4
 .ends gate4p
 
 .subckt gate6p X0 X1 X2 X3 X4 X5 X6 E Q QB EN VDD VSS
-xcore X0 X1 X2 X3 X4 X5 X6 E Q QB EN VDD VSS I1 I2 SA SB ES sttl_standin t=6
+xcore X0 X1 X2 X3 X4 X5 X6 E Q QB EN VDD VSS I1 I2 xsense_sa xsense_sb ES sttl_standin t=6
 .ends gate6p
