@@ -105,6 +105,17 @@ CELLS = {
         "function": {},
         "three_state": {},
     },
+    # The (7,3) counter's layer-1 gates: one STTL gate each, at thresholds 2, 4 and 6 (blocks
+    # with no Liberty function; their Verilog models are written by hand, cells/models/).
+    **{f"gate{t}p": {
+        "pcell": "sttl_gate",
+        "params": {"weights": "1,1,1,1,1,1,1", "threshold": str(t)},
+        "ports": {**{f"X{k}": "INPUT" for k in range(7)}, "E": "INPUT", "Q": "OUTPUT",
+                  "QB": "OUTPUT", "EN": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"},
+        "row": False,
+        "function": {},
+        "three_state": {},
+    } for t in (2, 4, 6)},
 }
 
 
