@@ -66,6 +66,8 @@ ENDCAP = 0.05                       # M2.c1..M5.c1, V1.c1..V4.c1
 SIDE_ENCLOSURE = 0.01               # V1.c, Metal1 round Via1
 MIN_AREA = 0.144                    # M2.d..M5.d, um2
 PAD = 0.38                          # a via stack's landing where no wire passes: 0.38 x 0.38 > MIN_AREA
+EDGE_TM1 = RULES["TM1.b"] / 2      # 0.82: a sheet's least distance to the block's edge
+EDGE_M5 = RULES["M5.e"] / 2         # 0.12: a plate's least distance to the block's edge
 TRACK = 0.105                       # step of the Metal3 trunks' candidate heights
 # How far I2's T landing stands left of I1's: a Metal4 riser (WIRE) from I2's landing passes a
 # PAD on I1's, WIRE_SPACE apart, with each via at its landing's far side (LANDING_SIDE less the
@@ -705,6 +707,19 @@ def stack(plans: list[dict]) -> list[float]:
     return ys
 
 
+def spread(below: dict, above: dict, height: float) -> tuple[float, float]:
+    """The y of the lower and the upper capnet (um) as far apart as the block's edges let them
+    lie, so that the summing nodes' TopMetal1 sheets face each other across the widest gap: each
+    sheet half of TM1.b inside its edge, each plate half of M5.e."""
+    low = max(EDGE_M5 - below["columns"][0]["plate"][1], EDGE_TM1 - below["sheet"][1])
+    high = height - max(EDGE_M5 + above["size"][1], EDGE_TM1 + above["sheet"][3])
+    low = round(math.ceil(low / 0.005 - 1e-9) * 0.005, 3)
+    high = round(math.floor(high / 0.005 + 1e-9) * 0.005, 3)
+    if high < low + stack([below, above])[1] - 1e-9:
+        raise GateError(f"sttl_gate: the capnets do not fit {height} um apart from its edges")
+    return low, high
+
+
 class Drawn:
     """What draw() made, for tests: sizes in um, the places, the capnets' origins, the routes."""
 
@@ -788,11 +803,11 @@ def draw(cell: db.Cell, weights: str, threshold: str) -> Drawn:
     cap_h = offsets[-1] + plans[order[-1]]["size"][1]
     if cap_h > height:
         raise GateError(f"sttl_gate: the capnets ({cap_h:.3f} um) are taller than {rows} rows")
-    base = round(math.floor((height - cap_h) / 2 / 0.005) * 0.005, 3)
     # I1 against the right edge, over the sense amplifier, and I2 against the left edge: their T
     # landings at least STAGGER apart, so that I2's Metal4 can pass I1's landing
     left = round(math.floor((width - cap_w) / 0.005) * 0.005, 3)
-    origin = {"I1": (left, round(base + offsets[0], 3)), "I2": (0.0, round(base + offsets[1], 3))}
+    low, high = spread(plans["I1"], plans["I2"], height)
+    origin = {"I1": (left, low), "I2": (0.0, high)}
 
     work = scratch.create_cell("sttl_gate")
     frame = scratch.create_cell("row_frame")
