@@ -1,6 +1,7 @@
 """sttl_gate and the library gates gate2p, gate4p and gate6p: the two networks by hand and
 against minnick.py's capacitor table (t = n - T + 1/2 units on R, I1 and I2 with equal MIM),
-weights and thresholds refused past their limits, the capnets' stacking by hand, and each
+weights and thresholds refused past their limits, the capnets' stacking and spreading by
+hand, the VSS lines beside the summing nodes' trunks, and each
 built gate: a block of whole sites and rows with full-width rails, its ports on Metal2 at its
 edge, I1, I2 and ES labelled as inner nets, no leaf's label left over, 24 MIMs in two equal
 networks."""
@@ -153,6 +154,56 @@ def test_stack_by_hand():
     assert halfway["sheet"][1] == 0.355 and whole["sheet"][1] == 0.6
     assert sttl_gate.stack([whole, halfway]) == [0.0, 3.535]
     assert sttl_gate.stack([halfway, whole]) == [0.0, 3.29]
+
+
+def test_spread_by_hand():
+    """Each sheet TM1.b / 2 = 0.82 um inside its edge, each plate M5.e / 2 = 0.12: a half-unit
+    capnet (sheet 0.355..2.25 of 2.85) lies at 0.82 - 0.355 = 0.465 and, above, at 7.56 -
+    (0.82 + 2.25) = 4.49; a whole-unit one (sheet from 0.60) at 0.22. A block 7.07 um tall
+    just holds two half-unit capnets 3.535 apart; 7.065 does not."""
+    halfway = capnet.plan(capnet.parse_weights("1,1,0.5"), 1.65, "right")
+    whole = capnet.plan(capnet.parse_weights("1,1,1"), 1.65, "right")
+    assert sttl_gate.spread(halfway, halfway, 7.56) == (0.465, 4.49)
+    assert sttl_gate.spread(whole, halfway, 7.56) == (0.22, 4.49)
+    assert sttl_gate.spread(halfway, whole, 7.56) == (0.465, 4.49)
+    assert sttl_gate.spread(halfway, halfway, 7.07) == (0.465, 4.0)
+    with pytest.raises(sttl_gate.GateError, match="do not fit"):
+        sttl_gate.spread(halfway, halfway, 7.065)
+
+
+def test_shield_lies_beside_the_trunk_and_floats_nowhere():
+    """The VSS line lies M3.b 0.21 under I1's trunk (above I2's) to its right end and takes a
+    Via3 from a VSS riser that crosses it; a line no riser crosses is not drawn, and one with
+    no room is not made."""
+    router = sttl_gate.Router(sttl_gate.Wiring(), um(8))
+    router._commit("I1", [("Metal3", box(1, 2, 9, 2.2))])
+    router._commit("I2", [("Metal3", box(1, 4, 9, 4.2))])
+    assert router.shield("I1") and router.shield("I2")
+    assert router.shields == [box(1, 1.59, 9, 1.79), box(1, 4.41, 9, 4.61)]
+    router._commit("VSS", [("Metal4", box(5, 0.5, 5.2, 3))])         # crosses I1's line only
+    router.ground_shields()
+    vss = router.routes["VSS"]
+    assert ("Metal3", box(1, 1.59, 9, 1.79)) in vss
+    assert ("Metal3", box(1, 4.41, 9, 4.61)) not in vss
+    assert [b for name, b in vss if name == "Via3"] == [box(5.005, 1.595, 5.195, 1.785)]
+    blocked = sttl_gate.Router(sttl_gate.Wiring(), um(8))
+    blocked._commit("I1", [("Metal3", box(1, 2, 9, 2.2))])
+    blocked._commit("ES", [("Metal3", box(0, 1.2, 10, 1.75))])      # under the trunk, no room
+    assert not blocked.shield("I1") and blocked.shields == []
+
+
+@pytest.mark.parametrize("threshold", ["2", "6"])
+def test_es_passes_i1_beyond_its_shield(threshold):
+    """ES's Metal3 runs beside I1's trunk no nearer than a shield and its spaces (0.62 um)."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    drawn = sttl_gate.draw(layout.create_cell("g"), UNITS, threshold)
+    trunk = next(b for name, b in drawn.routes["I1"] if name == "Metal3")
+    es = [b for name, b in drawn.routes["ES"] if name == "Metal3"]
+    beside = [b for b in es if min(b.right, trunk.right) > max(b.left, trunk.left)]
+    assert beside and all(trunk.bottom - b.top >= um(0.62) or b.bottom - trunk.top >= um(0.62)
+                          for b in beside)
+    assert any(name == "Metal3" and b.top == trunk.bottom - um(0.21) for name, b in drawn.routes["VSS"])
 
 
 # ---------------------------------------------------------------- the built gates

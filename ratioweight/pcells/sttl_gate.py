@@ -415,6 +415,7 @@ class Router:
     def __init__(self, wiring: Wiring, height: int):
         self.wiring, self.height = wiring, height
         self.routes = {}
+        self.shields = []
 
     def _fits(self, shapes, net) -> bool:
         """True when SHAPES of NET keep their space to all drawn and to each other."""
@@ -435,6 +436,41 @@ class Router:
             self.wiring.add(name, box, net)
         self.wiring.settle(net)
         self.routes.setdefault(net, []).extend(shapes)
+
+    def shield(self, net: str) -> bool:
+        """A VSS Metal3 line WIRE_SPACE beside NET's trunk (below or above, as SHIELDED says),
+        as long as it fits from the trunk's right end, so that the nets routed after it pass
+        beyond it and not beside the summing node, and each summing node gains alike."""
+        trunk = next((box for name, box in self.routes.get(net, ()) if name == "Metal3"), None)
+        if trunk is None:
+            return False
+        side = -1 if SHIELDED[net] == "below" else 1
+        for step in range(SHIELD_TRIES):
+            edge = (trunk.bottom if side < 0 else trunk.top) + side * (_d(WIRE_SPACE) + step * _d(Y_STEP))
+            lo, hi = sorted((edge, edge + side * _d(WIRE)))
+            for left in range(trunk.left, trunk.right - _d(SHIELD_LEAST) + 1, _d(X_STEP)):
+                line = db.Box(left, lo, trunk.right, hi)
+                if self._fits([("Metal3", line)], "VSS"):
+                    self.wiring.add("Metal3", line, "VSS")
+                    self.shields.append(line)
+                    return True
+        return False
+
+    def ground_shields(self) -> None:
+        """Each shield joined by a Via3 to every VSS Metal4 riser that crosses it; a shield
+        that no riser crosses is left out, so that nothing floats."""
+        v = _d(VIA)
+        for line in self.shields:
+            vias = []
+            for name, box in self.routes.get("VSS", ()):
+                if name != "Metal4" or box.left < line.left or box.right > line.right \
+                        or box.bottom > line.bottom or box.top < line.top:
+                    continue
+                via = ("Via3", _centred(box.center().x, line.center().y, v))
+                if self._fits(vias + [via], "VSS"):
+                    vias.append(via)
+            if vias:
+                self._commit("VSS", [("Metal3", line)] + vias)
 
     def _straight(self, net: str, port: Terminal, other: Terminal) -> bool:
         """The port's Metal2 straight from either edge onto the pin's Via1, if a column is free."""
@@ -538,6 +574,12 @@ class Router:
         return True
 
 
+# The side of each summing node's Metal3 trunk that gets a VSS line (ES runs below I1's trunk
+# over the sense amplifier, RB above I2's), and how many heights, Y_STEP apart, it may try.
+SHIELDED = {"I1": "below", "I2": "above"}
+SHIELD_TRIES = 4
+SHIELD_LEAST = 2.0                  # a shorter line is not drawn, um
+
 # The sense amplifier's crowded pins first (RB between I2 and its Metal2), the summing nodes
 # alike; then the ports that go straight, the plate nets, the rest.
 ORDER = (["RB", "I2", "I1"] + [f"X{k}" for k in range(INPUTS)] + [f"P{k}" for k in range(INPUTS)]
@@ -561,6 +603,9 @@ def route_all(wiring: Wiring, terms: dict, height: int) -> Router:
         try:
             for net in order:
                 router.route(net, terms[net])
+                if net in SHIELDED:
+                    router.shield(net)
+            router.ground_shields()
             return router
         except RouteError as err:
             order = [err.net] + [net for net in order if net != err.net]
