@@ -66,6 +66,8 @@ ENDCAP = 0.05                       # M2.c1..M5.c1, V1.c1..V4.c1
 SIDE_ENCLOSURE = 0.01               # V1.c, Metal1 round Via1
 MIN_AREA = 0.144                    # M2.d..M5.d, um2
 PAD = 0.38                          # a via stack's landing where no wire passes: 0.38 x 0.38 > MIN_AREA
+EDGE_TM1 = RULES["TM1.b"] / 2      # 0.82: a sheet's least distance to the block's edge
+EDGE_M5 = RULES["M5.e"] / 2         # 0.12: a plate's least distance to the block's edge
 TRACK = 0.105                       # step of the Metal3 trunks' candidate heights
 # How far I2's T landing stands left of I1's: a Metal4 riser (WIRE) from I2's landing passes a
 # PAD on I1's, WIRE_SPACE apart, with each via at its landing's far side (LANDING_SIDE less the
@@ -413,6 +415,7 @@ class Router:
     def __init__(self, wiring: Wiring, height: int):
         self.wiring, self.height = wiring, height
         self.routes = {}
+        self.shields = []
 
     def _fits(self, shapes, net) -> bool:
         """True when SHAPES of NET keep their space to all drawn and to each other."""
@@ -433,6 +436,41 @@ class Router:
             self.wiring.add(name, box, net)
         self.wiring.settle(net)
         self.routes.setdefault(net, []).extend(shapes)
+
+    def shield(self, net: str) -> bool:
+        """A VSS Metal3 line WIRE_SPACE beside NET's trunk (below or above, as SHIELDED says),
+        as long as it fits from the trunk's right end, so that the nets routed after it pass
+        beyond it and not beside the summing node, and each summing node gains alike."""
+        trunk = next((box for name, box in self.routes.get(net, ()) if name == "Metal3"), None)
+        if trunk is None:
+            return False
+        side = -1 if SHIELDED[net] == "below" else 1
+        for step in range(SHIELD_TRIES):
+            edge = (trunk.bottom if side < 0 else trunk.top) + side * (_d(WIRE_SPACE) + step * _d(Y_STEP))
+            lo, hi = sorted((edge, edge + side * _d(WIRE)))
+            for left in range(trunk.left, trunk.right - _d(SHIELD_LEAST) + 1, _d(X_STEP)):
+                line = db.Box(left, lo, trunk.right, hi)
+                if self._fits([("Metal3", line)], "VSS"):
+                    self.wiring.add("Metal3", line, "VSS")
+                    self.shields.append(line)
+                    return True
+        return False
+
+    def ground_shields(self) -> None:
+        """Each shield joined by a Via3 to every VSS Metal4 riser that crosses it; a shield
+        that no riser crosses is left out, so that nothing floats."""
+        v = _d(VIA)
+        for line in self.shields:
+            vias = []
+            for name, box in self.routes.get("VSS", ()):
+                if name != "Metal4" or box.left < line.left or box.right > line.right \
+                        or box.bottom > line.bottom or box.top < line.top:
+                    continue
+                via = ("Via3", _centred(box.center().x, line.center().y, v))
+                if self._fits(vias + [via], "VSS"):
+                    vias.append(via)
+            if vias:
+                self._commit("VSS", [("Metal3", line)] + vias)
 
     def _straight(self, net: str, port: Terminal, other: Terminal) -> bool:
         """The port's Metal2 straight from either edge onto the pin's Via1, if a column is free."""
@@ -536,6 +574,12 @@ class Router:
         return True
 
 
+# The side of each summing node's Metal3 trunk that gets a VSS line (ES runs below I1's trunk
+# over the sense amplifier, RB above I2's), and how many heights, Y_STEP apart, it may try.
+SHIELDED = {"I1": "below", "I2": "above"}
+SHIELD_TRIES = 4
+SHIELD_LEAST = 2.0                  # a shorter line is not drawn, um
+
 # The sense amplifier's crowded pins first (RB between I2 and its Metal2), the summing nodes
 # alike; then the ports that go straight, the plate nets, the rest.
 ORDER = (["RB", "I2", "I1"] + [f"X{k}" for k in range(INPUTS)] + [f"P{k}" for k in range(INPUTS)]
@@ -559,6 +603,9 @@ def route_all(wiring: Wiring, terms: dict, height: int) -> Router:
         try:
             for net in order:
                 router.route(net, terms[net])
+                if net in SHIELDED:
+                    router.shield(net)
+            router.ground_shields()
             return router
         except RouteError as err:
             order = [err.net] + [net for net in order if net != err.net]
@@ -705,6 +752,19 @@ def stack(plans: list[dict]) -> list[float]:
     return ys
 
 
+def spread(below: dict, above: dict, height: float) -> tuple[float, float]:
+    """The y of the lower and the upper capnet (um) as far apart as the block's edges let them
+    lie, so that the summing nodes' TopMetal1 sheets face each other across the widest gap: each
+    sheet half of TM1.b inside its edge, each plate half of M5.e."""
+    low = max(EDGE_M5 - below["columns"][0]["plate"][1], EDGE_TM1 - below["sheet"][1])
+    high = height - max(EDGE_M5 + above["size"][1], EDGE_TM1 + above["sheet"][3])
+    low = round(math.ceil(low / 0.005 - 1e-9) * 0.005, 3)
+    high = round(math.floor(high / 0.005 + 1e-9) * 0.005, 3)
+    if high < low + stack([below, above])[1] - 1e-9:
+        raise GateError(f"sttl_gate: the capnets do not fit {height} um apart from its edges")
+    return low, high
+
+
 class Drawn:
     """What draw() made, for tests: sizes in um, the places, the capnets' origins, the routes."""
 
@@ -788,11 +848,11 @@ def draw(cell: db.Cell, weights: str, threshold: str) -> Drawn:
     cap_h = offsets[-1] + plans[order[-1]]["size"][1]
     if cap_h > height:
         raise GateError(f"sttl_gate: the capnets ({cap_h:.3f} um) are taller than {rows} rows")
-    base = round(math.floor((height - cap_h) / 2 / 0.005) * 0.005, 3)
     # I1 against the right edge, over the sense amplifier, and I2 against the left edge: their T
     # landings at least STAGGER apart, so that I2's Metal4 can pass I1's landing
     left = round(math.floor((width - cap_w) / 0.005) * 0.005, 3)
-    origin = {"I1": (left, round(base + offsets[0], 3)), "I2": (0.0, round(base + offsets[1], 3))}
+    low, high = spread(plans["I1"], plans["I2"], height)
+    origin = {"I1": (left, low), "I2": (0.0, high)}
 
     work = scratch.create_cell("sttl_gate")
     frame = scratch.create_cell("row_frame")
