@@ -61,8 +61,8 @@ from ratioweight.benchio import BenchError, signoff_env  # noqa: E402
 
 PREFIX = "layer1_cases"
 
-# doc/study.md part 2, the largest total at slow
-SIGMA_MV = 7.34
+# The sense amplifier's offset, one sigma (ratioweight/offset.py on cells/sttl_sense.spice)
+SIGMA_MV = 5.29                 # doc/study.md part 2: the largest total at slow (0.967 V)
 SIGMAS = 5                      # the planted offset, in sigmas
 
 R9_GATE = "g2"
@@ -76,6 +76,7 @@ BISECT_STEPS = 12               # runs of the bisection, at most
 BISECT_RESOLUTION_PS = 1.0      # the bisection stops once the bracket is this narrow, ps
 R9_CELLS = ("sttl_phase", "sttl_drv", "sttl_sense", "sttl_en1", "capnet")
 CASES = ("s4", "r9")
+CORNERS = ("slow",)             # where the cases run (review S4 plants the slow corner's offset)
 
 
 class CaseError(BenchError):
@@ -343,6 +344,10 @@ def main(argv=None) -> int:
     except BenchError as e:
         print(f"{PREFIX}: {e}", file=sys.stderr)
         return 2
+    if env["SIGNOFF_CORNER"] not in CORNERS:
+        print(f"# {PREFIX}: not run at {env['SIGNOFF_CORNER']}: the cases are the slow corner's "
+              f"(design review S4 and R9); its rows bound {', '.join(CORNERS)} alone", flush=True)
+        return 0
     folder = Path(env["SIGNOFF_DIR"])
     failed = 0
     for case, cells, run in (("s4", l1.CELLS, s4), ("r9", R9_CELLS, r9)):

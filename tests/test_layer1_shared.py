@@ -331,11 +331,11 @@ def test_a_charge_that_is_no_capacitance_fails():
 # --- S4 and R9 helpers ---------------------------------------------------------------------------
 
 def test_planted_offsets_are_against_the_answer():
-    assert cases.SIGMA_MV == 7.34
-    assert cases.planted("g2", 0) == (1, pytest.approx(36.7))
-    assert cases.planted("g2", 1) == (2, pytest.approx(-36.7))
-    assert cases.planted("g6", 0) == (5, pytest.approx(36.7))
-    assert cases.planted("g6", 1) == (6, pytest.approx(-36.7))
+    assert cases.SIGMA_MV == 5.29
+    assert cases.planted("g2", 0) == (1, pytest.approx(26.45))
+    assert cases.planted("g2", 1) == (2, pytest.approx(-26.45))
+    assert cases.planted("g6", 0) == (5, pytest.approx(26.45))
+    assert cases.planted("g6", 1) == (6, pytest.approx(-26.45))
 
 
 def test_s4_build_moves_the_reset_of_i1_off_the_planted_gate():
