@@ -69,8 +69,9 @@ R9_GATE = "g2"
 R9_INPUT = 1                    # X1 moves
 R9_MOVES = {"rise": (0b0000001, 0b0000011), "fall": (0b0000011, 0b0000001)}
 AFTER_PS = 100.0                # (a): the move's middle this long after the decision, ps
-# R9's cycle: layer1_shared's precharge with a longer evaluation, since 2+ alone at v = 1
-# decides about 5.0 ns after E falls at slow, past the shared deck's 5 ns evaluation.
+# R9's cycle: layer1_shared's precharge with a longer evaluation, so that case (a)'s move
+# after the slowest decision (2+ alone at v = 1 decides about 2.8 ns after E falls at slow)
+# and any turn of the outputs after it lie inside the evaluation.
 R9_PERIOD_NS = 12.0
 BISECT_STEPS = 12               # runs of the bisection, at most
 BISECT_RESOLUTION_PS = 1.0      # the bisection stops once the bracket is this narrow, ps

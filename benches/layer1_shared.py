@@ -60,9 +60,9 @@ from ratioweight.pcells.capnet import DEFAULT_UNIT, half_side  # noqa: E402
 PREFIX = "layer1_shared"
 
 # The cycle: gate_vectors' edges, samples and loads, with the evaluation that the gates on the
-# shared I1 need at slow (the sense enable comes about 0.65 ns after E falls, EN up to about
-# 3.7 ns after it) and a precharge in which the reset switch brings I1 back after R has pushed
-# it over VDD (at slow it is still 5 to 11 mV over at the end of 3 ns).
+# shared I1 need at slow (the sense enable falls about 0.9 ns after E starts to fall, EN up to
+# about 3.6 ns after it) and a precharge in which the reset switch brings I1 back after R has
+# pushed it over VDD (at slow it is still 4 to 7 mV over at the end of 3 ns).
 PERIOD_NS = 8.0                 # one cycle, ns
 PRECHARGE_NS = 3.0              # E high from the cycle's start, ns
 TMAX_PS = 20.0                  # largest time step of the transient, ps

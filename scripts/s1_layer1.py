@@ -3,7 +3,8 @@ EB = RB, the pair's channels on through the plate step) against the tail switche
 sense enable (EB = !ES through a B-source), each trimmed and run through all 128 vectors by
 benches/layer1_shared.py; writes doc/s1_layer1.md.
 
-It takes the corner's header and netlist that `signoff sim` leaves for the bench:
+It takes the corner's header and netlist that `signoff sim` leaves for layer1_shared (or for
+layer1_cases, whose netlist holds the same cells and sttl_en1):
 
     signoff sim signoff/ratioweight.toml layer1_shared --schematic --corner slow
     python3 scripts/s1_layer1.py --corner slow --netlists schematic \\
@@ -111,10 +112,10 @@ def report(results: dict, corner: str, netlists: str, folder: Path, command: str
     for label, name, fmt in rows:
         out.append(f"| {label} | " + " | ".join(fmt.format(figures[t][name]) if name in figures[t]
                                                  else "-" for t in tails) + " |")
-    for label, kind in (("wrong: decided the other way", "answer"),
-                        ("wrong: undecided at the end of the evaluation", "undecided"),
-                        ("wrong: only EN late (another gate undecided)", "late")):
-        out.append(f"| {label} | " + " | ".join(str(kinds(results[t][1])[kind]) for t in tails)
+    for label, which in (("wrong: decided the other way", "answer"),
+                         ("wrong: undecided at the end of the evaluation", "undecided"),
+                         ("wrong: only EN late (another gate undecided)", "late")):
+        out.append(f"| {label} | " + " | ".join(str(kinds(results[t][1])[which]) for t in tails)
                    + " |")
     out.append("")
     for t in tails:

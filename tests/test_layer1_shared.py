@@ -1,7 +1,7 @@
 """benches/layer1_shared.py and benches/layer1_cases.py: the ballast chooser, the decks' text
 (every instance, the I2 networks against minnick.capacitor_table), the capacitance solve,
 the S4 and R9 helpers, the commands' failures, and one run of a short vector list on the
-schematic netlists (a whole 128-vector run takes 11 to 14 minutes at one corner)."""
+schematic netlists (a whole 128-vector run takes 10 to 15 minutes at one corner)."""
 
 import importlib.util
 import math
