@@ -1,4 +1,4 @@
-"""The review S1 comparison on layer1_shared's deck: the chosen tail (each sense amplifier's
+"""The review S1 comparison on layer1_shared's deck: the drawn gates' tail (each sense amplifier's
 EB = RB, the pair's channels on through the plate step) against the tail switched at the
 sense enable (EB = !ES through a B-source), each trimmed and run through all 128 vectors by
 benches/layer1_shared.py; writes doc/s1_layer1.md.
@@ -31,7 +31,7 @@ from ratioweight.char.run import CharError, load_corners  # noqa: E402
 LIMITS = ROOT / "signoff" / "ratioweight.limits.toml"
 OUT = ROOT / "doc" / "s1_layer1.md"
 WORK = ROOT / "build" / "s1_layer1"
-DESIGNS = {"reset": "EB = RB: the tail conducts from the moment the resets open (chosen)",
+DESIGNS = {"reset": "EB = RB: the tail conducts from the moment the resets open (as gate2p, gate4p and gate6p are drawn)",
            "sense": "EB = !ES: the tail switched at the sense enable (review S1's alternative)"}
 
 

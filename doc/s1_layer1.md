@@ -8,7 +8,7 @@ Corner slow; the schematic netlists of sttl_phase, sttl_drv, sttl_sense, sttl_se
 
 Both designs are benches/layer1_shared.py's deck (cnt73's layer 1: 2+, 4+ and 6+ on one I1 with layer 2's two pairs held in precharge), each with its I2 ballast chosen by its own capacitance measurement, through the warm-up and all 128 vectors, judged by ratioweight/sttl_vectors.py (margin: design review S3).
 
-- reset: EB = RB: the tail conducts from the moment the resets open (chosen)
+- reset: EB = RB: the tail conducts from the moment the resets open (as gate2p, gate4p and gate6p are drawn)
 - sense: EB = !ES: the tail switched at the sense enable (review S1's alternative)
 
 | figure | reset | sense |
