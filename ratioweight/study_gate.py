@@ -70,6 +70,28 @@ def figures(text: str, names) -> dict[str, float]:
     return {n: got[n] for n in names}
 
 
+def layer1_figures(text: str) -> dict:
+    """layer1_shared's wrong and margin_mv, or {"failed": the bench's error line} when the run
+    printed no figures and an error (a failed run is reported as such, never as a zero)."""
+    try:
+        return figures(text, ["wrong", "margin_mv"])
+    except GateStudyError:
+        errors = [ln.strip() for ln in text.splitlines() if ln.startswith("layer1_shared:")]
+        if not errors:
+            raise
+        return {"failed": errors[0]}
+
+
+def case_figures(text: str) -> tuple[dict, list]:
+    """Every figure that layer1_cases printed, and its error lines (a case that failed)."""
+    lines = [ln for ln in text.splitlines() if " = " in ln and not ln.startswith("#")]
+    try:
+        got = printed_figures("\n".join(lines))
+    except BenchError as err:
+        raise GateStudyError(str(err)) from None
+    return got, [ln.strip() for ln in text.splitlines() if ln.startswith("layer1_cases:")]
+
+
 def offsets(path: Path) -> list[dict]:
     """The budget points of ratioweight/offset.py's JSON, each with its corner, cm_v and total_mv."""
     if not Path(path).is_file():
@@ -121,7 +143,8 @@ def device_groups(point: dict) -> dict[str, float]:
     return out
 
 
-def render(per_corner: dict, offsets_by_corner: dict, layer1: dict, hand: dict, run: str) -> str:
+def render(per_corner: dict, offsets_by_corner: dict, layer1: dict, hand: dict, run: str,
+           cases: tuple = ({}, [])) -> str:
     """The second part's text. PER_CORNER: corner -> {vdd, gates: gate -> {unit_mv, c1, c2,
     classes, wrong, margin_mv}}."""
     lines = [
@@ -182,7 +205,21 @@ def render(per_corner: dict, offsets_by_corner: dict, layer1: dict, hand: dict, 
         "|---|---|---|",
     ]
     for corner, f in layer1.items():
-        lines.append(f"| {corner} | {f['wrong']:.0f} | {f['margin_mv']:.1f} |")
+        if "failed" in f:
+            lines.append(f"| {corner} | the run failed: {f['failed']} | |")
+        else:
+            lines.append(f"| {corner} | {f['wrong']:.0f} | {f['margin_mv']:.1f} |")
+    got, errors = cases
+    lines += ["", "### The planted offset (S4) and the input hold (R9), at slow (layer1_cases)", ""]
+    if got:
+        lines += ["| figure | value |", "|---|---|"]
+        lines += [f"| {k} | {v:g} |" for k, v in got.items()]
+    for e in errors:
+        lines.append(f"- failed: {e}")
+    if "hold_ps" in got:
+        lines += ["", f"The hold: an input that moves up to {got['hold_ps']:.0f} ps after E falls (through",
+                  "VDD/2) can still change gate 2+'s decision; inputs must stay still from before E falls",
+                  "until then. A move after the decision changes no output until E rises."]
     lines.append("")
     return "\n".join(lines)
 
@@ -233,8 +270,7 @@ def build(signoff_dir: Path, corner_table: dict, unit_ff: dict, limits: Path, ru
         per_corner[corner] = {"vdd": c["vdd"], "gates": gates}
         offsets_by_corner[corner] = offset_points(corner, crit, Path(work) / f"offset_{corner}.json",
                                                   workers)
-        layer1[corner] = figures(bench_log(signoff_dir, "layer1_shared", corner),
-                                 ["wrong", "margin_mv"])
+        layer1[corner] = layer1_figures(bench_log(signoff_dir, "layer1_shared", corner))
     corner = "typ" if "typ" in per_corner else next(iter(per_corner))
     g = per_corner[corner]["gates"]["gate2p"]
     vdd = per_corner[corner]["vdd"]
@@ -243,4 +279,5 @@ def build(signoff_dir: Path, corner_table: dict, unit_ff: dict, limits: Path, ru
                    Path(work) / "caps_hand")["I1"]
     hand = {"corner": corner, "vdd": vdd, "cu": unit_ff[corner], "c1": c1, "cm": cm,
             "u_calc": vdd * unit_ff[corner] / c1 * 1e3, "u_sim": g["unit_mv"]}
-    return render(per_corner, offsets_by_corner, layer1, hand, run)
+    cases = case_figures(bench_log(signoff_dir, "layer1_cases", "slow"))
+    return render(per_corner, offsets_by_corner, layer1, hand, run, cases)

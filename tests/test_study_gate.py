@@ -100,3 +100,11 @@ def test_budget_points_simulated_only_where_none_is_near(tmp_path, monkeypatch):
     # a second call finds both in the cache
     sg.offset_points("slow", [0.62, 0.96], cache, 1)
     assert asked == [0.95]
+
+
+def test_a_failed_layer1_run_is_reported_not_zero():
+    f = sg.layer1_figures("layer1_shared: ngspice: Timestep too small; see x/ngspice.log\n")
+    assert f == {"failed": "layer1_shared: ngspice: Timestep too small; see x/ngspice.log"}
+    with pytest.raises(sg.GateStudyError):
+        sg.layer1_figures("# nothing printed\n")
+    assert sg.layer1_figures("wrong = 3\nmargin_mv = -1.5\n") == {"wrong": 3.0, "margin_mv": -1.5}
