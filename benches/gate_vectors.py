@@ -41,7 +41,9 @@ PERIOD_NS = 5.0         # one cycle: precharge, then evaluation, ns (the evaluat
 PRECHARGE_NS = 2.0      # E high from the cycle's start, ns
 EDGE_PS = 50.0          # 0-100 % of every E and input edge, ps
 SAMPLE_PS = 5.0         # step of the written waveforms (ngspice linearize), ps
-TMAX_PS = 5.0           # largest time step of the transient, ps
+TMAX_PS = 50.0          # largest time step of the transient, ps: every class margin of the
+                        # extracted gate2p at slow lies within 0.05 mV of a run at 5 ps, at a
+                        # seventh of its time (129 cycles: 65 s against 480 s)
 MAX_POINTS = 1_000_000  # a run with more accepted time points fails
 LOAD_FF = 2.0           # on Q, QB and EN each, fF
 

@@ -102,7 +102,7 @@ def test_deck_holds_the_gate_its_loads_and_every_column():
     for net in ("q", "qb", "en"):
         assert f"cl{net} {net} 0 2f" in lines
     assert "set num_threads=1" in lines
-    assert "tran 5p 6.451e-07 0 5p" in lines
+    assert "tran 5p 6.451e-07 0 50p" in lines
     assert ("wrdata waves.txt v(q) v(qb) v(en) v(xdut.i1) v(xdut.i2) v(xdut.xsense_sa) v(xdut.xsense_sb) "
             "v(xdut.es)") in lines
     assert sum(line.startswith("vx") for line in lines) == 7
