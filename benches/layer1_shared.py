@@ -65,7 +65,9 @@ PREFIX = "layer1_shared"
 # pushed it over VDD (at slow it is still 4 to 7 mV over at the end of 3 ns).
 PERIOD_NS = 8.0                 # one cycle, ns
 PRECHARGE_NS = 3.0              # E high from the cycle's start, ns
-TMAX_PS = 20.0                  # largest time step of the transient, ps
+TMAX_PS = 50.0                  # largest time step of the transient, ps (at 20 ps ngspice stopped on
+                                # an input edge with "timestep too small" on the extracted cells;
+                                # gate_vectors compares 50 ps with 5 ps)
 MAX_POINTS = 2_000_000          # a transient with more accepted time points fails
 
 # The MIMs of the I2 networks: capnet's unit and its half.
