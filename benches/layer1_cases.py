@@ -346,6 +346,13 @@ def main(argv=None) -> int:
         print(f"{PREFIX}: {e}", file=sys.stderr)
         return 2
     if env["SIGNOFF_CORNER"] not in CORNERS:
+        try:                    # the netlist must hold every cell, at every corner
+            for case, cells in (("s4", l1.CELLS), ("r9", R9_CELLS)):
+                if case in cases:
+                    l1.check_cells(cells, env, ports)
+        except (BenchError, ValueError) as e:
+            print(f"{PREFIX}: {e}", file=sys.stderr)
+            return 1
         print(f"# {PREFIX}: not run at {env['SIGNOFF_CORNER']}: the cases are the slow corner's "
               f"(design review S4 and R9); its rows bound {', '.join(CORNERS)} alone", flush=True)
         return 0

@@ -459,3 +459,10 @@ def test_short_vector_list_on_the_schematics(tmp_path):
     assert figures["wrong"] == sum(figures[f"{g}_wrong"] for g in ("g2", "g4", "g6"))
     assert 40.0 < figures["unit_mv"] < 120.0
     assert re.search(r"^# g2: class v = 0: ", "\n".join(lines), re.M)
+
+
+def test_cases_at_typ_print_no_figure_and_check_the_cells(tmp_path):
+    done = run_command("layer1_cases", tmp_path, SIGNOFF_CORNER="typ")
+    assert done.returncode == 0, done.stderr
+    assert [ln for ln in done.stdout.splitlines() if not ln.startswith("#")] == []
+    assert "not run at typ" in done.stdout
