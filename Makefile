@@ -175,8 +175,11 @@ signoff: lef lib
 
 # doc/study.md from minnick.py's table and the capnet_coupling figures of the last
 # `signoff run` (its folder under $(BUILD)/signoff); run `make signoff` first.
+# doc/study.md from the last `signoff run`; STUDY_RUN names the commit that run was made on
+# (default: the checkout's).
+STUDY_RUN ?=
 study:
-	$(PYTHON) -m ratioweight.study --signoff $(BUILD)/signoff/ratioweight --gds $(BUILD)/gds/capnet.gds --out doc/study.md
+	$(PYTHON) -m ratioweight.study --signoff $(BUILD)/signoff/ratioweight --gds $(BUILD)/gds/capnet.gds --out doc/study.md $(if $(STUDY_RUN),--run $(STUDY_RUN))
 
 test: deps lef lib
 	@$(call timed,pytest,PYTEST_RUN)

@@ -3,7 +3,7 @@ Design review: findings and what holds them
 
 The plan's design review found R1 to R10 in its first round, S1 to S5 in its second (the
 STTL gate) and T1 to T4 in its third (cnt73); a second reading of the plan and the
-specification found C1 to C4, and the parts built since found W1 to W13. Each row
+specification found C1 to C4, and the parts built since found W1 to W15. Each row
 gives the failing case, its severity, the fix (or the reason for none) and the test or run
 that holds the fix, with its status: *in place* (the test or run exists and passes now) or
 *open* (it arrives with the part named, and the part's row stands on ``signoff/pending``).
@@ -38,9 +38,9 @@ First round (R)
        sense enable alone.
      - cnt73_vectors at typ and slow; a test counting reset switches per summing node in the
        extracted netlist (each gate with sttl_gate, then cnt73).
-     - in place in sttl_sense: one PMOS switch on each node it resets, gated by RB
-       (tests/test_sttl_sense.py); open: the count on the extracted gates and cnt73
-       (tests/test_gate_checks.py; ``brief:sttl_gate``, ``brief:cnt73``)
+     - in place in sttl_sense (tests/test_sttl_sense.py) and in gate2p, gate4p and gate6p as
+       extracted: one PMOS switch on each summing node, all of one size, gated by RB
+       (tests/test_gate_checks.py); open: cnt73 (``brief:cnt73``)
    * - R2
      - The deepest decision is y0 at v = 0 (I1 = VDD - 7U), not gate 2+ at 5.5U. With U near
        100 mV the pair sits at 0.3 to 0.4 V at 1.08 V, 125 C: y0 slow or wrong at the slow
@@ -130,7 +130,9 @@ First round (R)
        to the layer-2 decision; a 'tool:' row if sign-off cannot judge the preset.
      - A bench case that moves one input between the layer-1 and layer-2 decisions (with
        sttl_gate first, then cnt73).
-     - open: sttl_gate, cnt73 (``brief:sttl_gate``, ``brief:cnt73``)
+     - in place for gate 2+: benches/layer1_cases.py at slow (a move after the decision
+       changes no output until E rises, a move before the sense enable gives the new answer,
+       the hold in doc/study.md part 2); open: cnt73, between its two layers (``brief:cnt73``)
    * - R10
      - The platform's MACRO_PLACE_HALO of 40 um with cut rows stops the followpins short of
        cnt73, whose only supply is its Metal1 rails: routed LVS fails.
@@ -168,7 +170,12 @@ Second round: the STTL gate (S)
        is measured.
      - Bench layer1_shared: 2+, 4+ and 6+ on one I1 with the two layer-2 pairs present, all
        128 vectors at typ and slow; then cnt73_vectors.
-     - open: layer1_shared (``brief:layer1_shared``)
+     - open: measured on the schematics at slow (doc/s1_layer1.md, scripts/s1_layer1.py),
+       the tail on RB, as gate2p, gate4p and gate6p are drawn, gives 58 wrong vectors on the
+       shared I1, the tail switched at the sense enable 7 (6+ at v = 6); layer1_shared on the
+       extracted cells fails with the drawn wiring; the gates move to EB = !ES (sttl_phase
+       with an ESB output) and 6+'s gap is closed with cnt73
+       (``ratioweight:spec:layer1_shared_wrong``, ``ratioweight:spec:layer1_shared_margin``)
    * - S2
      - Gate 6+ with C(I1) = 30.1 fF: a scaled threshold asks 0.54 fF, under the smallest MIM;
        at v = 5 (false) I1 - I2 goes from -37 mV at the enable to +23 mV 100 ps later and the
@@ -179,8 +186,9 @@ Second round: the STTL gate (S)
      - A test: C(I1) and C(I2) of each gate from the extracted netlist agree within 3%;
        capcount (benches/capcount.py, tests/test_capcount.py; it counts capnet until cnt73
        exists); tests/test_minnick.py: a node one unit short of I1 makes the counter wrong.
-     - in place: minnick.py's table trims every I2 to C(I1), capcount; open: the 3 % test
-       on extracted gates (``brief:sttl_gate``, ``ratioweight:spec:cnt73_capacitors``)
+     - in place: minnick.py's table trims every I2 to C(I1), capcount, and
+       tests/test_gate_checks.py on gate2p, gate4p and gate6p as extracted (typ and slow, at
+       both critical common modes); open: cnt73 (``ratioweight:spec:cnt73_capacitors``)
    * - S3
      - margin_mv read at the enable edge: trimmed 6+ at v = 6 reads +34.7 mV there and +25 mV
        at 100 ps; a 27.5 mV row passes on 34.7, and S2's wrong vector reads a healthy 37 mV.
@@ -189,7 +197,9 @@ Second round: the STTL gate (S)
        at each gate's critical vectors on both sides of its threshold.
      - gate_vectors and layer1_shared print that margin; the margin picker's tests (unequal
        values in both orders, 0.1 mV under the row, a garbled log).
-     - open: sttl_gate (``brief:gate_vectors``, ``brief:layer1_shared``)
+     - in place: gate_vectors and layer1_shared print it, tests/test_sttl_vectors.py holds
+       the picker; the rows stand open at their measured figures
+       (``ratioweight:spec:gate_vectors_margin``, ``ratioweight:spec:layer1_shared_margin``)
    * - S4
      - At v = 6 (slow) the pair is in strong inversion and the loads' offsets come back to the
        input: 15 mV on mirror M2 alone flips the answer. Mirrors about 25 mV, latch 19 mV,
@@ -200,8 +210,9 @@ Second round: the STTL gate (S)
        listed.
      - doc/study.md's offset budget; a bench case planting 5 sigma of the total against the
        answer at the critical vectors at slow.
-     - open: the budget at the gates' measured common modes and the planted case
-       (``brief:study_cnt73``)
+     - in place: the budget device by device (ratioweight/offset.py, doc/study.md part 2:
+       4.6 to 5.3 mV at slow) and the planted case (benches/layer1_cases.py); open: the planted
+       case fails on the true side of every threshold (``ratioweight:spec:layer1_s4_wrong``)
    * - S5
      - The draft had ENB low once done: the next stage stays in precharge after completion
        and evaluates with its resets closed during precharge; a model written from the same
@@ -211,7 +222,7 @@ Second round: the STTL gate (S)
        once every watched gate is done.
      - gate_vectors checks EN on every vector.
      - in place: sttl_en1 and sttl_en3 as written (sign-off's logic check at typ and slow);
-       open: EN on every vector of the gates (``brief:gate_vectors``)
+       gate_vectors judges EN on every vector of the three gates at typ and slow
 
 Third round: cnt73 (T)
 ----------------------
@@ -465,4 +476,24 @@ Weaknesses found after the first landing (W)
        them against hand-written models in cells/models/, and its liberty check accepts a
        block with none.
      - sign-off's logic check of every leaf cell at typ and slow.
+     - in place
+   * - W14
+     - ES, routed beside I1's wiring in the first gate layout, coupled 0.715 fF onto I1 and
+       0.039 fF onto I2: as the sense enable fell, I1 dropped about 9 mV more than I2, against
+       every true decision (gate_vectors at slow: 17.7 mV least margin on true vectors, 33.6
+       mV on false).
+     - major
+     - The capnets at the block's bottom and top edges, VSS shield lines beside the I1 and I2
+       trunks, ES routed beyond the shield: es to i1 0.059 fF, to i2 0.031 fF.
+     - tests/test_sttl_gate.py (the shield, ES beyond it at thresholds 2 and 6); gate_vectors.
+     - in place
+   * - W15
+     - gate_vectors at a 5 ps largest time step took about 8 minutes a gate and corner, past
+       the CI budget with six runs; layer1_shared at 20 ps stopped on an input edge of the
+       extracted cells ("timestep too small").
+     - major
+     - A 50 ps largest step in both benches: every class margin of the extracted gate2p at
+       slow lies within 0.05 mV of the 5 ps run, in a seventh of the time.
+     - gate_vectors and layer1_shared in every whole sign-off run (a stopped ngspice run fails
+       the bench).
      - in place

@@ -105,9 +105,11 @@ def _corner(name: str, limits: Path) -> chardeck.Corner:
 
 
 def node_capacitance(netlist: str, cell: str, corner_name: str, limits: Path, cm: float,
-                     folder: Path, nodes=("I1", "I2")) -> dict:
+                     folder: Path, nodes=("I1", "I2"), together: bool = False) -> dict:
     """node -> capacitance in fF at common mode CM (V), each node held by a source at CM
-    with a 1 V AC step on the node measured (the others at AC ground)."""
+    with a 1 V AC step on the node measured and the others at AC ground; TOGETHER steps every
+    node at once (the charge each draws when the summing nodes move together, as a plate step
+    on both moves them)."""
     corner = _corner(corner_name, limits)
     text, ports = with_ports(netlist, cell, nodes)
     drive = {p: "0" for p in ports}
@@ -126,7 +128,8 @@ def node_capacitance(netlist: str, cell: str, corner_name: str, limits: Path, cm
     control = [".control", "set num_threads=1"]
     for n in nodes:
         for m in nodes:
-            lines.append(f"v_{m.lower()}_{n.lower()} {m.lower()}_{n.lower()} 0 dc {cm} ac {1 if m == n else 0}")
+            ac = 1 if (m == n or together) else 0
+            lines.append(f"v_{m.lower()}_{n.lower()} {m.lower()}_{n.lower()} 0 dc {cm} ac {ac}")
     # one copy of the gate per measured node, so that each AC run drives one node
     body = [ln for ln in lines if not ln.startswith(("xdut", "c_", "v_"))]
     decks = []

@@ -376,9 +376,11 @@ def main(argv=None) -> int:
                         help="the sign-off run folder holding spec/capnet_coupling/CORNER/command.log")
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "capnet.gds"))
     parser.add_argument("--out", default="-", help="the file to write, or - for standard output")
+    parser.add_argument("--run", help="the commit the sign-off run was made on (default: the "
+                                      "checkout's, with \"+ changes\" when the tree differs)")
     args = parser.parse_args(argv)
     try:
-        text = build(Path(args.signoff), Path(args.gds))
+        text = build(Path(args.signoff), Path(args.gds), run=args.run)
     except (StudyError, OSError, tomllib.TOMLDecodeError, ValueError) as exc:
         print(f"study: {exc}", file=sys.stderr)
         return 1

@@ -119,12 +119,13 @@ def critical_cms(vdd: float, unit_v: float, threshold: int) -> tuple[float, floa
     return vdd - (INPUTS + 0.25 - threshold) * unit_v, vdd - (INPUTS + 0.75 - threshold) * unit_v
 
 
-def node_caps(netlist: Path, gate: str, corner: str, limits: Path, cm: float, work: Path) -> dict:
+def node_caps(netlist: Path, gate: str, corner: str, limits: Path, cm: float, work: Path,
+              together: bool = False) -> dict:
     if not Path(netlist).is_file():
         raise GateStudyError(f"{netlist}: missing")
     try:
         return sttl_checks.node_capacitance(Path(netlist).read_text(), gate, corner, limits, cm,
-                                            work)
+                                            work, together=together)
     except (sttl_checks.CheckError, BenchError) as err:
         raise GateStudyError(f"{gate} at {corner}: {err}") from None
 
@@ -196,7 +197,9 @@ def render(per_corner: dict, offsets_by_corner: dict, layer1: dict, hand: dict, 
         "",
         f"gate2p at {hand['corner']}: U = VDD Cu / C(I1) = {hand['vdd']:g} V x {hand['cu']:.3f} fF / "
         f"{hand['c1']:.2f} fF = {hand['u_calc']:.1f} mV, with Cu capnet_coupling's plate-to-T coupling and",
-        f"C(I1) simulated at {hand['cm']:.3f} V, the middle of the first vector's step; gate_vectors",
+        f"C(I1) simulated at {hand['cm']:.3f} V, the middle of the first vector's step, with I1 and I2",
+        "stepped together as the plates move them (the pair's channel and the I1 - I2 coupling then",
+        "carry no charge; with I2 held, C(I1) reads as in the table above); gate_vectors",
         f"measured {hand['u_sim']:.1f} mV ({(hand['u_sim'] / hand['u_calc'] - 1) * 100:+.1f} %).",
         "",
         "### cnt73's layer 1 on one I1 (layer1_shared, review S1)",
@@ -276,7 +279,7 @@ def build(signoff_dir: Path, corner_table: dict, unit_ff: dict, limits: Path, ru
     vdd = per_corner[corner]["vdd"]
     cm = vdd - 3.5 * g["unit_mv"] * 1e-3
     c1 = node_caps(signoff_dir / "netlists" / "gate2p.spice", "gate2p", corner, limits, cm,
-                   Path(work) / "caps_hand")["I1"]
+                   Path(work) / "caps_hand", together=True)["I1"]
     hand = {"corner": corner, "vdd": vdd, "cu": unit_ff[corner], "c1": c1, "cm": cm,
             "u_calc": vdd * unit_ff[corner] / c1 * 1e3, "u_sim": g["unit_mv"]}
     cases = case_figures(bench_log(signoff_dir, "layer1_cases", "slow"))

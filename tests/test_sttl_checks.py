@@ -61,3 +61,14 @@ def test_node_capacitance_against_the_written_capacitors(tmp_path):
     assert 10.0 < c["I1"] < 11.0
     assert 12.0 < c["I2"] < 13.0
     assert c["I2"] - c["I1"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_nodes_stepped_together_leave_out_their_coupling(tmp_path):
+    """With a 3 fF capacitor between I1 and I2, each node alone reads it; stepped together it
+    carries no charge."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    text = TINY.replace("C1 I2 VSS 12f", "C1 I2 VSS 12f\nC2 I1 I2 3f")
+    alone = sc.node_capacitance(text, "tiny", "typ", LIMITS, 0.8, tmp_path / "a")
+    together = sc.node_capacitance(text, "tiny", "typ", LIMITS, 0.8, tmp_path / "b", together=True)
+    assert alone["I1"] - together["I1"] == pytest.approx(3.0, abs=0.05)
+    assert alone["I2"] - together["I2"] == pytest.approx(3.0, abs=0.05)

@@ -108,3 +108,13 @@ def test_a_failed_layer1_run_is_reported_not_zero():
     with pytest.raises(sg.GateStudyError):
         sg.layer1_figures("# nothing printed\n")
     assert sg.layer1_figures("wrong = 3\nmargin_mv = -1.5\n") == {"wrong": 3.0, "margin_mv": -1.5}
+
+
+def test_committed_study_holds_u_within_10_percent_of_the_hand_calculation():
+    """Review R2: the hand calculation of U in doc/study.md part 2 against the simulated step."""
+    import re
+    from pathlib import Path
+    text = (Path(__file__).resolve().parents[1] / "doc" / "study.md").read_text()
+    hit = re.search(r"measured ([\d.]+) mV \(([+-][\d.]+) %\)", text)
+    assert hit, "doc/study.md has no hand calculation of U"
+    assert abs(float(hit.group(2))) <= 10.0

@@ -163,6 +163,31 @@ M3, M4 1.0 x 0.50 (2 fingers); discharge M5, M6 0.30 x 0.13; equaliser M7 0.50 x
 output inverters 0.50 / 0.84 x 0.13; reset switches 0.60 x 0.13. doc/study.md gives the
 reasons (offset budget, headroom at the highest common mode, decision time).
 
+## The STTL gates gate2p, gate4p, gate6p
+
+One self-timed threshold gate each (PCell sttl_gate, weights "1,1,1,1,1,1,1", threshold 2, 4
+or 6): sttl_phase makes RB, R and the sense enable ES from E; seven sttl_drv step the input
+plates (P = X | R); sttl_sense compares I1 (the input network) with I2 (the threshold
+network), its tail enabled by RB and its sense enable ES; sttl_en1 gives EN. The two capnets
+each carry 11.5 units (unit 1.65 um, the half 1.15 um): I1 seven input units and 4.5 of ballast
+on VSS, I2 the threshold t = 7 - T + 1/2 on R and the rest on VSS, so the nodes carry equal
+MIM. Two template rows (79 sites), the capnets at the block's bottom and top edges on
+Metal5/TopMetal1 over the rows, VSS shield lines beside the I1 and I2 trunks. Ports X0..X6,
+E, Q, QB, EN on Metal2 at the edges; LEF CLASS BLOCK. Figures from the whole `signoff run` of
+commit 5df2d10 (drc, lvs, pex, lef, original and logic at typ and slow passed): the outline,
+sign-off's area (the box of every layer), transistors and MIMs as extracted, and the wiring
+capacitance of the extraction.
+
+| cell | outline um | outline um2 | sign-off area um2 | transistors | cap_cmim | wiring fF (pex) |
+|---|---|---|---|---|---|---|
+| gate2p | 37.92 x 7.56 | 286.68 | 307.52 | 122 | 24 | 108.20 |
+| gate4p | 37.92 x 7.56 | 286.68 | 307.20 | 122 | 24 | 107.39 |
+| gate6p | 37.92 x 7.56 | 286.68 | 307.52 | 122 | 24 | 108.09 |
+
+On every vector at typ and slow each gate answers right (gate_vectors, same run); its least
+decision margin is 23.2 mV at slow, under the 26.5 mV that 5 sigma of the sense amplifier's
+offset asks (doc/study.md part 2; signoff/pending).
+
 ## Liberty
 
 lib/ratioweight_typ.lib (tt, 1.2 V, 25 C) and lib/ratioweight_slow.lib (ss, 1.08 V, 125 C,
