@@ -55,6 +55,17 @@ comes from the device cache, Magic's generator at 2 um and up. `ratioweight.minn
 derives the (7,3) and (15,4) Minnick counters and their capacitor tables; the library's
 capnet is the (7,3) counter's shared input network.
 
+The self-timed threshold gate ("A Compact (m,n) Parallel Counter Circuit Based on
+Self-Timed Threshold Logic", Celinski et al., section 3) comes as leaf cells and blocks, each
+LEF CLASS BLOCK: sttl_sense and sttl_sense_i2 (the sense amplifier, PCell sttl_sense with
+reset = "both" or "i2"), sttl_drv (plate driver P = X | R), sttl_en1 and sttl_en3
+(completion, PCell sttl_en with gates = "1" or "3"), sttl_phase (RB, R and the sense
+enable from E), and gate2p, gate4p, gate6p (PCell sttl_gate: weights "1,1,1,1,1,1,1",
+threshold 2, 4, 6; ports X0..X6 E Q QB EN). They have no Liberty; their Verilog models are
+hand-written in cells/models/.
+
+    ratioweight.create_cell(ly, "sttl_gate", {"weights": "1,1,1,1,1,1,1", "threshold": "4"})
+
 LEF abstracts (`python -m ratioweight.lef`, `make lef`) carry the kit's antenna statements,
 measured on the layout: `ANTENNAGATEAREA` (GatPoly over Activ on the pin's net, under
 `ANTENNAMODEL OXIDE1`) and `ANTENNADIFFAREA` (Activ outside GatPoly on the net), in um2,
@@ -73,7 +84,7 @@ net stop the writer as a short.
 | `make lib` | `signoff extract`, then ngspice characterisation of the cells with logic (not capnet) at `CORNERS` (`build/char/CORNER/CELL.json`), `build/lib/ratioweight_CORNER.lib`, and the Verilog models with specify delays from the `VERILOG_CORNER` library (`build/verilog/CELL.v`); `make lib-commit` copies them to `lib/` and `cells/` |
 | `make block` | the colbus block from the row cells' views in `build/` (run `make cells lef lib` first; a missing view stops it before the flow): Yosys elaborates `block/colbus.v`, OpenROAD-flow-scripts places and routes it (`build/block/`), OpenSTA times it at each corner; `build/block/block.md`, which `make block-commit` copies to `doc/block.md` |
 | `make signoff` | `signoff run signoff/ratioweight.toml`, whole |
-| `make study` | doc/study.md from `python -m ratioweight.study`: minnick.py's table and the capnet_coupling figures of the last `signoff run` (in `build/signoff/`) |
+| `make study` | doc/study.md from `python -m ratioweight.study`: minnick.py's table, and from the last `signoff run` (in `build/signoff/`) the capnet_coupling, gate_vectors, layer1_shared and layer1_cases figures, the gates' extracted netlists, and the sense amplifier's offset budget (`python -m ratioweight.offset`, kept in `build/study/`); `STUDY_RUN=COMMIT` names the run's commit |
 | `make test` | pytest, then `signoff run` whole |
 | `make clean` | removes `build/` |
 
@@ -84,18 +95,24 @@ Variables, each with its default at the top of the Makefile: `PYTHON`, `KLAYOUT`
 
 ## Folders
 
-    ratioweight/      the package: tech.py, template.py, dev.py, pcells/ (mux, tristate, capnet),
-                      catalogue.py, lef.py, minnick.py (the Minnick counters and their
-                      capacitor tables), study.py (doc/study.md), char/ (ngspice
-                      characterisation, Liberty and Verilog writers)
-    scripts/          make_cell.py (the KLayout entry), make_lef.py
+    ratioweight/      the package: tech.py, template.py, dev.py, pcells/ (mux, tristate, capnet,
+                      sttl_sense, sttl_drv, sttl_en, sttl_phase, sttl_gate), catalogue.py,
+                      lef.py, minnick.py (the Minnick counters and their capacitor tables),
+                      sttl_vectors.py (the gates' vector benches), sttl_checks.py (reset
+                      switches and node capacitance of an extracted gate), offset.py (the
+                      sense amplifier's offset budget), study.py and study_gate.py
+                      (doc/study.md), char/ (ngspice characterisation, Liberty and Verilog)
+    scripts/          make_cell.py (the KLayout entry), make_lef.py, s1_layer1.py (doc/s1_layer1.md)
     cells/            schematics (CELL.spice, by hand) and Verilog models (CELL.v, generated
-                      by ratioweight/char/verilog.py from the typ Liberty; none for capnet)
+                      by ratioweight/char/verilog.py from the typ Liberty; none for capnet;
+                      cells/models/ holds the STTL cells' hand-written models)
     lib/              committed Liberty, ratioweight_typ.lib and ratioweight_slow.lib (the
                       cells with logic)
     benches/          sign-off's command benches: vs_kit.py, capnet_coupling.py (each plate's
                       coupling to T against its weight), capcount.py (MIM devices merged by
-                      net pair, drawn units); drive.py (output current beside the kit's cell)
+                      net pair, drawn units), gate_vectors.py (all 128 vectors through each
+                      gate), layer1_shared.py (the counter's layer 1 on one I1), layer1_cases.py
+                      (planted offset, input hold); drive.py (output current beside the kit's cell)
     lef/              committed LEF abstracts, compared by sign-off with build/lef/
     block/            the colbus block: colbus.v (structural), colbus.sdc, config.mk for
                       OpenROAD-flow-scripts, make_tracks.tcl, pdn.tcl, keep.tcl, and the
