@@ -3,13 +3,10 @@
 for (w is per finger)."""
 
 import re
-import shutil
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
+from gdsread import extract
 from ratioweight.pcells import mux, sttl_drv, sttl_en, tristate
 
 
@@ -28,7 +25,6 @@ FAMILY = {
     "sttl_en3": _row(sttl_en.W3_N, sttl_en.W3_P),
 }
 
-ROOT = Path(__file__).resolve().parents[1]
 DEVICE = re.compile(r"^X\S+\s+(?:\S+\s+){4}(sg13_lv_[np]mos)\s+(.*)$")
 
 
@@ -45,17 +41,6 @@ def widths(netlist: str):
         found.append((match.group(1), float(params["w"][:-1]), float(params["l"][:-1])))
     return found
 
-
-def extract(cell: str) -> str:
-    signoff = shutil.which("signoff")
-    assert signoff, "signoff is not on PATH"
-    made = subprocess.run([sys.executable, "scripts/make_cell.py", cell, "build"],
-                          cwd=ROOT, capture_output=True, text=True)
-    assert made.returncode == 0, made.stderr
-    done = subprocess.run([signoff, "extract", "signoff/ratioweight.toml", cell],
-                          cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return (ROOT / "build" / "extracted" / f"{cell}.spice").read_text()
 
 
 @pytest.mark.parametrize("cell", sorted(FAMILY))

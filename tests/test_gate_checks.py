@@ -3,14 +3,12 @@ all of one size, gated by RB (design review R1); C(I1) and C(I2) within 3 % of e
 each gate's critical common modes, at typ and slow (S2), by simulation of the netlist
 (ratioweight/sttl_checks.py)."""
 
-import shutil
-import subprocess
-import sys
 from functools import lru_cache
 from pathlib import Path
 
 import pytest
 
+from gdsread import extract
 from ratioweight import sttl_checks as sc
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,15 +24,7 @@ VDD = {"typ": 1.2, "slow": 1.08}
 
 @lru_cache(maxsize=None)
 def extracted(cell: str) -> str:
-    signoff = shutil.which("signoff")
-    assert signoff, "signoff is not on PATH"
-    made = subprocess.run([sys.executable, "scripts/make_cell.py", cell, "build"],
-                          cwd=ROOT, capture_output=True, text=True)
-    assert made.returncode == 0, made.stderr
-    done = subprocess.run([signoff, "extract", "signoff/ratioweight.toml", cell],
-                          cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return (ROOT / "build" / "extracted" / f"{cell}.spice").read_text()
+    return extract(cell)
 
 
 @pytest.mark.parametrize("gate", sorted(GATES))

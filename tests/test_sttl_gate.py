@@ -14,25 +14,11 @@ import pytest
 import ratioweight
 from ratioweight import catalogue, minnick, tech, template
 from ratioweight.pcells import capnet, sttl_gate
+from gdsread import read, region, um  # noqa: E402
 
 GATES = {"gate2p": 2, "gate4p": 4, "gate6p": 6}
 UNITS = "1,1,1,1,1,1,1"
 DBU = tech.DBU
-
-
-def um(x: float) -> int:
-    return int(round(x / DBU))
-
-
-def read(gds):
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout, layout.top_cell()
-
-
-def region(layout, cell, name):
-    index = layout.find_layer(*tech.LAYERS[name])
-    return db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
 
 
 def texts(layout, cell, name):

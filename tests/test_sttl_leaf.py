@@ -15,25 +15,11 @@ import ratioweight
 from ratioweight import catalogue, template, tech
 from ratioweight.char import expr
 from ratioweight.pcells import leafrow, sttl_drv, sttl_en
+from gdsread import read, region, um  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = {"sttl_drv": sttl_drv.PINS, "sttl_en1": sttl_en.PINS["1"], "sttl_en3": sttl_en.PINS["3"]}
 DBU = tech.DBU
-
-
-def um(x: float) -> int:
-    return int(round(x / DBU))
-
-
-def read(gds):
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout, layout.top_cell()
-
-
-def region(layout, cell, name):
-    index = layout.find_layer(*tech.LAYERS[name])
-    return db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
 
 
 def pin_shapes(layout, cell):

@@ -13,26 +13,12 @@ import ratioweight
 from ratioweight import catalogue, template, tech
 from ratioweight.char import expr
 from ratioweight.pcells import sttl_phase
+from gdsread import read, region, um  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sttl_phase"
 DBU = tech.DBU
 SIGNALS = ("E", "RB", "R", "ES")
-
-
-def um(x: float) -> int:
-    return int(round(x / DBU))
-
-
-def read(gds):
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout, layout.top_cell()
-
-
-def region(layout, cell, name):
-    index = layout.find_layer(*tech.LAYERS[name])
-    return db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
 
 
 def labelled_pins(layout, cell):
