@@ -23,29 +23,33 @@ more cells are added.
 
 ## Last measured split
 
-Run: `.ci/run` on a clean clone of commit 1d1435e with shared/ beside it, `taskset -c 0,1`
+Run: `.ci/run` on a clean clone of commit b9e99bb with shared/ beside it, `taskset -c 0,1`
 (2 of the host's 8 cores), empty environment but PATH, PDK_ROOT and PYTHON_EXE; times from
-`build/ci-times.txt`. Three cells (mux2_x1, ebufn_x2 and the leaf capnet) in the library,
-and the colbus block.
+`build/ci-times.txt` and the log's `time` lines. Twelve cells in the library (mux2_x1,
+ebufn_x2, capnet, the six STTL leaf cells and gate2p, gate4p, gate6p) and the colbus block.
+Exit 0, `SIGNOFF OPEN`, in 2146 s (35 min 46 s) of the 60-minute limit.
 
 | stage | what runs | time | cores |
 |---|---|---|---|
-| install | tool checks, `make deps` | 15 s | 2 |
-| cells | `make cells`: make_cell.py per cell, device report | 13 s | 2 |
-| lef | `make lef` | 7 s | 2 |
-| lib | `make lib`: `signoff extract`, characterisation of mux2_x1 and ebufn_x2 at typ and slow (51.5 s, as `python -m ratioweight.char` prints it; capnet has no logic and is not characterised), Liberty, Verilog | 60 s | 2 |
-| block | `make block`: Yosys elaboration and checks, OpenROAD-flow-scripts with NUM_CORES 2 (89 s), OpenSTA at typ and slow, the size | 94 s | 2 |
-| pytest | `python3 -m pytest -q tests`, 794 tests (in `make test`) | 116 s | 2 |
-| signoff | `signoff run signoff/ratioweight.toml`, whole, faults included (in `make test`) | 88 s | 2 |
-| total | `.ci/run`, wall (the sum of the stages) | 407 s | 2 |
+| install | tool checks, `make deps` | 14 s | 2 |
+| cells | `make cells`: make_cell.py per cell, device report | 55 s | 2 |
+| lef | `make lef` | 11 s | 2 |
+| lib | `make lib`: `signoff extract`, characterisation of mux2_x1 and ebufn_x2 at typ and slow (the STTL cells have no Liberty), Liberty, Verilog | 68 s | 2 |
+| block | `make block`: Yosys, OpenROAD-flow-scripts with NUM_CORES 2, OpenSTA at typ and slow | 102 s | 2 |
+| pytest | `python3 -m pytest -q tests`, 1153 tests (in `make test`) | 359 s | 2 |
+| signoff | `signoff run signoff/ratioweight.toml`, whole, faults included (in `make test`) | 1522 s | 2 |
+| total | `.ci/run`, wall | 2146 s | 2 |
 
-Characterisation of the row cells at two corners took 51.5 s of its 10-minute budget on 2
-cores. The block took 94 s of its 10 minutes.
+Inside sign-off's 1522 s (its groups run side by side, so they overlap): logic 958 s (the
+gates' cycles about their thresholds at typ and slow), spec 1224 s (the benches
+gate_vectors, layer1_shared and layer1_cases, the last at slow alone), arcs 304 s, faults
+296 s. gate_vectors and layer1_shared run at a 50 ps largest time step (review row W15): at
+5 ps one gate's 129 cycles took about 480 s a corner on a loaded 8-core host, at 50 ps 65 s,
+with every class margin within 0.05 mV.
 
-In the 2-core run, sign-off printed 25 s for its three faults (mux_swapped, ebufn_polarity
-and capnet_unit_moved). In a whole `signoff run` of commit 4e9d6cb on 8 cores it printed 15 s
-for the faults and 25 s for the spec group, with the benches vs_kit, capnet_coupling and
-capcount at both corners; those two are not 2-core figures.
+The counter's benches (cnt73_vectors, en_margin and its faults) are not in this run; the
+plan's estimate of about 15 cnt73-sized passes stands to be measured against the time left,
+about 24 minutes.
 
-The run before, of commit f076d2f (two cells, no capnet), took 372 s: pytest 100 s with 584
-tests, signoff 90 s.
+The run before, of commit 1d1435e (three cells, no STTL cell), took 407 s: pytest 116 s
+with 794 tests, signoff 88 s.
