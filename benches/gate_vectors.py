@@ -65,13 +65,7 @@ def schedule() -> sv.Schedule:
 
 def check_ports(gate: str, ports: list) -> None:
     """GATE's ports must be exactly PORTS, in any order (the instance connects them by name)."""
-    have = [p.upper() for p in ports]
-    if len(have) != len(set(have)) or set(have) != set(PORTS):
-        missing = [p for p in PORTS if p not in have]
-        extra = [p for p in ports if p.upper() not in PORTS]
-        raise BenchError(f"{gate} has ports {' '.join(ports)}, not {' '.join(PORTS)}"
-                         + (f" (missing {' '.join(missing)})" if missing else "")
-                         + (f" (not expected {' '.join(extra)})" if extra else ""))
+    sv.check_ports(gate, ports, PORTS)
 
 
 def deck(gate: str, ports: list, header: str, netlist: str, vdd: float,

@@ -187,14 +187,7 @@ class Build:
 
 def check_ports(cell: str, ports: Sequence[str]) -> None:
     """CELL's ports must be exactly PORTS[cell], in any order."""
-    want = PORTS[cell]
-    have = [p.upper() for p in ports]
-    if len(have) != len(set(have)) or set(have) != set(want):
-        missing = [p for p in want if p not in have]
-        extra = [p for p in ports if p.upper() not in want]
-        raise BenchError(f"{cell} has ports {' '.join(ports)}, not {' '.join(want)}"
-                         + (f" (missing {' '.join(missing)})" if missing else "")
-                         + (f" (not expected {' '.join(extra)})" if extra else ""))
+    sv.check_ports(cell, ports, PORTS[cell])
 
 
 def instance(name: str, cell: str, ports: Mapping[str, Sequence[str]], conn: Mapping[str, str]) -> str:

@@ -74,11 +74,12 @@ def mismatch_params(model_dir: Path) -> dict[str, float]:
 
 
 def _um(word: str, what: str) -> float:
-    hit = re.fullmatch(r"([0-9.eE+-]+)(u?)", word)
-    if not hit:
-        raise OffsetError(f"{what} {word!r} is not a length")
-    value = float(hit.group(1))
-    return value if hit.group(2) else value * 1e6
+    """A device length in um, read as the device cache reads one (dev.length_um)."""
+    from . import dev
+    try:
+        return dev.length_um(what, word)
+    except dev.InputError as err:
+        raise OffsetError(str(err)) from None
 
 
 def subckt_text(netlist: str, cell: str) -> str:

@@ -38,10 +38,12 @@ def subckt_lines(netlist: str, cell: str) -> tuple[list[str], list[str]]:
 
 
 def _um(value: str, line: str) -> float:
-    hit = re.fullmatch(r"([0-9.eE+-]+)u", value)
-    if not hit:
-        raise CheckError(f"unparsed length {value!r} in: {line}")
-    return float(hit.group(1))
+    """A device length in um, read as the device cache reads one (dev.length_um)."""
+    from . import dev
+    try:
+        return dev.length_um("length", value)
+    except dev.InputError:
+        raise CheckError(f"unparsed length {value!r} in: {line}") from None
 
 
 def transistors(netlist: str, cell: str) -> list[dict]:
@@ -109,46 +111,31 @@ def node_capacitance(netlist: str, cell: str, corner_name: str, limits: Path, cm
     """node -> capacitance in fF at common mode CM (V), each node held by a source at CM
     with a 1 V AC step on the node measured and the others at AC ground; TOGETHER steps every
     node at once (the charge each draws when the summing nodes move together, as a plate step
-    on both moves them)."""
+    on both moves them). One copy of the cell a measured node, with its own sources."""
     corner = _corner(corner_name, limits)
     text, ports = with_ports(netlist, cell, nodes)
-    drive = {p: "0" for p in ports}
-    drive.update({"VDD": f"{corner.vdd}", "VSS": "0"})
     lines = [f"* {cell}: summing-node capacitance", *chardeck.model_lines(corner),
-             f".temp {corner.temp}", text,
-             f"xdut {' '.join(p.lower() for p in ports)} {cell}"]
+             f".temp {corner.temp}", text]
+    for n in nodes:
+        nets = [f"{p.lower()}_{n.lower()}" if p in nodes else p.lower() for p in ports]
+        lines.append(f"x_{n.lower()} {' '.join(nets)} {cell}")
+        for m in nodes:
+            ac = 1 if (m == n or together) else 0
+            lines.append(f"v_{m.lower()}_{n.lower()} {m.lower()}_{n.lower()} 0 dc {cm} ac {ac}")
     for p in ports:
         if p in nodes:
             continue
         if p in ("Q", "QB", "EN"):
             lines.append(f"c_{p.lower()} {p.lower()} 0 2f")
         else:
-            lines.append(f"v_{p.lower()} {p.lower()} 0 {drive[p]}")
-    names = []
-    control = [".control", "set num_threads=1"]
+            lines.append(f"v_{p.lower()} {p.lower()} 0 {corner.vdd if p == 'VDD' else 0}")
+    lines += [".control", "set num_threads=1", f"ac lin 1 {AC_HZ} {AC_HZ}"]
     for n in nodes:
-        for m in nodes:
-            ac = 1 if (m == n or together) else 0
-            lines.append(f"v_{m.lower()}_{n.lower()} {m.lower()}_{n.lower()} 0 dc {cm} ac {ac}")
-    # one copy of the gate per measured node, so that each AC run drives one node
-    body = [ln for ln in lines if not ln.startswith(("xdut", "c_", "v_"))]
-    decks = []
-    for n in nodes:
-        inst = []
-        for p in ports:
-            net = f"{p.lower()}_{n.lower()}" if p in nodes else p.lower()
-            inst.append(net)
-        decks.append(f"x_{n.lower()} {' '.join(inst)} {cell}")
-    src = [ln for ln in lines if ln.startswith(("c_", "v_"))]
-    control += ["ac lin 1 {0} {0}".format(AC_HZ)]
-    for n in nodes:
-        control += [f"let c_{n.lower()} = -imag(i(v_{n.lower()}_{n.lower()}))/(2*pi*{AC_HZ})*1e15",
-                    f"echo {PREFIX} {n} $&c_{n.lower()}"]
-        names.append(n)
-    control += [f"echo {PREFIX} points 1", f"echo {PREFIX} end 1", ".endc", ".end", ""]
-    deck = "\n".join(body + decks + src + control)
-    values = run_ngspice(Path(folder), "deck.sp", deck, str(chardeck.pdk_root()), PREFIX,
-                         names + ["points"], 10)
+        lines += [f"let c_{n.lower()} = -imag(i(v_{n.lower()}_{n.lower()}))/(2*pi*{AC_HZ})*1e15",
+                  f"echo {PREFIX} {n} $&c_{n.lower()}"]
+    lines += [f"echo {PREFIX} points 1", f"echo {PREFIX} end 1", ".endc", ".end", ""]
+    values = run_ngspice(Path(folder), "deck.sp", "\n".join(lines), str(chardeck.pdk_root()),
+                         PREFIX, list(nodes) + ["points"], 10)
     for n in nodes:
         if not (math.isfinite(values[n]) and values[n] > 0):
             raise CheckError(f"{cell}: C({n}) = {values[n]} fF is not positive")

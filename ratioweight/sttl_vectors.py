@@ -32,6 +32,18 @@ LEVEL = 0.5                     # crossings, dips and the SA - SB resolution, as
 ROLES = ("Q", "QB", "EN", "I1", "I2", "SA", "SB", "ES")
 
 
+def check_ports(cell: str, ports, want) -> None:
+    """CELL's ports (as a netlist gives them) must be exactly WANT, in any order, since the
+    benches connect them by name; BenchError names the missing and the unexpected."""
+    have = [p.upper() for p in ports]
+    if len(have) != len(set(have)) or set(have) != set(want):
+        missing = [p for p in want if p not in have]
+        extra = [p for p in ports if p.upper() not in want]
+        raise BenchError(f"{cell} has ports {' '.join(ports)}, not {' '.join(want)}"
+                         + (f" (missing {' '.join(missing)})" if missing else "")
+                         + (f" (not expected {' '.join(extra)})" if extra else ""))
+
+
 def bits(vector: int) -> str:
     """The vector as a 7-bit string, X6 first."""
     return format(vector, f"0{INPUTS}b")
