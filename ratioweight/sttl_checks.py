@@ -107,11 +107,13 @@ def _corner(name: str, limits: Path) -> chardeck.Corner:
 
 
 def node_capacitance(netlist: str, cell: str, corner_name: str, limits: Path, cm: float,
-                     folder: Path, nodes=("I1", "I2"), together: bool = False) -> dict:
+                     folder: Path, nodes=("I1", "I2"), together: bool = False,
+                     high=("VDD",), loads=("Q", "QB", "EN")) -> dict:
     """node -> capacitance in fF at common mode CM (V), each node held by a source at CM
     with a 1 V AC step on the node measured and the others at AC ground; TOGETHER steps every
     node at once (the charge each draws when the summing nodes move together, as a plate step
-    on both moves them). One copy of the cell a measured node, with its own sources."""
+    on both moves them). One copy of the cell a measured node, with its own sources. Ports in
+    HIGH are held at VDD, ports in LOADS carry 2 fF, every other port is held at 0 V."""
     corner = _corner(corner_name, limits)
     text, ports = with_ports(netlist, cell, nodes)
     lines = [f"* {cell}: summing-node capacitance", *chardeck.model_lines(corner),
@@ -125,10 +127,10 @@ def node_capacitance(netlist: str, cell: str, corner_name: str, limits: Path, cm
     for p in ports:
         if p in nodes:
             continue
-        if p in ("Q", "QB", "EN"):
+        if p in loads:
             lines.append(f"c_{p.lower()} {p.lower()} 0 2f")
         else:
-            lines.append(f"v_{p.lower()} {p.lower()} 0 {corner.vdd if p == 'VDD' else 0}")
+            lines.append(f"v_{p.lower()} {p.lower()} 0 {corner.vdd if p in high else 0}")
     lines += [".control", "set num_threads=1", f"ac lin 1 {AC_HZ} {AC_HZ}"]
     for n in nodes:
         lines += [f"let c_{n.lower()} = -imag(i(v_{n.lower()}_{n.lower()}))/(2*pi*{AC_HZ})*1e15",

@@ -13,7 +13,7 @@ import math
 from bisect import bisect_left, bisect_right
 from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Mapping, Sequence
+from typing import Callable, Mapping, Sequence
 
 from .benchio import BenchError
 
@@ -30,6 +30,7 @@ LEVEL = 0.5                     # crossings, dips and the SA - SB resolution, as
 
 # The nets a bench probes for each gate, by role.
 ROLES = ("Q", "QB", "EN", "I1", "I2", "SA", "SB", "ES")
+OPTIONAL = ("EN",)              # roles a gate may leave without a net ("")
 
 
 def check_ports(cell: str, ports, want) -> None:
@@ -152,14 +153,17 @@ def pwl_input(schedule: Schedule, index: int, vdd: float) -> str:
 @dataclass(frozen=True)
 class Watched:
     """One gate that a bench judges: its name, threshold T (true when popcount >= T) and the
-    net the deck probes for each role of ROLES, as v(NET) reads it ("q", "xdut.i1")."""
+    net the deck probes for each role of ROLES, as v(NET) reads it ("q", "xdut.i1"). A gate
+    whose truth is not popcount >= T (a layer-2 gate of a counter) gives EXPECT, vector -> 0
+    or 1; a gate that no completion output watches gives no EN net ("")."""
 
     name: str
     threshold: int
     nodes: Mapping[str, str] = field(hash=False)
+    expect: Callable[[int], int] | None = field(default=None, hash=False, compare=False)
 
     def __post_init__(self):
-        missing = [r for r in ROLES if not self.nodes.get(r)]
+        missing = [r for r in ROLES if r not in OPTIONAL and not self.nodes.get(r)]
         extra = [r for r in self.nodes if r not in ROLES]
         if missing or extra:
             raise ValueError(f"gate {self.name}: nets for {', '.join(ROLES)}"
@@ -174,8 +178,8 @@ def nets(gates: Sequence[Watched]) -> list:
     seen = []
     for g in gates:
         for role in ROLES:
-            net = g.nodes[role].lower()
-            if net not in seen:
+            net = g.nodes.get(role, "").lower()
+            if net and net not in seen:
                 seen.append(net)
     return seen
 
@@ -316,18 +320,23 @@ def judge_cycle(waves: Mapping, schedule: Schedule, cycle: int, gate: Watched,
     The margin (design review S3) is the least s (I1 - I2), s = +1 when true, -1 when false,
     from ES falling through VDD/2 until |SA - SB| first reaches VDD/2."""
     time = waves["time"]
-    trace = {role: waves[gate.nodes[role].lower()] for role in ROLES}
+    trace = {role: waves[gate.nodes[role].lower()] for role in ROLES if gate.nodes.get(role)}
     vector = schedule.vector_of(cycle)
-    y = 1 if popcount(vector) >= gate.threshold else 0
+    y = gate.expect(vector) if gate.expect else (1 if popcount(vector) >= gate.threshold else 0)
+    if y not in (0, 1):
+        raise ValueError(f"gate {gate.name}: expects {y!r} of {bits(vector)}, not 0 or 1")
     tp, te = schedule.evaluate_s(cycle), schedule.end_s(cycle)
     band, half = RAIL_BAND * vdd, LEVEL * vdd
     reasons = []
 
-    for role in ("Q", "QB", "EN"):
+    outputs = [r for r in ("Q", "QB", "EN") if r in trace]
+    for role in outputs:
         v = _at(time, trace[role], tp)
         if abs(v - vdd) > band:
             reasons.append(f"{role} is {v:.4g} V at the end of the precharge, not high")
     for role, rail in (("Q", y), ("QB", 1 - y), ("EN", 0)):
+        if role not in trace:
+            continue
         v = _at(time, trace[role], te)
         if abs(v - rail * vdd) > band:
             reasons.append(f"{role} is {v:.4g} V at the end of the evaluation, not {rail}")
@@ -337,7 +346,8 @@ def judge_cycle(waves: Mapping, schedule: Schedule, cycle: int, gate: Watched,
     if min(vs) < half:
         reasons.append(f"{stays} dips to {min(vs):.4g} V in the evaluation")
     t_fall = _first(ts, _window(time, trace[falls], tp, te)[1], half, rising=False)
-    t_en = _first(ts, _window(time, trace["EN"], tp, te)[1], half, rising=False)
+    t_en = (_first(ts, _window(time, trace["EN"], tp, te)[1], half, rising=False)
+            if "EN" in trace else None)
     if t_en is not None and (t_fall is None or t_en < t_fall):
         reasons.append(f"EN falls {(t_en - tp) * 1e12:.1f} ps after E, before {falls}"
                        + (f" ({(t_fall - tp) * 1e12:.1f} ps)" if t_fall is not None
