@@ -112,7 +112,9 @@ Variables, each with its default at the top of the Makefile: `PYTHON`, `KLAYOUT`
                       coupling to T against its weight), capcount.py (MIM devices merged by
                       net pair, drawn units), gate_vectors.py (all 128 vectors through each
                       gate), layer1_shared.py (the counter's layer 1 on one I1), layer1_cases.py
-                      (planted offset, input hold); drive.py (output current beside the kit's cell)
+                      (planted offset, input hold), kitmap73.py (the (7,3) popcount that Yosys
+                      maps to the kit's cells, benches/kitmap73/); drive.py (output current
+                      beside the kit's cell)
     lef/              committed LEF abstracts, compared by sign-off with build/lef/
     block/            the colbus block: colbus.v (structural), colbus.sdc, config.mk for
                       OpenROAD-flow-scripts, make_tracks.tcl, pdn.tcl, keep.tcl, and the
