@@ -2,7 +2,7 @@
 
 import sys
 
-from . import minnick
+from . import counter73, minnick
 
 # Ports of sttl_sense in schematic order: the summing inputs, the sense enable and its
 # complement, the reset gate, the outputs, the supplies.
@@ -116,6 +116,18 @@ CELLS = {
         "function": {},
         "three_state": {},
     } for t in (2, 4, 6)},
+    # The shared-capacitor (7,3) counter (ratioweight/counter73.py, cells/cnt73.spice): a block
+    # of the leaf cells above and six capnet networks; no Liberty yet.
+    "cnt73": {
+        "pcell": "cnt73",
+        "params": {},
+        "ports": {p: "INOUT" if p in ("VDD", "VSS") else "OUTPUT" if p.startswith("Y") else "INPUT"
+                  for p in counter73.PORTS},
+        "row": False,
+        "function": {},
+        "three_state": {},
+        "liberty": False,
+    },
 }
 
 

@@ -1,6 +1,7 @@
 """One module a cell family; each declares its PCell for the library "ratioweight"."""
 
 from .capnet import Capnet
+from .cnt73 import Cnt73
 from .mux import Mux2
 from .sttl_drv import SttlDrv
 from .sttl_en import SttlEn
@@ -10,4 +11,4 @@ from .sttl_sense import SttlSense
 from .tristate import Ebufn
 
 PCELLS = {"mux2": Mux2, "ebufn": Ebufn, "capnet": Capnet, "sttl_drv": SttlDrv, "sttl_en": SttlEn,
-          "sttl_phase": SttlPhase, "sttl_sense": SttlSense, "sttl_gate": SttlGate}
+          "sttl_phase": SttlPhase, "sttl_sense": SttlSense, "sttl_gate": SttlGate, "cnt73": Cnt73}

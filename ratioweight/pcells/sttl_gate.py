@@ -384,10 +384,16 @@ def _branches(term: Terminal, point, trunk_y: int, height: int) -> list[list[tup
     Via4 and a Metal4 riser to a Via3 (plates, landings). A pin on the trunk's own height may
     instead hold Via2 on its Via1 with a flat Metal2 landing to either side (MIN_AREA long),
     where a riser has no room. On an edge rail the riser starts from a flat Metal2 landing
-    (ENDCAP to the sides), so that nothing crosses the block's edge."""
+    (ENDCAP to the sides), so that nothing crosses the block's edge. From a trunk already
+    drawn (kind "trunk"), a Via3 and a Metal4 riser to a Via3, or nothing on its own height."""
     x, y = point
     v = _d(VIA)
     half, cap = _d(WIRE) // 2, v // 2 + _d(ENDCAP)
+    if term.kind == "trunk":
+        if trunk_y == y:
+            return [[]]
+        return [[("Via3", _centred(x, y, v)), ("Metal4", _segment(x, y, x, trunk_y)),
+                 ("Via3", _centred(x, trunk_y, v))]]
     if term.kind == "port":                                 # y is the edge, 0 or the height
         return [[("Metal2", _segment(x, y, x, trunk_y, fixed=y)), ("Via2", _centred(x, trunk_y, v))]]
     if term.kind in ("pin", "rail"):
@@ -412,8 +418,10 @@ class Router:
     space; else as a tree of such trunks, one a terminal. A port with one pin goes straight
     along Metal2 where it can. A net that finds no route raises RouteError with its name."""
 
-    def __init__(self, wiring: Wiring, height: int):
+    def __init__(self, wiring: Wiring, height: int, shielded=None, joins=False):
         self.wiring, self.height = wiring, height
+        self.shielded = SHIELDED if shielded is None else shielded
+        self.joins = joins
         self.routes = {}
         self.shields = []
 
@@ -444,7 +452,7 @@ class Router:
         trunk = next((box for name, box in self.routes.get(net, ()) if name == "Metal3"), None)
         if trunk is None:
             return False
-        side = -1 if SHIELDED[net] == "below" else 1
+        side = -1 if self.shielded[net] == "below" else 1
         for step in range(SHIELD_TRIES):
             edge = (trunk.bottom if side < 0 else trunk.top) + side * (_d(WIRE_SPACE) + step * _d(Y_STEP))
             lo, hi = sorted((edge, edge + side * _d(WIRE)))
@@ -491,7 +499,10 @@ class Router:
                 return
         if self._trunk(net, terminals):
             return
-        if len(terminals) > 2 and self._tree(net, terminals):
+        if self.joins:
+            if self._grow(net, terminals):
+                return
+        elif len(terminals) > 2 and self._tree(net, terminals):
             return
         names = ", ".join(t.name for t in terminals)
         raise RouteError(net, f"sttl_gate: no route for net {net} ({names})")
@@ -503,7 +514,7 @@ class Router:
         centre_x = sum(p[0] for p in first) / len(first)
         lo, hi = _d(0.42), self.height - _d(0.42)
         tracks = set(range(lo, hi + 1, _d(TRACK)))
-        tracks |= {p[1] for t in terminals if t.kind == "pin" for p in t.points}
+        tracks |= {p[1] for t in terminals if t.kind in ("pin", "trunk") for p in t.points}
         clear = _d(WIRE_SPACE) + _d(WIRE) // 2          # just clear of a Metal3 trunk drawn already
         for bucket in self.wiring.buckets["Metal3"].values():
             for box, _ in bucket:
@@ -574,6 +585,63 @@ class Router:
         return True
 
 
+    def _anchor(self, net: str, near) -> Terminal:
+        """The Metal3 that NET has drawn as a terminal of kind "trunk": Via3 centres along each
+        piece's middle, ENDCAP inside its ends, nearest to the point NEAR first."""
+        cap = _d(VIA) // 2 + _d(ENDCAP)
+        points = []
+        for name, box in self.routes.get(net, ()):
+            if name == "Metal3" and box.height() <= box.width():
+                y = box.center().y
+                points += [(x, y) for x in _spread(box.left + cap, box.right - cap, _d(X_STEP))]
+        points.sort(key=lambda p: abs(p[0] - near[0]) + abs(p[1] - near[1]))
+        return Terminal(net, "trunk", points[:MAX_POINTS], name=f"{net} trunk")
+
+    def _grow(self, net: str, terminals: list[Terminal]) -> bool:
+        """The nearest pair that one trunk joins (else one terminal on a trunk of its own), then
+        each terminal left, nearest first, by a trunk of its own to a terminal already joined
+        or to a Metal4 riser from the Metal3 that the net has drawn, so that pins which no
+        Metal2 riser leaves (a sense amplifier's I1, I2, RB) join at their own heights."""
+
+        def spot(t):
+            return t.chosen if getattr(t, "chosen", None) and t in joined else t.points[0]
+
+        def far(a, b):
+            (ax, ay), (bx, by) = spot(a), spot(b)
+            return abs(ax - bx) + abs(ay - by)
+
+        joined = []
+        pairs = sorted(((a, b) for i, a in enumerate(terminals) for b in terminals[i + 1:]),
+                       key=lambda pair: far(*pair))
+        for a, b in pairs[:GROW_PAIRS]:
+            if self._trunk(net, [a, b]):
+                joined = [a, b]
+                break
+        else:
+            for term in sorted(terminals, key=lambda t: (t.kind == "port", len(t.points))):
+                if self._trunk(net, [term]):
+                    joined = [term]
+                    break
+            else:
+                return False
+        left = [t for t in terminals if t not in joined]
+        while left:
+            for term in sorted(left, key=lambda t: min(far(t, j) for j in joined)):
+                anchors = [Terminal(net, near.kind, [near.chosen], edge=near.edge, name=near.name)
+                           for near in sorted(joined, key=lambda j: far(term, j))[:GROW_PAIRS]]
+                anchors.append(self._anchor(net, term.points[0]))
+                if any(self._trunk(net, [term, anchor]) for anchor in anchors if anchor.points):
+                    joined.append(term)
+                    left.remove(term)
+                    break
+            else:
+                return False
+        return True
+
+
+# Pairs, and joined terminals, that _grow tries to join a terminal by, nearest first.
+GROW_PAIRS = 6
+
 # The side of each summing node's Metal3 trunk that gets a VSS line (ES runs below I1's trunk
 # over the sense amplifier, RB above I2's), and how many heights, Y_STEP apart, it may try.
 SHIELDED = {"I1": "below", "I2": "above"}
@@ -586,10 +654,13 @@ ORDER = (["RB", "I2", "I1"] + [f"X{k}" for k in range(INPUTS)] + [f"P{k}" for k 
          + ["R", "VSS", "VDD", "ES", "Q", "QB", "EN", "E"])
 
 
-def route_all(wiring: Wiring, terms: dict, height: int) -> Router:
-    """Every net of TERMS in ORDER; a net that finds no route moves to the front and all are
-    drawn again, until one order routes them all or an order comes back."""
-    order = [net for net in ORDER if net in terms]
+def route_all(wiring: Wiring, terms: dict, height: int, order=ORDER, shielded=None,
+              joins=False) -> Router:
+    """Every net of TERMS in ORDER, with a VSS line beside each net that SHIELDED names (default
+    the gate's), JOINS as Router takes it; a net that finds no route moves to the front and
+    all are drawn again, until one order routes them all or an order comes back."""
+    shielded = SHIELDED if shielded is None else shielded
+    order = [net for net in order if net in terms]
     extra = sorted(set(terms) - set(order))
     if extra:
         raise GateError(f"sttl_gate: nets {', '.join(extra)} have no place in the routing order")
@@ -599,11 +670,11 @@ def route_all(wiring: Wiring, terms: dict, height: int) -> Router:
                 wiring.expect(term)
     tried = {tuple(order)}
     while True:
-        router = Router(wiring.copy(), height)
+        router = Router(wiring.copy(), height, shielded, joins)
         try:
             for net in order:
                 router.route(net, terms[net])
-                if net in SHIELDED:
+                if net in shielded:
                     router.shield(net)
             router.ground_shields()
             return router
@@ -623,12 +694,13 @@ NAMES = {numbers: name for name, numbers in tech.LAYERS.items()}
 class Leaf:
     """One leaf's variant, made in a scratch layout: its cell, its width in sites, its rows,
     its Metal1 pin boxes in dbu by label, and where a Via1 lands on each pin's Metal1 (inside
-    the pin box first, then elsewhere on the same Metal1, nearest first)."""
+    the pin box first, then elsewhere on the same Metal1, nearest first). SPEC is (PCell,
+    parameters, pin -> net); by default the gate's leaf of KIND in LEAVES."""
 
-    def __init__(self, scratch: db.Layout, kind: str):
+    def __init__(self, scratch: db.Layout, kind: str, spec=None):
         import ratioweight
 
-        pcell, params, self.nets = LEAVES[kind]
+        pcell, params, self.nets = LEAVES[kind] if spec is None else spec
         self.kind = kind
         try:
             self.cell = ratioweight.create_cell(scratch, pcell, dict(params))
@@ -670,10 +742,12 @@ class Leaf:
 
 
 class Place:
-    """A leaf instance: its name, kind, first row and x in sites, and its transformation (dbu)."""
+    """A leaf instance: its name, kind, first row and x in sites, its transformation (dbu), and
+    each pin's net (NETS, by default the leaf's; {k} stands for a driver's index)."""
 
-    def __init__(self, name: str, leaf: Leaf, row: int, x: int):
+    def __init__(self, name: str, leaf: Leaf, row: int, x: int, nets=None):
         self.name, self.leaf, self.row, self.x = name, leaf, row, x
+        self.nets = dict(leaf.nets if nets is None else nets)
         dx, row_h = x * _d(template.SITE_W), _d(template.ROW_H)
         if leaf.rows == 1 and row % 2:
             self.trans = db.Trans(db.Trans.M0, dx, (row + 1) * row_h)
@@ -772,22 +846,24 @@ class Drawn:
         self.__dict__.update(fields)
 
 
-def _terminals(places, nets, plans, origin, rows, width, height) -> dict:
-    """{net: [Terminal]}: the leaves' pins, the capnets' plates and T landings, the rails that
-    must be joined (every VSS rail; the VDD rails where there are two), and the ports."""
-    terms = {}
-
-    def add(term):
-        terms.setdefault(term.net, []).append(term)
-
+def pin_terminals(places) -> list[Terminal]:
+    """A terminal for each pin of each placed leaf, on the net its place gives it."""
+    found = []
     for place in places:
-        for pin_name, net in place.leaf.nets.items():
+        for pin_name, net in place.nets.items():
             if place.leaf.kind == "drv":
                 net = net.format(k=place.name[len("xdrv"):])
             box = place.leaf.pins[pin_name].transformed(place.trans)
             points = [place.trans * db.Point(*p) for p in place.leaf.points[pin_name]]
-            add(Terminal(net, "pin", [(p.x, p.y) for p in points], name=f"{place.name}.{pin_name}",
-                         box=box))
+            found.append(Terminal(net, "pin", [(p.x, p.y) for p in points],
+                                  name=f"{place.name}.{pin_name}", box=box))
+    return found
+
+
+def capnet_terminals(nets, plans, origin) -> list[Terminal]:
+    """Each capnet's plates (on the net NETS gives each column) and its T landing (on the
+    capnet's own name), where a Via4 lands, with the capnet's lower left at ORIGIN (um)."""
+    found = []
     ring = _d(RULES["MIM.c"]) // 2                       # the middle of the plate's Metal5 ring
     cap = _d(VIA) // 2 + _d(ENDCAP)
     for name, plan in plans.items():
@@ -796,14 +872,20 @@ def _terminals(places, nets, plans, origin, rows, width, height) -> dict:
             x1, y1, x2, y2 = (_d(v) for v in column["plate"])
             xs = _spread(x1 + cap + dx, x2 - cap + dx, _d(X_STEP))
             points = [(x, y1 + dy + ring) for x in xs] + [(x, y2 + dy - ring) for x in xs]
-            add(Terminal(net, "plate", points, name=f"{name}.P{k}"))
+            found.append(Terminal(net, "plate", points, name=f"{name}.P{k}"))
         land = db.Box(*(_d(v) for v in plan["landing"])).moved(dx, dy)
         xs = _spread(land.left + cap, land.right - cap, _d(ENDCAP))
         ys = _spread(land.bottom + cap, land.top - cap, _d(ENDCAP))
         centre = land.center()
         points = sorted(((x, y) for x in xs for y in ys),
                         key=lambda p: (abs(p[1] - centre.y), abs(p[0] - centre.x)))
-        add(Terminal(name, "landing", points, name=f"{name}.T"))
+        found.append(Terminal(name, "landing", points, name=f"{name}.T"))
+    return found
+
+
+def rail_terminals(rows: int, width: int) -> list[Terminal]:
+    """The rails that must be joined: every VSS rail, and the VDD rails where there are two."""
+    found = []
     site, row_h = _d(template.SITE_W), _d(template.ROW_H)
     rail_xs = list(range(site // 2, width - site // 2 + 1, site))
     inset = _d(template.RAIL_HALF) - _d(SIDE_ENCLOSURE) - _d(VIA) // 2
@@ -816,8 +898,15 @@ def _terminals(places, nets, plans, origin, rows, width, height) -> dict:
             y, edge = y + inset, "bottom"
         elif r == rows:
             y, edge = y - inset, "top"
-        add(Terminal(net, "rail", [(x, y) for x in rail_xs], edge=edge, name=f"rail {r}"))
-    for net in PORTS[:-2]:
+        found.append(Terminal(net, "rail", [(x, y) for x in rail_xs], edge=edge, name=f"rail {r}"))
+    return found
+
+
+def port_terminals(ports, terms: dict, width: int, height: int) -> list[Terminal]:
+    """A port on Metal2 at the block's edge for each net of PORTS, within PORT_REACH along the
+    edge of its pins' mean x, the edge nearer its lowest pin first."""
+    found = []
+    for net in ports:
         pins = [t for t in terms.get(net, ()) if t.kind == "pin"]
         if not pins:
             raise GateError(f"sttl_gate: port {net} reaches no leaf pin")
@@ -826,8 +915,80 @@ def _terminals(places, nets, plans, origin, rows, width, height) -> dict:
         lo, hi = max(_d(0.3), cx - _d(PORT_REACH)), min(width - _d(0.3), cx + _d(PORT_REACH))
         near, far = (0, height) if cy < height / 2 else (height, 0)
         xs = _spread(lo, hi, _d(X_STEP))
-        add(Terminal(net, "port", [(x, near) for x in xs] + [(x, far) for x in xs], name=f"port {net}"))
+        found.append(Terminal(net, "port", [(x, near) for x in xs] + [(x, far) for x in xs],
+                              name=f"port {net}"))
+    return found
+
+
+def gather(terminals) -> dict:
+    """{net: [Terminal]} in the order given."""
+    terms = {}
+    for term in terminals:
+        terms.setdefault(term.net, []).append(term)
     return terms
+
+
+def _terminals(places, nets, plans, origin, rows, width, height) -> dict:
+    """{net: [Terminal]}: the leaves' pins, the capnets' plates and T landings, the rails that
+    must be joined (every VSS rail; the VDD rails where there are two), and the ports."""
+    terms = gather(pin_terminals(places) + capnet_terminals(nets, plans, origin)
+                   + rail_terminals(rows, width))
+    for term in port_terminals(PORTS[:-2], terms, width, height):
+        terms.setdefault(term.net, []).append(term)
+    return terms
+
+
+def draw_rows(work: db.Cell, sites: int, rows: int) -> None:
+    """The template's row frame (rails, taps, wells) in ROWS rows of SITES, odd rows flipped."""
+    frame = work.layout().create_cell("row_frame")
+    draw_row_frame(frame, sites)
+    row_h = _d(template.ROW_H)
+    for r in range(rows):
+        _copy(work, frame, db.Trans(db.Trans.M0, 0, (r + 1) * row_h) if r % 2 else db.Trans(0, r * row_h))
+
+
+def obstacles(work: db.Cell) -> Wiring:
+    """A Wiring that holds WORK's shapes on the routed layers as obstacles of no net."""
+    wiring = Wiring()
+    layout = work.layout()
+    for name in ROUTED:
+        index = layout.find_layer(*tech.LAYERS[name])
+        if index is not None:
+            wiring.obstacle(name, db.Region(work.shapes(index)))
+    return wiring
+
+
+def draw_routes(work: db.Cell, router: Router) -> None:
+    for net, shapes in router.routes.items():
+        for name, box in shapes:
+            work.shapes(layer(work.layout(), name)).insert(box)
+
+
+def draw_pins(work: db.Cell, ports, terms: dict, rows: int, width: float, height: float) -> None:
+    """Each port of PORTS a Metal2 pin 0.4 um long at the edge where its wire ends, and each rail
+    a Metal1 pin across the whole width (VSS at even rows, VDD at odd)."""
+    dbu = work.layout().dbu
+    h_dbu = _d(height)
+    for net in ports:
+        x, edge = next(t for t in terms[net] if t.kind == "port").chosen
+        reach = _d(0.4)
+        y1, y2 = (0, reach) if edge == 0 else (h_dbu - reach, h_dbu)
+        pin(work, net, ((x - _d(WIRE) // 2) * dbu, y1 * dbu, (x + _d(WIRE) // 2) * dbu, y2 * dbu),
+            metal="Metal2")
+    for r in range(rows + 1):
+        y = round(r * template.ROW_H, 3)
+        pin(work, "VSS" if r % 2 == 0 else "VDD",
+            (0, y - template.RAIL_HALF, width, y + template.RAIL_HALF))
+
+
+def label_trunks(work: db.Cell, router: Router, probes) -> None:
+    """A label on the first Metal3 trunk of each net in PROBES, as the inner net's name."""
+    for net in probes:
+        trunk = next((box for name, box in router.routes.get(net, ()) if name == "Metal3"), None)
+        if trunk is None:
+            raise GateError(f"sttl_gate: the inner net {net} has no Metal3 trunk to label")
+        label = db.Text(net, db.Trans(trunk.center().x, trunk.center().y))
+        work.shapes(layer(work.layout(), "Metal3")).insert(label)
 
 
 def draw(cell: db.Cell, weights: str, threshold: str) -> Drawn:
@@ -855,45 +1016,19 @@ def draw(cell: db.Cell, weights: str, threshold: str) -> Drawn:
     origin = {"I1": (left, low), "I2": (0.0, high)}
 
     work = scratch.create_cell("sttl_gate")
-    frame = scratch.create_cell("row_frame")
-    draw_row_frame(frame, sites)
-    row_h = _d(template.ROW_H)
-    for r in range(rows):
-        _copy(work, frame, db.Trans(db.Trans.M0, 0, (r + 1) * row_h) if r % 2 else db.Trans(0, r * row_h))
+    draw_rows(work, sites, rows)
     for place in places:
         _copy(work, place.leaf.cell, place.trans, KEPT_LABELS)
     for name in order:
         _copy(work, _capnet_cell(scratch, nets[name]), db.Trans(*(_d(v) for v in origin[name])))
 
-    wiring = Wiring()
-    for name in ROUTED:
-        index = scratch.find_layer(*tech.LAYERS[name])
-        if index is not None:
-            wiring.obstacle(name, db.Region(work.shapes(index)))
+    wiring = obstacles(work)
     w_dbu, h_dbu = _d(width), _d(height)
     terms = _terminals(places, nets, plans, origin, rows, w_dbu, h_dbu)
     router = route_all(wiring, terms, h_dbu)
-    for net, shapes in router.routes.items():
-        for name, box in shapes:
-            work.shapes(layer(scratch, name)).insert(box)
-
-    dbu = scratch.dbu
-    for net in PORTS[:-2]:
-        x, edge = next(t for t in terms[net] if t.kind == "port").chosen
-        reach = _d(0.4)
-        y1, y2 = (0, reach) if edge == 0 else (h_dbu - reach, h_dbu)
-        pin(work, net, ((x - _d(WIRE) // 2) * dbu, y1 * dbu, (x + _d(WIRE) // 2) * dbu, y2 * dbu),
-            metal="Metal2")
-    for r in range(rows + 1):
-        y = round(r * template.ROW_H, 3)
-        pin(work, "VSS" if r % 2 == 0 else "VDD",
-            (0, y - template.RAIL_HALF, width, y + template.RAIL_HALF))
-    for net in PROBES:
-        trunk = next((box for name, box in router.routes.get(net, ()) if name == "Metal3"), None)
-        if trunk is None:
-            raise GateError(f"sttl_gate: the inner net {net} has no Metal3 trunk to label")
-        label = db.Text(net, db.Trans(trunk.center().x, trunk.center().y))
-        work.shapes(layer(scratch, "Metal3")).insert(label)
+    draw_routes(work, router)
+    draw_pins(work, PORTS[:-2], terms, rows, width, height)
+    label_trunks(work, router, PROBES)
     rect(work, "prBoundary", 0, 0, width, height)
     _copy_all(cell, work)
     return Drawn(width=width, height=height, sites=sites, rows=rows, places=places,

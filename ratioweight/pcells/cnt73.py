@@ -1,0 +1,374 @@
+"""cnt73: the shared-capacitor (7,3) counter as a block, Y2 Y1 Y0 = the number of ones on
+X0..X6 ("A Compact (m,n) Parallel Counter Circuit Based on Self-Timed Threshold Logic",
+sections 3 and 4).
+
+The leaves and their nets are cells/cnt73.spice's, named from ratioweight/counter73.py:
+sttl_phase (RB, R, ES from E), sttl_en1 as ESB = NAND(ES, ES), seven plate drivers, the
+layer-1 sense amplifiers on I1 (the one named by counter73.I1_RESET resets I1 too), sttl_en3
+(EN, ENB from the layer-1 outputs), the layer-2 sense amplifiers, and three plate drivers as
+output buffers with R on VSS. The six capacitor networks are counter73.networks().
+
+Layout: the leaves in template rows (odd rows flipped), the six capnets over them on
+Metal5/TopMetal1 in shelves, each net's units split into plate columns of at most the shelf's
+MIM count, the sheets TM1.b apart and TM1.b / 2 inside the outline. The wiring is
+sttl_gate's router (Metal2, Metal3 trunks, Metal4 to the plates and T landings); I1 and
+every I2 carry a label on their Metal3 trunk. The floorplan is the least rows x sites
+(by the outline's area) where the leaves fit the rows and the capnets their footprint.
+"""
+
+import itertools
+import math
+
+import klayout.db as db
+
+from .. import counter73, tech, template
+from ..place import rect
+from . import capnet
+from . import sttl_gate as gate
+from .sttl_gate import GateError, Leaf, Place, _copy, _copy_all, _d
+
+RULES = tech.RULES
+PORTS = counter73.PORTS
+SIGNALS = PORTS[:-2]
+TAP = "right"
+UNIT = capnet.DEFAULT_UNIT
+
+GAP_SITES = 1                       # free sites between neighbouring leaves in a row
+MAX_ROWS = 12
+MAX_SITES = 160
+MAX_SHELVES = 3
+MAX_MIMS = 8                        # MIMs in one plate column, at most
+# Where a sheet may lie: TM1.b / 2 inside the outline, and TM1.b from another capnet's sheet.
+EDGE_TM1 = gate.EDGE_TM1            # 0.82
+EDGE_M5 = gate.EDGE_M5              # 0.12
+SHEET_SPACE = RULES["TM1.b"]        # 1.64
+
+
+class CounterError(GateError):
+    """A floorplan or a network that cnt73 cannot draw."""
+
+
+# ---------------------------------------------------------------- leaves and networks
+
+def _layer(number: int) -> list[str]:
+    return [g.name for g in counter73.COUNTER.gates if g.layer == number]
+
+
+def leaves() -> dict:
+    """{instance: (PCell, parameters, pin -> net)} as cells/cnt73.spice instantiates them; the
+    pins left open there (xesb's EN) are left out."""
+    first, second = _layer(1), _layer(2)
+    table = {
+        "xphase": ("sttl_phase", {}, {"E": "E", "RB": "RB", "R": "R", "ES": "ES"}),
+        "xesb": ("sttl_en", {"gates": "1"}, {"Q0": "ES", "QB0": "ES", "ENB": "ESB"}),
+    }
+    for k in range(counter73.M):
+        table[f"xdrv{k}"] = ("sttl_drv", {}, {"X": f"X{k}", "R": "R", "P": f"P{k}"})
+    for g in first + second:
+        reset = "both" if g == counter73.I1_RESET else "i2"
+        enable, enable_b = ("ES", "ESB") if g in first else ("EN", "ENB")
+        table[counter73.INSTANCE[g]] = (
+            "sttl_sense", {"reset": reset},
+            {"I1": "I1", "I2": counter73.I2_NET[g], "E": enable, "EB": enable_b, "RB": "RB",
+             "Q": counter73.Q_NET[g], "QB": counter73.QB_NET[g]})
+    done = {}
+    for k, g in enumerate(first):
+        done[f"Q{k}"], done[f"QB{k}"] = counter73.Q_NET[g], counter73.QB_NET[g]
+    table["xen"] = ("sttl_en", {"gates": str(len(first))}, {**done, "EN": "EN", "ENB": "ENB"})
+    for out in sorted(counter73.OUTPUT_OF):
+        table[f"xbuf{out[1:]}"] = ("sttl_drv", {}, {"X": counter73.Q_NET[counter73.OUTPUT_OF[out]],
+                                                    "R": "VSS", "P": out})
+    return table
+
+
+def split(units: float, mims: int) -> list[float]:
+    """UNITS (whole units and at most one half) as plate columns of at most MIMS MIMs each:
+    full columns of whole units, the rest and the half in the last."""
+    if mims < 1:
+        raise CounterError(f"cnt73: a plate column holds at least one MIM, not {mims}")
+    whole = int(units)
+    half = units - whole
+    if units <= 0 or half not in (0, 0.5):
+        raise CounterError(f"cnt73: {units} units are not whole units and one half")
+    columns = [float(mims)] * (whole // mims)
+    rest = whole % mims + half           # fewer than MIMS whole units and the half: one column
+    return columns + ([rest] if rest else [])
+
+
+def plates(network: dict, mims: int) -> list[tuple[float, str]]:
+    """A network {plate net: units} as capnet's columns [(weight, net)], MIMS MIMs a column."""
+    return [(w, net) for net, units in network.items() for w in split(units, mims)]
+
+
+# ---------------------------------------------------------------- floorplan
+
+def place_rows(kinds: dict, table: dict, sites: int, rows: int) -> list[Place]:
+    """The leaves in ROWS rows of SITES: the widest first, each into the lowest row with room,
+    from the left, GAP_SITES apart. CounterError where one does not fit."""
+    left = [0] * rows
+    places = []
+    order = sorted(table, key=lambda name: (-kinds[name].sites, list(table).index(name)))
+    for name in order:
+        leaf = kinds[name]
+        for r in range(rows):
+            if left[r] + leaf.sites <= sites:
+                places.append(Place(name, leaf, r, left[r], nets=table[name][2]))
+                left[r] += leaf.sites + GAP_SITES
+                break
+        else:
+            raise CounterError(f"cnt73: leaf {name} ({leaf.sites} sites) does not fit "
+                               f"{rows} rows of {sites} sites")
+    return sorted(places, key=lambda p: list(table).index(p.name))
+
+
+def _fits_rows(widths: list[int], sites: int, rows: int) -> bool:
+    left = [0] * rows
+    for w in sorted(widths, reverse=True):
+        r = next((r for r in range(rows) if left[r] + w <= sites), None)
+        if r is None:
+            return False
+        left[r] += w + GAP_SITES
+    return True
+
+
+def _plan(network: dict, mims: int) -> dict:
+    return capnet.plan(tuple(w for w, _ in plates(network, mims)), UNIT, TAP)
+
+
+def capnet_plans(networks: dict) -> dict:
+    """{(node, mims): capnet.plan} for every network at every MIM count a column."""
+    return {(n, m): _plan(networks[n], m) for n in networks for m in range(1, MAX_MIMS + 1)}
+
+
+def shelves(networks: dict, width: float, height: float, plans=None):
+    """Where the capnets lie in a WIDTH x HEIGHT um footprint: {node: (mims, (x, y))}, or None.
+    Capnets stand in shelves from the bottom, left to right, each shelf of one MIM count a
+    column; sheets TM1.b apart and TM1.b / 2 inside the edges; the slack is shared out evenly
+    between shelves and between the capnets of a shelf."""
+    names = list(networks)
+    plans = capnet_plans(networks) if plans is None else plans
+    for count in range(1, MAX_SHELVES + 1):
+        for mims in itertools.combinations_with_replacement(range(MAX_MIMS, 0, -1), count):
+            found = _assign(names, plans, mims, width)
+            if found is None:
+                continue
+            spots = _stack(found, plans, mims, width, height)
+            if spots is not None:
+                return spots
+    return None
+
+
+def _assign(names, plans, mims, width):
+    """Each capnet to a shelf (shelf k holds MIMS[k] a column) so that every shelf's capnets,
+    TM1.b apart, fit WIDTH less TM1.b; a list of shelves of names, or None."""
+    room = width - 2 * EDGE_TM1 + SHEET_SPACE
+    order = sorted(names, key=lambda n: -plans[(n, 1)]["size"][0])
+    used = [0.0] * len(mims)
+    where = {}
+
+    def place(i):
+        if i == len(order):
+            return True
+        n = order[i]
+        tried = set()
+        for s, m in enumerate(mims):
+            w = plans[(n, m)]["size"][0] + SHEET_SPACE
+            if (m, used[s]) in tried or used[s] + w > room + 1e-9:
+                continue
+            tried.add((m, used[s]))
+            used[s] += w
+            where[n] = s
+            if place(i + 1):
+                return True
+            used[s] -= w
+        return False
+
+    if not place(0):
+        return None
+    return [[n for n in names if where[n] == s] for s in range(len(mims))]
+
+
+def _stack(found, plans, mims, width, height):
+    """The shelves of FOUND stacked from the bottom; {node: (mims, (x, y))} or None when they
+    are taller than HEIGHT. An empty shelf is left out."""
+    levels = [(m, shelf) for m, shelf in zip(mims, found) if shelf]
+    lows, y = [], 0.0
+    for k, (m, shelf) in enumerate(levels):
+        if k == 0:
+            y = max(max(EDGE_M5, EDGE_TM1 - plans[(n, m)]["sheet"][1]) for n in shelf)
+        else:
+            pm, below = levels[k - 1]
+            y = max(max(lows[-1] + plans[(a, pm)]["size"][1] + RULES["M5.e"],
+                        lows[-1] + plans[(a, pm)]["sheet"][3] + SHEET_SPACE - plans[(b, m)]["sheet"][1])
+                    for a in below for b in shelf)
+        lows.append(_grid(y, up=True))
+    m, top = levels[-1]
+    ceiling = height - max(max(EDGE_M5 + plans[(n, m)]["size"][1], EDGE_TM1 + plans[(n, m)]["sheet"][3])
+                           for n in top)
+    slack = ceiling - lows[-1]
+    if slack < -1e-9:
+        return None
+    spots = {}
+    for k, (m, shelf) in enumerate(levels):
+        y = _grid(lows[k] + slack * k / max(1, len(levels) - 1), up=False) if len(levels) > 1 else lows[k]
+        widths = [plans[(n, m)]["size"][0] for n in shelf]
+        free = width - 2 * EDGE_TM1 - sum(widths) - SHEET_SPACE * (len(shelf) - 1)
+        share = _grid(free / (len(shelf) + 1), up=False)
+        x = _grid(EDGE_TM1 + share, up=True)
+        for n, w in zip(shelf, widths):
+            spots[n] = (m, (x, y))
+            x = _grid(x + w + SHEET_SPACE + share, up=True)
+    return spots
+
+
+def _grid(value: float, up: bool) -> float:
+    step = 0.005
+    n = math.ceil(value / step - 1e-9) if up else math.floor(value / step + 1e-9)
+    return round(n * step, 3)
+
+
+def floorplan(kinds: dict, table: dict, networks: dict, sites: int = 0, rows: int = 0):
+    """(sites, rows, places, spots): the least outline, by area, of whole sites and rows that
+    holds the leaves in its rows and the capnets over them; SITES or ROWS above 0 fix that
+    side. CounterError when none up to MAX_SITES x MAX_ROWS does."""
+    widths = [kinds[name].sites for name in table]
+    plans = capnet_plans(networks)
+    site_range = [sites] if sites else range(max(widths), MAX_SITES + 1)
+    row_range = [rows] if rows else range(1, MAX_ROWS + 1)
+    sizes = sorted(((s, r) for s in site_range for r in row_range),
+                   key=lambda sr: (sr[0] * sr[1] * template.SITE_W * template.ROW_H, sr[1]))
+    for s, r in sizes:
+        if s < max(widths) or not _fits_rows(widths, s, r):
+            continue
+        spots = shelves(networks, template.width(s), round(r * template.ROW_H, 3), plans)
+        if spots is not None:
+            return s, r, place_rows(kinds, table, s, r), spots
+    raise CounterError(f"cnt73: the leaves and capnets fit no outline of {sites or 'any'} sites "
+                       f"x {rows or 'any'} rows (up to {MAX_SITES} x {MAX_ROWS})")
+
+
+# ---------------------------------------------------------------- routing order
+
+def order(nets) -> list[str]:
+    """The routing order: the sense amplifiers' crowded pins (RB, the I2 nodes, I1) first, the
+    inputs and plate nets, the enables, the supplies, then the rest by name."""
+    first = (["RB"] + [counter73.I2_NET[g] for g in _layer(1) + _layer(2)] + ["I1"]
+             + [f"X{k}" for k in range(counter73.M)] + [f"P{k}" for k in range(counter73.M)]
+             + ["R", "VSS", "VDD", "ES", "ESB", "EN", "ENB"])
+    return [n for n in first if n in nets] + sorted(set(nets) - set(first))
+
+
+# ---------------------------------------------------------------- routing
+
+# Pins that no Metal2 riser leaves: the sense amplifier's I1, I2 and RB lie between its Metal2
+# lines, so a Metal3 trunk would have to run at their own heights across the row. Their pads
+# are drawn in this order (RB between I2 and its Metal2 first, as the gate routes them).
+TRAPPED = {"sttl_sense": ("RB", "I2", "I1")}
+
+
+def _pads(point) -> list[list[tuple[str, db.Box]]]:
+    """The ways to stack Via1, Via2 and (later) Via3 at POINT: Metal2 and Metal3 each a flat
+    line of M2.d's least area (0.20 x 0.72 um) to either side, or Metal2 a PAD square."""
+    x, y = point
+    v, half, cap = _d(gate.VIA), _d(gate.WIRE) // 2, _d(gate.VIA) // 2 + _d(gate.ENDCAP)
+    least = math.ceil(gate.MIN_AREA / gate.WIRE / tech.DBU / 10) * 10
+    flats = [db.Box(x - cap, y - half, x - cap + least, y + half),
+             db.Box(x + cap - least, y - half, x + cap, y + half)]
+    ways = []
+    for metal3 in flats:
+        for metal2 in flats + [gate._centred(x, y, _d(gate.PAD))]:
+            ways.append([("Via1", gate._centred(x, y, v)), ("Metal2", metal2),
+                         ("Via2", gate._centred(x, y, v)), ("Metal3", metal3)])
+    return ways
+
+
+def escape(wiring: gate.Wiring, terms: dict, height: int, pcell_of: dict) -> gate.Router:
+    """Each TRAPPED pin onto a Metal3 pad of its own (Via1, Metal2, Via2 at its height), drawn
+    into WIRING; in TERMS the pin becomes a terminal of kind "trunk" at the pad, which the
+    router reaches with a Via3 and a Metal4 riser. PCELL_OF: each instance's PCell. The
+    router that holds the pads."""
+    router = gate.Router(wiring, height, {})
+    trapped = [t for ts in terms.values() for t in ts
+               if t.kind == "pin" and t.name.split(".")[1] in TRAPPED.get(pcell_of[t.name.split(".")[0]], ())]
+    trapped.sort(key=lambda t: TRAPPED[pcell_of[t.name.split(".")[0]]].index(t.name.split(".")[1]))
+    for ts in terms.values():
+        for t in ts:
+            if t.kind == "pin":
+                wiring.expect(t)
+    for t in trapped:
+        found = next((p for p in t.points for way in _pads(p)
+                      if router._fits(way, t.net) and not router._commit(t.net, way)), None)
+        if found is None:
+            raise CounterError(f"cnt73: pin {t.name} has no room for a pad")
+        terms[t.net][terms[t.net].index(t)] = gate.Terminal(t.net, "trunk", [found],
+                                                            name=f"{t.name} pad")
+    wiring.pending = []
+    return router
+
+
+# ---------------------------------------------------------------- drawing
+
+def draw(cell: db.Cell, sites: int = 0, rows: int = 0) -> gate.Drawn:
+    """Draw cnt73 into CELL (empty, dbu 0.001), at SITES x ROWS where given (else the least
+    outline that holds it). All is drawn in a scratch layout first, so that a counter that
+    cannot be drawn leaves CELL empty."""
+    table = leaves()
+    networks = counter73.networks()
+    scratch = db.Layout()
+    scratch.dbu = cell.layout().dbu
+    variants = {}
+    kinds = {}
+    for name, (pcell, params, nets) in table.items():
+        key = (pcell, tuple(sorted(params.items())))
+        if key not in variants:
+            variants[key] = Leaf(scratch, pcell, (pcell, params, nets))
+        kinds[name] = variants[key]
+    for name, (_, _, nets) in table.items():
+        missing = sorted(set(nets) - set(kinds[name].pins))
+        if missing:
+            raise CounterError(f"cnt73: leaf {name} has no pin {', '.join(missing)}")
+    sites, rows, places, spots = floorplan(kinds, table, networks, sites, rows)
+    width, height = template.width(sites), round(rows * template.ROW_H, 3)
+    columns = {n: plates(networks[n], spots[n][0]) for n in networks}
+    plans = {n: capnet.plan(tuple(w for w, _ in columns[n]), UNIT, TAP) for n in networks}
+    origin = {n: spots[n][1] for n in networks}
+
+    work = scratch.create_cell("cnt73")
+    gate.draw_rows(work, sites, rows)
+    for place in places:
+        _copy(work, place.leaf.cell, place.trans)
+    for name in networks:
+        _copy(work, gate._capnet_cell(scratch, columns[name]), db.Trans(*(_d(v) for v in origin[name])))
+
+    wiring = gate.obstacles(work)
+    w_dbu, h_dbu = _d(width), _d(height)
+    terms = gate.gather(gate.pin_terminals(places) + gate.capnet_terminals(columns, plans, origin)
+                        + gate.rail_terminals(rows, w_dbu))
+    for term in gate.port_terminals(SIGNALS, terms, w_dbu, h_dbu):
+        terms.setdefault(term.net, []).append(term)
+    terms = {net: ts for net, ts in terms.items() if len(ts) > 1}
+    pads = escape(wiring, terms, h_dbu, {name: spec[0] for name, spec in table.items()})
+    router = gate.route_all(wiring, terms, h_dbu, order=order(terms), shielded={}, joins=True)
+    for net, shapes in pads.routes.items():
+        router.routes.setdefault(net, [])[:0] = shapes
+    gate.draw_routes(work, router)
+    gate.draw_pins(work, SIGNALS, terms, rows, width, height)
+    gate.label_trunks(work, router, list(networks))
+    rect(work, "prBoundary", 0, 0, width, height)
+    _copy_all(cell, work)
+    return gate.Drawn(width=width, height=height, sites=sites, rows=rows, places=places,
+                      origin=origin, plans=plans, networks=columns, routes=router.routes,
+                      terminals=terms)
+
+
+class Cnt73(db.PCellDeclarationHelper):
+    """cnt73: inputs X0..X6 and E, outputs Y2 Y1 Y0, the count of ones on X0..X6."""
+
+    def __init__(self):
+        super().__init__()
+
+    def display_text_impl(self):
+        return "cnt73"
+
+    def produce_impl(self):
+        draw(self.cell)
