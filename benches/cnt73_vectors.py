@@ -12,7 +12,7 @@ Y0..Y2 and the inner nets at a fixed step; then
   within RAIL_BAND of its rail there counts as wrong;
 - each gate (2+, 4+, 6+ against popcount >= T; y1 and y0 against minnick's decision) is judged
   by sttl_vectors.judge_cycle on its own Q, QB, I2, SA and SB, the shared I1, and its sense
-  enable (ES for layer 1, EN for layer 2), and its margin taken (design review S3): the least
+  enable (ESE for layer 1, EN for layer 2), and its margin taken (design review S3): the least
   signed I1 - I2 from its sense enable until |SA - SB| reaches VDD/2. Layer 1's completion
   output EN is judged against each layer-1 gate.
 It prints
@@ -27,7 +27,7 @@ with "# " lines giving each wrong output bit, each gate's popcount classes and w
 and each least margin's vector.
 
 The inner nets are named as sign-off's extraction names them after the schematic
-cells/cnt73.spice (I1, I2_G2, ES, EN, and xg2_sa for net SA of instance xg2); a hierarchical
+cells/cnt73.spice (I1, I2_G2, ESE, EN, and xg2_sa for net SA of instance xg2); a hierarchical
 netlist (the schematic itself) is read with the same names as xdut.xg2.sa.
 
 Usage (from the project's root, with sign-off's SIGNOFF_* variables set):
@@ -52,8 +52,8 @@ CELL = "cnt73"
 INSTANCE = "xdut"
 
 # The cycle, in one place.
-PERIOD_NS = 8.0         # one cycle, ns: on the schematic at slow, layer 1 decides about 2.4 ns
-                        # after E falls, EN falls at 2.9 ns and layer 2 decides by 4 ns
+PERIOD_NS = 10.0        # one cycle, ns: extracted at slow, layer 1 decides up to about 4 ns after
+                        # E falls and EN falls by 4.9 ns; layer 2 decides after it
 PRECHARGE_NS = 3.0      # E high from the cycle's start, ns (layer1_shared's: the reset brings I1
                         # back after R has pushed it over VDD)
 EDGE_PS = 50.0          # 0-100 % of every E and input edge, ps
@@ -117,7 +117,7 @@ def watched(hier: bool) -> list:
                  "EN": inner("EN", hier) if layer1 else "",
                  "I1": inner("I1", hier), "I2": inner(c73.I2_NET[gate.name], hier),
                  "SA": inner(f"{inst}/SA", hier), "SB": inner(f"{inst}/SB", hier),
-                 "ES": inner("ES" if layer1 else "EN", hier)}
+                 "ES": inner(c73.ENABLES[gate.layer][0], hier)}
         out.append(sv.Watched(label, gate.threshold, nodes,
                               expect=None if layer1 else gate_truth(gate.name)))
     return out

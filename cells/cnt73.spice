@@ -3,12 +3,14 @@
 * Threshold Logic" (Celinski et al.), sections 3 and 4, its (7,3) counter).
 * E high precharges: every reset switch holds I1 and the I2 nodes at VDD (RB low), the plates
 * are high (R high) and Y0..Y2 are 1. As E falls, RB rises, then R falls (the plates of the
-* inputs at 0 and the threshold plates fall), then ES falls and the layer-1 gates 2+, 4+ and
+* inputs at 0 and the threshold plates fall), then ES and ESE fall and the layer-1 gates 2+, 4+ and
 * 6+ decide on the shared I1, each against its own I2; once all three are done, sttl_en3's EN
 * falls and layer 2 (y1, y0) decides, its I2 nodes stepped by the layer-1 gates' Q.
-* The sense amplifiers' tails switch with their sense enable: EB = ESB = !ES for layer 1
-* (xesb, a completion detector sttl_en1 with both inputs on ES: ENB = NAND(ES, ES)), EB = ENB
-* for layer 2. Y2 = 4+, Y1 = y1, Y0 = y0, each through a buffer from the gate's Q, so that
+* Layer 1's sense enable is ESE = ES | E (xes, a plate driver: it falls after ES and rises
+* with E, so that layer 1, and with it the completion EN, returns to precharge as E rises).
+* The sense amplifiers' tails switch with their sense enable: EB = ESB = !ESE for layer 1
+* (xesb, a completion detector sttl_en1 with both inputs on ESE: ENB = NAND(ESE, ESE)),
+* EB = ENB for layer 2. Y2 = 4+, Y1 = y1, Y0 = y0, each through a buffer from the gate's Q, so that
 * the output load never slows the layer-2 enable (case C1): a plate driver sttl_drv with its
 * R input on VSS (P = X | 0, a NOR and an inverter).
 * Capacitors: cap_cmim of one unit (1.65 um x 1.65 um) or a half (1.15 um x 1.15 um), top
@@ -16,9 +18,11 @@
 * ballast on VSS). The leaves are library cells whose subcircuits sign-off reads from their
 * own schematics (cells/CELL.spice). Written from the circuit.
 .subckt cnt73 X0 X1 X2 X3 X4 X5 X6 E Y0 Y1 Y2 VDD VSS
-* events: RB = !E, R = E delayed, ES = R delayed; ESB = !ES (its EN output, ES again, unused)
+* events: RB = !E, R = E delayed, ES = R delayed; ESE = ES | E; ESB = !ESE (xesb's EN output,
+* ESE again, unused)
 xphase E RB R ES VDD VSS sttl_phase
-xesb ES ES ES_EN ESB VDD VSS sttl_en1
+xes ES E ESE VDD VSS sttl_drv
+xesb ESE ESE ES_EN ESB VDD VSS sttl_en1
 * plate drivers: Pk = Xk | R
 xdrv0 X0 R P0 VDD VSS sttl_drv
 xdrv1 X1 R P1 VDD VSS sttl_drv
@@ -28,9 +32,9 @@ xdrv4 X4 R P4 VDD VSS sttl_drv
 xdrv5 X5 R P5 VDD VSS sttl_drv
 xdrv6 X6 R P6 VDD VSS sttl_drv
 * layer 1: 2+ resets I1 and its I2; 4+ and 6+ their I2 alone
-xg2 I1 I2_G2 ES ESB RB Q_G2 QB_G2 VDD VSS sttl_sense
-xg4 I1 I2_G4 ES ESB RB Q_G4 QB_G4 VDD VSS sttl_sense_i2
-xg6 I1 I2_G6 ES ESB RB Q_G6 QB_G6 VDD VSS sttl_sense_i2
+xg2 I1 I2_G2 ESE ESB RB Q_G2 QB_G2 VDD VSS sttl_sense
+xg4 I1 I2_G4 ESE ESB RB Q_G4 QB_G4 VDD VSS sttl_sense_i2
+xg6 I1 I2_G6 ESE ESB RB Q_G6 QB_G6 VDD VSS sttl_sense_i2
 * completion of layer 1: EN falls once 2+, 4+ and 6+ have decided; ENB = !EN
 xen Q_G2 QB_G2 Q_G4 QB_G4 Q_G6 QB_G6 EN ENB VDD VSS sttl_en3
 * layer 2

@@ -27,6 +27,12 @@ INSTANCE = {"2+": "xg2", "4+": "xg4", "6+": "xg6", "y1": "xy1", "y0": "xy0"}
 I2_NET = {"2+": "I2_G2", "4+": "I2_G4", "6+": "I2_G6", "y1": "I2_Y1", "y0": "I2_Y0"}
 Q_NET = {"2+": "Q_G2", "4+": "Q_G4", "6+": "Q_G6", "y1": "Q_Y1", "y0": "Q_Y0"}
 QB_NET = {"2+": "QB_G2", "4+": "QB_G4", "6+": "QB_G6", "y1": "QB_Y1", "y0": "QB_Y0"}
+# Each layer's sense enable and its inverse, the tails' enable (the tail switches with the
+# sense enable, doc/s1_layer1.md): layer 1 on ESE = ES | E, which falls after ES (the last of
+# sttl_phase's events) and rises with E, so that the layer-1 outputs, and with them the
+# completion EN, return to 1 at the start of the precharge; layer 2 on sttl_en3's EN and ENB.
+ENABLES = {1: ("ESE", "ESB"), 2: ("EN", "ENB")}
+
 # The sense amplifier that resets the shared I1 (reset = "both"); the others reset I2 alone.
 I1_RESET = "2+"
 # Outputs: Y2 = 4+, Y1 = y1, Y0 = y0, each buffered from the gate's Q (case C1).

@@ -1,6 +1,7 @@
 """doc/study.md. First part: the unit U, the common mode and the half-unit margin of every gate
 of the (7,3) counter at every vector class, at each corner, and the capacitor footprint budget.
-Second part (ratioweight/study_gate.py): the STTL gate as drawn.
+Second part (ratioweight/study_gate.py): the STTL gate as drawn. Third part
+(ratioweight/study_cnt73.py): cnt73 as drawn.
 
     python -m ratioweight.study [--signoff build/signoff/ratioweight] [--out doc/study.md]
 
@@ -20,7 +21,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import area, minnick, study_gate, tech
+from . import area, minnick, study_cnt73, study_gate, tech
 from .benchio import BenchError, printed_figures
 from .pcells import capnet
 
@@ -343,8 +344,8 @@ def render(figs, size, records, drawn, budget_shared, networks, bar, run) -> str
 
 
 def build(signoff_dir: Path, gds: Path, limits: Path = LIMITS, run: str | None = None,
-          part2: bool = True) -> str:
-    """doc/study.md's text; PART2 False gives the first part alone."""
+          part2: bool = True, cnt73_gds: Path = ROOT / "build" / "gds" / "cnt73.gds") -> str:
+    """doc/study.md's text; PART2 False gives the first part alone (no second or third)."""
     corner_table = corners(limits)
     figs = capnet_figures(signoff_dir, list(corner_table))
     size = sizing(figs, corner_table)
@@ -365,9 +366,10 @@ def build(signoff_dir: Path, gds: Path, limits: Path = LIMITS, run: str | None =
         part2 = study_gate.build(signoff_dir, corner_table,
                                  {c: f["unit_ff"] for c, f in figs.items()}, limits, run,
                                  ROOT / "build" / "study", os.cpu_count() or 1)
-    except study_gate.GateStudyError as err:
+        part3 = study_cnt73.build(signoff_dir, cnt73_gds, run)
+    except (study_gate.GateStudyError, study_cnt73.CounterStudyError) as err:
         raise StudyError(str(err)) from None
-    return part1 + "\n" + part2
+    return part1 + "\n" + part2 + "\n" + part3
 
 
 def main(argv=None) -> int:

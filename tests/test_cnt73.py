@@ -60,13 +60,15 @@ def test_schematic_senses_and_resets():
         i1, i2, e, eb, rb, q, qb = w[1:8]
         assert (i1, i2, rb, q, qb) == ("I1", c73.I2_NET[gate.name], "RB", c73.Q_NET[gate.name],
                                        c73.QB_NET[gate.name])
-        assert (e, eb) == (("ES", "ESB") if gate.layer == 1 else ("EN", "ENB"))
+        assert (e, eb) == (("ESE", "ESB") if gate.layer == 1 else ("EN", "ENB"))
+        assert (e, eb) == c73.ENABLES[gate.layer]
         assert w[-1] == ("sttl_sense" if gate.name == c73.I1_RESET else "sttl_sense_i2")
 
 
 def test_schematic_outputs_are_buffered_from_q():
     """Y0..Y2 each from a buffer whose input is its gate's Q (case C1)."""
     buffers = {w[3]: w for w in schematic_lines() if w[-1] == "sttl_drv" and w[2] == "VSS"}
+    assert set(buffers) == {"Y0", "Y1", "Y2"}
     assert set(buffers) == set(c73.OUTPUT_OF)
     for out, gate in c73.OUTPUT_OF.items():
         assert buffers[out][1] == c73.Q_NET[gate]
@@ -222,6 +224,7 @@ def test_layer2_gates_judged_by_minnick():
     assert gates["y1"].expect(0b0000011) == 1 and gates["y1"].expect(0b0001111) == 0
     assert gates["y0"].expect(0) == 0 and gates["y0"].expect(1) == 1
     assert gates["y1"].nodes["EN"] == "" and gates["y1"].nodes["ES"] == "xdut.en"
+    assert gates["g2"].nodes["ES"] == "xdut.ese"
     assert gates["g4"].expect is None and gates["g4"].nodes["EN"] == "xdut.en"
 
 

@@ -107,3 +107,35 @@ def test_minnick_check_on_the_drawn_capacitances(tmp_path):
     names = {"I1": "I1", **{v: f"I2:{k}" for k, v in c73.I2_NET.items()}}
     parasitic = {names[n]: max(0.0, c[n] - mim[names[n]]) for n in NODES}
     assert minnick.check_table(c73.COUNTER, table, VDD["slow"], parasitic) > 0
+
+
+def test_unit_step_against_hand_calculation(tmp_path):
+    """One point of cnt73_vectors against a hand calculation (typ, where the kit's MIM model is
+    its nominal value, tech.MIM_*): the bench's U, I1's step
+    a unit for the all-zeros vector, against U = VDD Cu / C(I1), with Cu the kit's model of the
+    unit MIM and C(I1) measured with every summing node stepped together from the middle of
+    that step; within 10 %. A factor of 2, or the half MIM taken for the unit, misses."""
+    import importlib.util
+    import os
+
+    spec = importlib.util.spec_from_file_location("cnt73_vectors", ROOT / "benches" / "cnt73_vectors.py")
+    cv = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(cv)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(extracted())
+    header = tmp_path / "header.spice"
+    corner = sc._corner("typ", LIMITS)
+    from ratioweight.char import deck as chardeck
+    header.write_text("\n".join(chardeck.model_lines(corner)) + f"\n.temp {corner.temp}\n")
+    env = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header),
+           "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_CORNER": "typ",
+           "SIGNOFF_VDD": str(VDD["typ"]), "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
+    from ratioweight.benchio import subckt_ports
+    lines = cv.run(env, subckt_ports(netlist.read_text()), tmp_path / "run", cv.schedule((0,)))
+    unit_mv = float(next(l for l in lines if l.startswith("unit_mv = ")).split("=")[1])
+    # the step's middle: VDD less three and a half of the bench's units
+    c = sc.node_capacitance(extracted(), "cnt73", "typ", LIMITS,
+                            VDD["typ"] - 3.5 * unit_mv * 1e-3, tmp_path / "c", nodes=NODES,
+                            together=True, high=("VDD", "E"), loads=("Y0", "Y1", "Y2"))
+    hand_mv = VDD["typ"] * mim_ff(DEFAULT_UNIT) / c["I1"] * 1e3
+    assert abs(unit_mv - hand_mv) / hand_mv <= 0.10, (unit_mv, hand_mv, c["I1"])

@@ -60,13 +60,14 @@ def leaves() -> dict:
     first, second = _layer(1), _layer(2)
     table = {
         "xphase": ("sttl_phase", {}, {"E": "E", "RB": "RB", "R": "R", "ES": "ES"}),
-        "xesb": ("sttl_en", {"gates": "1"}, {"Q0": "ES", "QB0": "ES", "ENB": "ESB"}),
+        "xes": ("sttl_drv", {}, {"X": "ES", "R": "E", "P": "ESE"}),
+        "xesb": ("sttl_en", {"gates": "1"}, {"Q0": "ESE", "QB0": "ESE", "ENB": "ESB"}),
     }
     for k in range(counter73.M):
         table[f"xdrv{k}"] = ("sttl_drv", {}, {"X": f"X{k}", "R": "R", "P": f"P{k}"})
     for g in first + second:
         reset = "both" if g == counter73.I1_RESET else "i2"
-        enable, enable_b = ("ES", "ESB") if g in first else ("EN", "ENB")
+        enable, enable_b = counter73.ENABLES[1 if g in first else 2]
         table[counter73.INSTANCE[g]] = (
             "sttl_sense", {"reset": reset},
             {"I1": "I1", "I2": counter73.I2_NET[g], "E": enable, "EB": enable_b, "RB": "RB",

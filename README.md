@@ -66,6 +66,16 @@ hand-written in cells/models/.
 
     ratioweight.create_cell(ly, "sttl_gate", {"weights": "1,1,1,1,1,1,1", "threshold": "4"})
 
+cnt73 (PCell cnt73, no parameters) is the shared-capacitor (7,3) counter: ports X0..X6, E,
+Y0, Y1, Y2 (Y2 Y1 Y0 = the number of ones on X0..X6, sampled as E falls; all 1 while E is
+high), a LEF CLASS BLOCK on the row grid with pins on Metal2 at its edge. Its circuit, nets
+and capacitor networks are in ratioweight/counter73.py and cells/cnt73.spice; its model is
+cells/models/cnt73.v. The bench cnt73_vectors judges it on all 128 vectors at typ and slow;
+it does not count right yet, and its area is over the binding row: signoff/pending gives the
+figures, doc/study.md part 3 where they come from. It has no Liberty yet.
+
+    ratioweight.create_cell(ly, "cnt73", {})
+
 LEF abstracts (`python -m ratioweight.lef`, `make lef`) carry the kit's antenna statements,
 measured on the layout: `ANTENNAGATEAREA` (GatPoly over Activ on the pin's net, under
 `ANTENNAMODEL OXIDE1`) and `ANTENNADIFFAREA` (Activ outside GatPoly on the net), in um2,
@@ -84,7 +94,7 @@ net stop the writer as a short.
 | `make lib` | `signoff extract`, then ngspice characterisation of the cells with logic (not capnet) at `CORNERS` (`build/char/CORNER/CELL.json`), `build/lib/ratioweight_CORNER.lib`, and the Verilog models with specify delays from the `VERILOG_CORNER` library (`build/verilog/CELL.v`); `make lib-commit` copies them to `lib/` and `cells/` |
 | `make block` | the colbus block from the row cells' views in `build/` (run `make cells lef lib` first; a missing view stops it before the flow): Yosys elaborates `block/colbus.v`, OpenROAD-flow-scripts places and routes it (`build/block/`), OpenSTA times it at each corner; `build/block/block.md`, which `make block-commit` copies to `doc/block.md` |
 | `make signoff` | `signoff run signoff/ratioweight.toml`, whole |
-| `make study` | doc/study.md from `python -m ratioweight.study`: minnick.py's table, and from the last `signoff run` (in `build/signoff/`) the capnet_coupling, gate_vectors, layer1_shared and layer1_cases figures, the gates' extracted netlists, and the sense amplifier's offset budget (`python -m ratioweight.offset`, kept in `build/study/`); `STUDY_RUN=COMMIT` names the run's commit |
+| `make study` | doc/study.md from `python -m ratioweight.study`: minnick.py's table, and from the last `signoff run` (in `build/signoff/`) the capnet_coupling, gate_vectors, layer1_shared, layer1_cases, cnt73_vectors, capcount and kitmap73 figures, the gates' extracted netlists, cnt73's floorplan and GDS, and the sense amplifier's offset budget (`python -m ratioweight.offset`, kept in `build/study/`); `STUDY_RUN=COMMIT` names the run's commit |
 | `make test` | pytest, then `signoff run` whole |
 | `make clean` | removes `build/` |
 
@@ -102,7 +112,8 @@ Variables, each with its default at the top of the Makefile: `PYTHON`, `KLAYOUT`
                       switches and node capacitance of an extracted gate), offset.py (the
                       sense amplifier's offset budget), study.py and study_gate.py
                       (doc/study.md), char/ (ngspice characterisation, Liberty and Verilog)
-    scripts/          make_cell.py (the KLayout entry), make_lef.py, s1_layer1.py (doc/s1_layer1.md)
+    scripts/          make_cell.py (the KLayout entry), make_lef.py, s1_layer1.py (doc/s1_layer1.md),
+                      cnt73_probe.py (schematic probes of cnt73, doc/study.md part 3)
     cells/            schematics (CELL.spice, by hand) and Verilog models (CELL.v, generated
                       by ratioweight/char/verilog.py from the typ Liberty; none for capnet;
                       cells/models/ holds the STTL cells' hand-written models)
@@ -112,7 +123,8 @@ Variables, each with its default at the top of the Makefile: `PYTHON`, `KLAYOUT`
                       coupling to T against its weight), capcount.py (MIM devices merged by
                       net pair, drawn units), gate_vectors.py (all 128 vectors through each
                       gate), layer1_shared.py (the counter's layer 1 on one I1), layer1_cases.py
-                      (planted offset, input hold), kitmap73.py (the (7,3) popcount that Yosys
+                      (planted offset, input hold), cnt73_vectors.py (all 128 vectors
+                      on cnt73, each output bit against the count), kitmap73.py (the (7,3) popcount that Yosys
                       maps to the kit's cells, benches/kitmap73/); drive.py (output current
                       beside the kit's cell)
     lef/              committed LEF abstracts, compared by sign-off with build/lef/
