@@ -113,8 +113,9 @@ Variables, each with its default at the top of the Makefile: `PYTHON`, `KLAYOUT`
                       net pair, drawn units), gate_vectors.py (all 128 vectors through each
                       gate), layer1_shared.py (the counter's layer 1 on one I1), layer1_cases.py
                       (planted offset, input hold), kitmap73.py (the (7,3) popcount that Yosys
-                      maps to the kit's cells, benches/kitmap73/); drive.py (output current
-                      beside the kit's cell)
+                      maps to the kit's cells, benches/kitmap73/, and its delay in ngspice on
+                      the kit's extracted cells); drive.py (output current beside the kit's
+                      cell)
     lef/              committed LEF abstracts, compared by sign-off with build/lef/
     block/            the colbus block: colbus.v (structural), colbus.sdc, config.mk for
                       OpenROAD-flow-scripts, make_tracks.tcl, pdn.tcl, keep.tcl, and the
