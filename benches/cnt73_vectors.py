@@ -58,7 +58,9 @@ PRECHARGE_NS = 3.0      # E high from the cycle's start, ns (layer1_shared's: th
                         # back after R has pushed it over VDD)
 EDGE_PS = 50.0          # 0-100 % of every E and input edge, ps
 SAMPLE_PS = 5.0         # step of the written waveforms (ngspice linearize), ps
-TMAX_PS = 50.0          # largest time step of the transient, ps (gate_vectors compares 50 with 5)
+TMAX_PS = 100.0         # largest time step of the transient, ps: on cnt73 extracted at 0ee790b at
+                        # slow, 100 ps gave every gate's least margin within 0.5 mV of 50 ps and
+                        # 185 wrong bits against 184 (one vector at a tie), in 216 s against 316 s
 MAX_POINTS = 3_000_000  # a run with more accepted time points fails
 LOAD_FF = c73.MAX_LOAD_PF * 1e3     # on each of Y0..Y2, fF
 INNER_LOAD_FF = 0.0     # nothing added on inner nets: the netlist carries their wiring

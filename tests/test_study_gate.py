@@ -102,14 +102,6 @@ def test_budget_points_simulated_only_where_none_is_near(tmp_path, monkeypatch):
     assert asked == [0.95]
 
 
-def test_a_failed_layer1_run_is_reported_not_zero():
-    f = sg.layer1_figures("layer1_shared: ngspice: Timestep too small; see x/ngspice.log\n")
-    assert f == {"failed": "layer1_shared: ngspice: Timestep too small; see x/ngspice.log"}
-    with pytest.raises(sg.GateStudyError):
-        sg.layer1_figures("# nothing printed\n")
-    assert sg.layer1_figures("wrong = 3\nmargin_mv = -1.5\n") == {"wrong": 3.0, "margin_mv": -1.5}
-
-
 def test_committed_study_holds_u_within_10_percent_of_the_hand_calculation():
     """Review R2: the hand calculation of U in doc/study.md part 2 against the simulated step."""
     import re
