@@ -272,3 +272,47 @@ def test_left_tap_moves_the_plates_right():
     plates = sorted(p.bbox().left for p in region(layout, cell, "MIM").each())
     before = sorted(p.bbox().left for p in region(*draw("5.5,1.5"), "MIM").each())
     assert [a - b for a, b in zip(plates, before)] == [round(capnet.TAP_LENGTH / tech.DBU)] * len(before)
+
+
+# ---------------------------------------------------------------- columns of a plate
+
+@pytest.mark.parametrize("text", ["-1", "a", "", None, "1.5", "2 2"])
+def test_bad_column_is_a_clear_error(text):
+    with pytest.raises(capnet.CapnetError, match="not a whole number of MIMs"):
+        capnet.parse_column(text)
+
+
+def test_column_plan_by_hand():
+    """5.5 and 8 units at 2 MIMs a column: plates of 3 and 4 MIM columns, 3 x 1.65 + 2 x 0.60
+    + 2 x 0.60 = 7.35 um and 9.60 um wide, M5.e 0.24 apart, 2 x 1.65 + 0.60 + 1.20 = 5.10 um
+    tall, the half MIM atop the last column; one MIM a column more (3) is one column less."""
+    two = capnet.plan((5.5, 8.0), 1.65, "none", 2)
+    assert [c["plate"] for c in two["columns"]] == [(0.0, 0.0, 7.35, 5.1), (7.59, 0.0, 17.19, 5.1)]
+    assert two["size"] == (17.19, 5.1)
+    mims = two["columns"][0]["mims"]
+    assert len(mims) == 6 and mims[-1] == (5.35, 2.85, 6.5, 4.0)
+    three = capnet.plan((5.5, 8.0), 1.65, "none", 3)
+    assert [c["plate"][2] - c["plate"][0] for c in three["columns"]] == pytest.approx([5.1, 7.35])
+    assert three["size"][1] == pytest.approx(7.35)
+
+
+@pytest.mark.parametrize("weights", ["1,1,1,1,1,1,1", "5.5,1.5", "0,2.5"])
+def test_column_zero_and_a_column_tall_enough_are_one_column(weights):
+    values = capnet.parse_weights(weights)
+    one = capnet.plan(values, 1.65, "right")
+    assert capnet.plan(values, 1.65, "right", 0) == one
+    assert capnet.plan(values, 1.65, "right", 6) == one
+
+
+def test_drawn_columns_hold_the_weights():
+    """Drawn at 2 MIMs a column: each plate's MIMs are its weight, MIM.b 0.60 apart at least."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("capnet")
+    capnet.draw(cell, "5.5,8", f"{capnet.DEFAULT_UNIT:g}", "right", "2")
+    mims = region(layout, cell, "MIM")
+    plates = list(region(layout, cell, "Metal5").each())
+    unit, half = capnet.DEFAULT_UNIT, capnet.half_side(capnet.DEFAULT_UNIT)
+    areas = sorted((mims & db.Region(p)).area() * tech.DBU ** 2 for p in plates)
+    assert areas == pytest.approx(sorted([0.0, 5 * unit ** 2 + half ** 2, 8 * unit ** 2]))
+    assert mims.space_check(round(tech.RULES["MIM.b"] / tech.DBU) - 1).is_empty()

@@ -102,7 +102,7 @@ def test_create_cell_rejects_an_undrawn_drive(drive):
 
 @pytest.mark.parametrize("pcell, params, message", [
     ("mux2", {"nokit_param": "1"}, "mux2: unknown parameter 'nokit_param'; parameters: drive"),
-    ("nokit_cell", {"drive": "1"}, "unknown PCell 'nokit_cell' in ratioweight; PCells: capnet, ebufn, mux2, sttl_drv, sttl_en"),
+    ("nokit_cell", {"drive": "1"}, "unknown PCell 'nokit_cell' in ratioweight; PCells: capnet, cnt73, ebufn, mux2, sttl_drv, sttl_en"),
 ])
 def test_create_cell_rejects_unknown_names(pcell, params, message):
     import klayout.db as db

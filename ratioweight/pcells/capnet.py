@@ -3,7 +3,9 @@
 Plate Pi carries weight wi in units of the unit capacitor Cu: floor(wi) unit MIMs of
 side `unit`, and one half-unit MIM where wi has a half. Each plate is one Metal5 column
 holding its MIMs from the bottom up (whole units, then the half), MIM.b apart, with
-MIM.c of Metal5 round them; the columns stand side by side, M5.e apart. The top plates
+MIM.c of Metal5 round them; the columns stand side by side, M5.e apart. With `column`
+above 0 a plate holds at most that many MIMs a column, in as many columns as it needs,
+MIM.b apart on the one plate (a block that packs its networks into a given height). The top plates
 join through their Vmim on one TopMetal1 sheet, node T, which covers every MIM. Every
 MIM comes from the device cache (ratioweight.dev): Magic's cap_cmim at 2 um and up, the
 listed fallback of ratioweight/devices/ below that.
@@ -149,27 +151,41 @@ def _column(weight: float, unit: float) -> list[float]:
     return sides
 
 
-def plan(weights, unit: float, tap: str = "none") -> dict:
+def _stacks(sides: list[float], column: int) -> list[list[float]]:
+    """A plate's MIM sides as columns of at most COLUMN MIMs (0: all in one)."""
+    if not column or not sides:
+        return [sides]
+    return [sides[i:i + column] for i in range(0, len(sides), column)]
+
+
+def plan(weights, unit: float, tap: str = "none", column: int = 0) -> dict:
     """Where everything lies, in um, with the cell's lower left at the origin.
 
     Returns {"columns": [{"x": centre, "plate": box, "mims": [(box)]}], "sheet": box,
-    "landing": box or None, "topvia": box or None, "size": (w, h)}. An empty plate (weight 0)
-    is a unit-wide Metal5 square with no MIM. A left tap moves the columns right by TAP_LENGTH.
+    "landing": box or None, "topvia": box or None, "size": (w, h)}: one entry of "columns" a
+    plate. An empty plate (weight 0) is a unit-wide Metal5 square with no MIM. A left tap
+    moves the plates right by TAP_LENGTH. COLUMN above 0: at most that many MIMs a column,
+    a plate's columns MIM.b apart, each as wide as its widest MIM.
     """
     enc, space = RULES["MIM.c"], RULES["M5.e"]
     columns = []
     x = TAP_LENGTH if tap == "left" else 0.0
     for weight in weights:
-        sides = _column(weight, unit)
-        width = max(sides) if sides else unit
+        stacks = _stacks(_column(weight, unit), column)
+        widths = [max(st) if st else unit for st in stacks]
+        width = sum(widths) + RULES["MIM.b"] * (len(stacks) - 1)
         plate_w = width + 2 * enc
-        cx = round(x + plate_w / 2, 3)
-        mims, y = [], enc
-        for s in sides:
-            mims.append((round(cx - s / 2, 3), round(y, 3), round(cx + s / 2, 3), round(y + s, 3)))
-            y += s + RULES["MIM.b"]
-        top = (y - RULES["MIM.b"] + enc) if sides else (unit + 2 * enc)
-        columns.append({"x": cx, "plate": (round(x, 3), 0.0, round(x + plate_w, 3), round(top, 3)),
+        mims, tops, left = [], [], x + enc
+        for st, st_w in zip(stacks, widths):
+            cx = round(x + plate_w / 2, 3) if len(stacks) == 1 else round(left + st_w / 2, 3)
+            y = enc
+            for s in st:
+                mims.append((round(cx - s / 2, 3), round(y, 3), round(cx + s / 2, 3), round(y + s, 3)))
+                y += s + RULES["MIM.b"]
+            tops.append((y - RULES["MIM.b"] + enc) if st else (unit + 2 * enc))
+            left += st_w + RULES["MIM.b"]
+        columns.append({"x": round(x + plate_w / 2, 3),
+                        "plate": (round(x, 3), 0.0, round(x + plate_w, 3), round(max(tops), 3)),
                         "mims": mims})
         x += plate_w + space
     plates_end = round(x - space, 3)
@@ -193,6 +209,14 @@ def plan(weights, unit: float, tap: str = "none") -> dict:
                                              landing[2] - c, landing[3] - c))
     return {"columns": columns, "sheet": sheet, "landing": landing, "topvia": topvia,
             "size": (width, height)}
+
+
+def parse_column(text) -> int:
+    """The most MIMs in one column of a plate, a whole number from 0 (no limit) up."""
+    value = str(text).strip() if text is not None else ""
+    if not value.isdigit():
+        raise CapnetError(f"capnet: column {text!r} is not a whole number of MIMs (0: no limit)")
+    return int(value)
 
 
 def landing_box(weights: str, unit: str = f"{DEFAULT_UNIT:g}", tap: str = "right"):
@@ -236,14 +260,14 @@ def _mim_shapes(side: float) -> dict[str, db.Region]:
     return regions
 
 
-def draw(cell: db.Cell, weights: str, unit: str, tap: str = "none") -> None:
+def draw(cell: db.Cell, weights: str, unit: str, tap: str = "none", column: str = "0") -> None:
     """Draw capnet of WEIGHTS (string) and UNIT (side in um) into CELL (empty, dbu 0.001), with
-    T's landing at the TAP end of the sheet."""
+    T's landing at the TAP end of the sheet and at most COLUMN MIMs a column (0: one column)."""
     values = parse_weights(weights)
     side = parse_unit(unit)
     layout = cell.layout()
     dbu = layout.dbu
-    layout_plan = plan(values, side, parse_tap(tap))
+    layout_plan = plan(values, side, parse_tap(tap), parse_column(column))
     devices = {}
     for k, column in enumerate(layout_plan["columns"]):
         rect(cell, "Metal5", *column["plate"])
@@ -277,6 +301,8 @@ class Capnet(db.PCellDeclarationHelper):
         self.param("unit", self.TypeString, "Side of the unit MIM (um)", default=f"{DEFAULT_UNIT:g}")
         self.param("tap", self.TypeString, "End of the sheet with T's Metal5 landing",
                    default="none", choices=[(t, t) for t in TAPS])
+        self.param("column", self.TypeString, "MIMs in a plate's column at most (0: one column)",
+                   default="0")
 
     @staticmethod
     def validate(params: dict) -> None:
@@ -284,10 +310,12 @@ class Capnet(db.PCellDeclarationHelper):
         parse_weights(params.get("weights"))
         parse_unit(params.get("unit"))
         parse_tap(params.get("tap", "none"))
+        parse_column(params.get("column", "0"))
 
     def display_text_impl(self):
         tap = "" if self.tap == "none" else f"; tap {self.tap}"
-        return f"capnet({self.weights}; {self.unit} um{tap})"
+        column = "" if str(self.column) == "0" else f"; {self.column} a column"
+        return f"capnet({self.weights}; {self.unit} um{tap}{column})"
 
     def produce_impl(self):
-        draw(self.cell, str(self.weights), str(self.unit), str(self.tap))
+        draw(self.cell, str(self.weights), str(self.unit), str(self.tap), str(self.column))

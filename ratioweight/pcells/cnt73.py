@@ -22,7 +22,7 @@ import math
 import klayout.db as db
 
 from .. import counter73, tech, template
-from ..place import rect
+from ..place import draw_row_frame, rect
 from . import capnet
 from . import sttl_gate as gate
 from .sttl_gate import GateError, Leaf, Place, _copy, _copy_all, _d
@@ -34,6 +34,18 @@ TAP = "right"
 UNIT = capnet.DEFAULT_UNIT
 
 GAP_SITES = 1                       # free sites between neighbouring leaves in a row
+# How far each row starts right of the one below, in sites: the sense amplifier's pads of
+# I1, I2 and RB stand at x 11.135, 12.245 and 12.635 um in it, so a row moved by 5 sites
+# (2.40 um) puts its pads' Metal4 risers at least M4.a + M4.b (0.41 um) from those below.
+STAGGER_SITES = 5
+# Free sites at each end of a row, so that the leaves' NWell (0.24 um past their sides) stays
+# inside the outline; the row frame's wells and taps end at the outline (draw_rows).
+EDGE_SITES = 1
+# The row frame's tap Activ ends this far inside the outline: NWell's enclosure of the
+# N+ well tap (NW.e of the kit, 0.24 um) once NWell ends at the outline; its contacts keep
+# Cnt.c inside the Activ.
+TAP_INSET = 0.24
+ROUTE_TRIES = 40                    # routing orders tried before a floorplan is given up
 MAX_ROWS = 12
 MAX_SITES = 160
 MAX_SHELVES = 3
@@ -81,37 +93,37 @@ def leaves() -> dict:
     return table
 
 
-def split(units: float, mims: int) -> list[float]:
-    """UNITS (whole units and at most one half) as plate columns of at most MIMS MIMs each:
-    full columns of whole units, the rest and the half in the last."""
-    if mims < 1:
-        raise CounterError(f"cnt73: a plate column holds at least one MIM, not {mims}")
-    whole = int(units)
-    half = units - whole
-    if units <= 0 or half not in (0, 0.5):
-        raise CounterError(f"cnt73: {units} units are not whole units and one half")
-    columns = [float(mims)] * (whole // mims)
-    rest = whole % mims + half           # fewer than MIMS whole units and the half: one column
-    return columns + ([rest] if rest else [])
+def plates(network: dict) -> list[tuple[float, str]]:
+    """A network {plate net: units} as capnet's plates [(weight, net)], one plate a net."""
+    for net, units in network.items():
+        if units <= 0 or units * 2 != int(units * 2):
+            raise CounterError(f"cnt73: {units} units on {net} are not whole units and halves")
+    return [(units, net) for net, units in network.items()]
 
 
-def plates(network: dict, mims: int) -> list[tuple[float, str]]:
-    """A network {plate net: units} as capnet's columns [(weight, net)], MIMS MIMs a column."""
-    return [(w, net) for net, units in network.items() for w in split(units, mims)]
+def capnet_cell(scratch: db.Layout, network: dict, mims: int) -> db.Cell:
+    """The capnet of NETWORK with at most MIMS MIMs in a column of each plate."""
+    import ratioweight
+
+    weights = ",".join(f"{w:g}" for w, _ in plates(network))
+    return ratioweight.create_cell(scratch, "capnet", {"weights": weights, "tap": TAP,
+                                                       "column": str(mims)})
 
 
 # ---------------------------------------------------------------- floorplan
 
 def place_rows(kinds: dict, table: dict, sites: int, rows: int) -> list[Place]:
     """The leaves in ROWS rows of SITES: the widest first, each into the lowest row with room,
-    from the left, GAP_SITES apart. CounterError where one does not fit."""
-    left = [0] * rows
+    from the left, GAP_SITES apart, row r from site EDGE_SITES + r * STAGGER_SITES (so that
+    the sense amplifiers' pads of different rows stand in different Metal4 columns) up to
+    EDGE_SITES from the right edge. CounterError where one does not fit."""
+    left = [EDGE_SITES + r * STAGGER_SITES for r in range(rows)]
     places = []
     order = sorted(table, key=lambda name: (-kinds[name].sites, list(table).index(name)))
     for name in order:
         leaf = kinds[name]
         for r in range(rows):
-            if left[r] + leaf.sites <= sites:
+            if left[r] + leaf.sites <= sites - EDGE_SITES:
                 places.append(Place(name, leaf, r, left[r], nets=table[name][2]))
                 left[r] += leaf.sites + GAP_SITES
                 break
@@ -122,9 +134,9 @@ def place_rows(kinds: dict, table: dict, sites: int, rows: int) -> list[Place]:
 
 
 def _fits_rows(widths: list[int], sites: int, rows: int) -> bool:
-    left = [0] * rows
+    left = [EDGE_SITES + r * STAGGER_SITES for r in range(rows)]
     for w in sorted(widths, reverse=True):
-        r = next((r for r in range(rows) if left[r] + w <= sites), None)
+        r = next((r for r in range(rows) if left[r] + w <= sites - EDGE_SITES), None)
         if r is None:
             return False
         left[r] += w + GAP_SITES
@@ -132,7 +144,7 @@ def _fits_rows(widths: list[int], sites: int, rows: int) -> bool:
 
 
 def _plan(network: dict, mims: int) -> dict:
-    return capnet.plan(tuple(w for w, _ in plates(network, mims)), UNIT, TAP)
+    return capnet.plan(tuple(w for w, _ in plates(network)), UNIT, TAP, mims)
 
 
 def capnet_plans(networks: dict) -> dict:
@@ -140,11 +152,12 @@ def capnet_plans(networks: dict) -> dict:
     return {(n, m): _plan(networks[n], m) for n in networks for m in range(1, MAX_MIMS + 1)}
 
 
-def shelves(networks: dict, width: float, height: float, plans=None):
+def shelves(networks: dict, width: float, height: float, plans=None, cost=None):
     """Where the capnets lie in a WIDTH x HEIGHT um footprint: {node: (mims, (x, y))}, or None.
     Capnets stand in shelves from the bottom, left to right, each shelf of one MIM count a
     column; sheets TM1.b apart and TM1.b / 2 inside the edges; the slack is shared out evenly
-    between shelves and between the capnets of a shelf."""
+    between shelves and between the capnets of a shelf. COST(spots): the shelves' order and
+    each shelf's order of capnets are those of least cost (the first found without one)."""
     names = list(networks)
     plans = capnet_plans(networks) if plans is None else plans
     for count in range(1, MAX_SHELVES + 1):
@@ -153,8 +166,19 @@ def shelves(networks: dict, width: float, height: float, plans=None):
             if found is None:
                 continue
             spots = _stack(found, plans, mims, width, height)
-            if spots is not None:
+            if spots is None:
+                continue
+            if cost is None:
                 return spots
+            levels = [(m, shelf) for m, shelf in zip(mims, found) if shelf]
+            best = None
+            for ordered in itertools.permutations(levels):
+                for shelves_ in itertools.product(*(itertools.permutations(sh) for _, sh in ordered)):
+                    trial = _stack([list(sh) for sh in shelves_], plans, [m for m, _ in ordered],
+                                   width, height)
+                    if trial is not None and (best is None or cost(trial) < cost(best) - 1e-9):
+                        best = trial
+            return best
     return None
 
 
@@ -227,22 +251,66 @@ def _grid(value: float, up: bool) -> float:
     return round(n * step, 3)
 
 
+def _distance(places, table, networks, plans):
+    """COST(spots) for shelves(): how far, along x (um), each I2 node's T landing lies from its
+    sense amplifier's I2 pin, and I1's plates' middle from the plate drivers' P pins."""
+    site = template.SITE_W
+    targets = {}
+    for place in places:
+        nets = table[place.name][2]
+        for pin_name, net in nets.items():
+            if net in networks and pin_name == "I2":
+                targets[net] = [place.x * site + place.leaf.pins[pin_name].center().x * tech.DBU]
+            elif net.startswith("P") and net in networks.get("I1", {}):
+                targets.setdefault("I1", []).append(place.x * site
+                                                    + place.leaf.pins[pin_name].center().x * tech.DBU)
+
+    def cost(spots):
+        total = 0.0
+        for node, (m, (x, _)) in spots.items():
+            plan = plans[(node, m)]
+            here = x + ((plan["landing"][0] + plan["landing"][2]) / 2 if node != "I1"
+                        else plan["size"][0] / 2)
+            xs = targets.get(node, [])
+            total += abs(here - sum(xs) / len(xs)) if xs else 0.0
+        return total
+
+    return cost
+
+
+def extent(sites: int, rows: int) -> tuple[float, float, float, float]:
+    """The bounding box of every layer of a block of SITES x ROWS (um): the outline, and below
+    and above it the half of each edge rail (RAIL_HALF), or where the top rail is VDD (an odd
+    row count) the top row's NWell round its well tap."""
+    height = round(rows * template.ROW_H, 3)
+    top = template.RAIL_HALF if rows % 2 == 0 else round(template.NWELL[1] - template.ROW_H, 3)
+    return (0.0, -template.RAIL_HALF, template.width(sites), round(height + top, 3))
+
+
+def extent_area(sites: int, rows: int) -> float:
+    x1, y1, x2, y2 = extent(sites, rows)
+    return round((x2 - x1) * (y2 - y1), 4)
+
+
 def floorplan(kinds: dict, table: dict, networks: dict, sites: int = 0, rows: int = 0):
-    """(sites, rows, places, spots): the least outline, by area, of whole sites and rows that
-    holds the leaves in its rows and the capnets over them; SITES or ROWS above 0 fix that
-    side. CounterError when none up to MAX_SITES x MAX_ROWS does."""
+    """(sites, rows, places, spots): the block of whole sites and rows with the least
+    bounding box of all layers (extent) that holds the leaves in its rows and the capnets
+    over them; SITES or ROWS above 0 fix that side. CounterError when none up to MAX_SITES x
+    MAX_ROWS does."""
     widths = [kinds[name].sites for name in table]
     plans = capnet_plans(networks)
     site_range = [sites] if sites else range(max(widths), MAX_SITES + 1)
     row_range = [rows] if rows else range(1, MAX_ROWS + 1)
     sizes = sorted(((s, r) for s in site_range for r in row_range),
-                   key=lambda sr: (sr[0] * sr[1] * template.SITE_W * template.ROW_H, sr[1]))
+                   key=lambda sr: (extent_area(*sr), sr[1]))
     for s, r in sizes:
         if s < max(widths) or not _fits_rows(widths, s, r):
             continue
-        spots = shelves(networks, template.width(s), round(r * template.ROW_H, 3), plans)
+        places = place_rows(kinds, table, s, r)
+        spots = shelves(networks, template.width(s), round(r * template.ROW_H, 3), plans,
+                        _distance(places, table, networks, plans))
         if spots is not None:
-            return s, r, place_rows(kinds, table, s, r), spots
+            return s, r, places, spots
     raise CounterError(f"cnt73: the leaves and capnets fit no outline of {sites or 'any'} sites "
                        f"x {rows or 'any'} rows (up to {MAX_SITES} x {MAX_ROWS})")
 
@@ -284,8 +352,9 @@ def _pads(point) -> list[list[tuple[str, db.Box]]]:
 
 def escape(wiring: gate.Wiring, terms: dict, height: int, pcell_of: dict) -> gate.Router:
     """Each TRAPPED pin onto a Metal3 pad of its own (Via1, Metal2, Via2 at its height), drawn
-    into WIRING; in TERMS the pin becomes a terminal of kind "trunk" at the pad, which the
-    router reaches with a Via3 and a Metal4 riser. PCELL_OF: each instance's PCell. The
+    into WIRING; in TERMS the pin becomes a terminal of kind "trunk" along the pad, which the
+    router reaches with a Via3 and a Metal4 riser anywhere on it (every 5 nm, so that it can
+    share a riser with a terminal at nearly the same x), over the Via2 first. PCELL_OF: each instance's PCell. The
     router that holds the pads."""
     router = gate.Router(wiring, height, {})
     trapped = [t for ts in terms.values() for t in ts
@@ -296,17 +365,48 @@ def escape(wiring: gate.Wiring, terms: dict, height: int, pcell_of: dict) -> gat
             if t.kind == "pin":
                 wiring.expect(t)
     for t in trapped:
-        found = next((p for p in t.points for way in _pads(p)
+        found = next((way for p in t.points for way in _pads(p)
                       if router._fits(way, t.net) and not router._commit(t.net, way)), None)
         if found is None:
             raise CounterError(f"cnt73: pin {t.name} has no room for a pad")
-        terms[t.net][terms[t.net].index(t)] = gate.Terminal(t.net, "trunk", [found],
+        pad = found[-1][1]                                      # the Metal3 line
+        cap = _d(gate.VIA) // 2 + _d(gate.ENDCAP)
+        x, y = found[0][1].center().x, pad.center().y
+        points = sorted(((px, y) for px in range(pad.left + cap, pad.right - cap + 1, 5)),
+                        key=lambda q: (abs(q[0] - x), q[0]))
+        terms[t.net][terms[t.net].index(t)] = gate.Terminal(t.net, "trunk", points,
                                                             name=f"{t.name} pad")
     wiring.pending = []
     return router
 
 
 # ---------------------------------------------------------------- drawing
+
+def draw_rows(work: db.Cell, sites: int, rows: int) -> None:
+    """The template's row frame in ROWS rows of SITES (odd rows flipped), its NWell and pSD cut
+    at the outline's sides and its tap strips TAP_INSET inside them, with the contacts that
+    their Activ no longer encloses left out: nothing of the frame lies past the sides."""
+    layout = work.layout()
+    frame = layout.create_cell("row_frame")
+    draw_row_frame(frame, sites)
+    width = _d(template.width(sites))
+    inset, enclosure = _d(TAP_INSET), _d(RULES["Cnt.c"])
+    inside = db.Region(db.Box(0, -_d(2 * template.ROW_H), width, _d(2 * template.ROW_H)))
+    taps = db.Region(db.Box(inset, -_d(2 * template.ROW_H), width - inset, _d(2 * template.ROW_H)))
+    kept = taps.sized(-enclosure)
+    for name, keep in (("NWell", inside), ("pSD", inside), ("Activ", taps)):
+        index = layout.layer(*tech.LAYERS[name])
+        region = db.Region(frame.shapes(index)) & keep
+        frame.shapes(index).clear()
+        frame.shapes(index).insert(region)
+    index = layout.layer(*tech.LAYERS["Cont"])
+    contacts = db.Region(frame.shapes(index)).inside(kept)
+    frame.shapes(index).clear()
+    frame.shapes(index).insert(contacts)
+    row_h = _d(template.ROW_H)
+    for r in range(rows):
+        _copy(work, frame, db.Trans(db.Trans.M0, 0, (r + 1) * row_h) if r % 2 else db.Trans(0, r * row_h))
+
 
 def draw(cell: db.Cell, sites: int = 0, rows: int = 0) -> gate.Drawn:
     """Draw cnt73 into CELL (empty, dbu 0.001), at SITES x ROWS where given (else the least
@@ -329,16 +429,17 @@ def draw(cell: db.Cell, sites: int = 0, rows: int = 0) -> gate.Drawn:
             raise CounterError(f"cnt73: leaf {name} has no pin {', '.join(missing)}")
     sites, rows, places, spots = floorplan(kinds, table, networks, sites, rows)
     width, height = template.width(sites), round(rows * template.ROW_H, 3)
-    columns = {n: plates(networks[n], spots[n][0]) for n in networks}
-    plans = {n: capnet.plan(tuple(w for w, _ in columns[n]), UNIT, TAP) for n in networks}
+    columns = {n: plates(networks[n]) for n in networks}
+    plans = {n: _plan(networks[n], spots[n][0]) for n in networks}
     origin = {n: spots[n][1] for n in networks}
 
     work = scratch.create_cell("cnt73")
-    gate.draw_rows(work, sites, rows)
+    draw_rows(work, sites, rows)
     for place in places:
         _copy(work, place.leaf.cell, place.trans)
     for name in networks:
-        _copy(work, gate._capnet_cell(scratch, columns[name]), db.Trans(*(_d(v) for v in origin[name])))
+        _copy(work, capnet_cell(scratch, networks[name], spots[name][0]),
+              db.Trans(*(_d(v) for v in origin[name])))
 
     wiring = gate.obstacles(work)
     w_dbu, h_dbu = _d(width), _d(height)
@@ -348,7 +449,8 @@ def draw(cell: db.Cell, sites: int = 0, rows: int = 0) -> gate.Drawn:
         terms.setdefault(term.net, []).append(term)
     terms = {net: ts for net, ts in terms.items() if len(ts) > 1}
     pads = escape(wiring, terms, h_dbu, {name: spec[0] for name, spec in table.items()})
-    router = gate.route_all(wiring, terms, h_dbu, order=order(terms), shielded={}, joins=True)
+    router = gate.route_all(wiring, terms, h_dbu, order=order(terms), shielded={}, joins=True,
+                            tries=ROUTE_TRIES)
     for net, shapes in pads.routes.items():
         router.routes.setdefault(net, [])[:0] = shapes
     gate.draw_routes(work, router)
@@ -361,14 +463,30 @@ def draw(cell: db.Cell, sites: int = 0, rows: int = 0) -> gate.Drawn:
                       terminals=terms)
 
 
+def parse_count(name: str, text) -> int:
+    """SITES or ROWS as a whole number, 0 for the least that holds the counter."""
+    value = str(text).strip() if text is not None else ""
+    if not value.isdigit():
+        raise CounterError(f"cnt73: {name} {text!r} is not a whole number (0: the least that fits)")
+    return int(value)
+
+
 class Cnt73(db.PCellDeclarationHelper):
     """cnt73: inputs X0..X6 and E, outputs Y2 Y1 Y0, the count of ones on X0..X6."""
 
     def __init__(self):
         super().__init__()
+        self.param("sites", self.TypeString, "Width in sites (0: the least that fits)", default="0")
+        self.param("rows", self.TypeString, "Height in rows (0: the least that fits)", default="0")
+
+    @staticmethod
+    def validate(params: dict) -> None:
+        """CounterError (a ValueError) for sites or rows that are not whole numbers."""
+        parse_count("sites", params.get("sites"))
+        parse_count("rows", params.get("rows"))
 
     def display_text_impl(self):
-        return "cnt73"
+        return f"cnt73({self.sites} sites x {self.rows} rows)"
 
     def produce_impl(self):
-        draw(self.cell)
+        draw(self.cell, parse_count("sites", self.sites), parse_count("rows", self.rows))

@@ -378,14 +378,17 @@ class Wiring:
                 bucket.append(item)
 
 
-def _branches(term: Terminal, point, trunk_y: int, height: int) -> list[list[tuple[str, db.Box]]]:
+def _branches(term: Terminal, point, trunk_y: int, height: int,
+              lift: bool = False) -> list[list[tuple[str, db.Box]]]:
     """The ways from a terminal's via at POINT to the trunk at TRUNK_Y, each a list of shapes:
     Via1 and a Metal2 riser to a Via2 (pins, rails), a Metal2 riser from the edge (ports), or
     Via4 and a Metal4 riser to a Via3 (plates, landings). A pin on the trunk's own height may
     instead hold Via2 on its Via1 with a flat Metal2 landing to either side (MIN_AREA long),
     where a riser has no room. On an edge rail the riser starts from a flat Metal2 landing
     (ENDCAP to the sides), so that nothing crosses the block's edge. From a trunk already
-    drawn (kind "trunk"), a Via3 and a Metal4 riser to a Via3, or nothing on its own height."""
+    drawn (kind "trunk"), a Via3 and a Metal4 riser to a Via3, or nothing on its own height.
+    With LIFT a pin may also stack Via1, Via2 and Via3 on PAD squares of Metal2 and Metal3 and
+    rise on Metal4, over leaf Metal2 that no Metal2 riser crosses."""
     x, y = point
     v = _d(VIA)
     half, cap = _d(WIRE) // 2, v // 2 + _d(ENDCAP)
@@ -407,6 +410,11 @@ def _branches(term: Terminal, point, trunk_y: int, height: int) -> list[list[tup
             least = math.ceil(MIN_AREA / WIRE / tech.DBU / 10) * 10
             ways.append([via1, ("Metal2", db.Box(x - cap, y - half, x - cap + least, y + half)), via2])
             ways.append([via1, ("Metal2", db.Box(x + cap - least, y - half, x + cap, y + half)), via2])
+        if lift and trunk_y != y and term.kind == "pin":
+            pad = _d(PAD)
+            ways.append([via1, ("Metal2", _centred(x, y, pad)), ("Via2", _centred(x, y, v)),
+                         ("Metal3", _centred(x, y, pad)), ("Via3", _centred(x, y, v)),
+                         ("Metal4", _segment(x, y, x, trunk_y)), ("Via3", _centred(x, trunk_y, v))])
         return ways
     return [[("Via4", _centred(x, y, v)), ("Metal4", _segment(x, y, x, trunk_y)),
              ("Via3", _centred(x, trunk_y, v))]]
@@ -532,7 +540,7 @@ class Router:
                 if term.kind in ("port", "rail"):
                     points = sorted(points, key=lambda p: abs(p[0] - centre_x) + abs(p[1] - trunk_y))
                 found = next(((point, way) for point in points
-                              for way in _branches(term, point, trunk_y, self.height)
+                              for way in _branches(term, point, trunk_y, self.height, self.joins)
                               if self._fits(shapes + way, net)), None)
                 if found is None:
                     break
@@ -655,10 +663,11 @@ ORDER = (["RB", "I2", "I1"] + [f"X{k}" for k in range(INPUTS)] + [f"P{k}" for k 
 
 
 def route_all(wiring: Wiring, terms: dict, height: int, order=ORDER, shielded=None,
-              joins=False) -> Router:
+              joins=False, tries=None) -> Router:
     """Every net of TERMS in ORDER, with a VSS line beside each net that SHIELDED names (default
     the gate's), JOINS as Router takes it; a net that finds no route moves to the front and
-    all are drawn again, until one order routes them all or an order comes back."""
+    all are drawn again, until one order routes them all, an order comes back or TRIES
+    orders (None: no limit) have failed."""
     shielded = SHIELDED if shielded is None else shielded
     order = [net for net in order if net in terms]
     extra = sorted(set(terms) - set(order))
@@ -680,7 +689,7 @@ def route_all(wiring: Wiring, terms: dict, height: int, order=ORDER, shielded=No
             return router
         except RouteError as err:
             order = [err.net] + [net for net in order if net != err.net]
-            if tuple(order) in tried:
+            if tuple(order) in tried or (tries is not None and len(tried) >= tries):
                 raise
             tried.add(tuple(order))
 
@@ -747,7 +756,7 @@ class Place:
 
     def __init__(self, name: str, leaf: Leaf, row: int, x: int, nets=None):
         self.name, self.leaf, self.row, self.x = name, leaf, row, x
-        self.nets = dict(leaf.nets if nets is None else nets)
+        self.nets = None if nets is None else dict(nets)
         dx, row_h = x * _d(template.SITE_W), _d(template.ROW_H)
         if leaf.rows == 1 and row % 2:
             self.trans = db.Trans(db.Trans.M0, dx, (row + 1) * row_h)
@@ -850,7 +859,7 @@ def pin_terminals(places) -> list[Terminal]:
     """A terminal for each pin of each placed leaf, on the net its place gives it."""
     found = []
     for place in places:
-        for pin_name, net in place.nets.items():
+        for pin_name, net in (place.leaf.nets if place.nets is None else place.nets).items():
             if place.leaf.kind == "drv":
                 net = net.format(k=place.name[len("xdrv"):])
             box = place.leaf.pins[pin_name].transformed(place.trans)
