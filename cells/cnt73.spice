@@ -67,6 +67,8 @@ XC_I2_G2_VSS_4 I2_G2 VSS cap_cmim w=1.65u l=1.65u
 XC_I2_G2_VSS_5 I2_G2 VSS cap_cmim w=1.65u l=1.65u
 XC_I2_G2_VSS_6 I2_G2 VSS cap_cmim w=1.65u l=1.65u
 XC_I2_G2_VSS_7 I2_G2 VSS cap_cmim w=1.65u l=1.65u
+XC_I2_G2_VSS_8 I2_G2 VSS cap_cmim w=1.65u l=1.65u
+XC_I2_G2_VSS_9 I2_G2 VSS cap_cmim w=1.65u l=1.65u
 * I2_G4
 XC_I2_G4_R_0 I2_G4 R cap_cmim w=1.65u l=1.65u
 XC_I2_G4_R_1 I2_G4 R cap_cmim w=1.65u l=1.65u
@@ -82,6 +84,8 @@ XC_I2_G4_VSS_6 I2_G4 VSS cap_cmim w=1.65u l=1.65u
 XC_I2_G4_VSS_7 I2_G4 VSS cap_cmim w=1.65u l=1.65u
 XC_I2_G4_VSS_8 I2_G4 VSS cap_cmim w=1.65u l=1.65u
 XC_I2_G4_VSS_9 I2_G4 VSS cap_cmim w=1.65u l=1.65u
+XC_I2_G4_VSS_10 I2_G4 VSS cap_cmim w=1.65u l=1.65u
+XC_I2_G4_VSS_11 I2_G4 VSS cap_cmim w=1.65u l=1.65u
 * I2_G6
 XC_I2_G6_R_0 I2_G6 R cap_cmim w=1.65u l=1.65u
 XC_I2_G6_R_h I2_G6 R cap_cmim w=1.15u l=1.15u
@@ -97,6 +101,8 @@ XC_I2_G6_VSS_8 I2_G6 VSS cap_cmim w=1.65u l=1.65u
 XC_I2_G6_VSS_9 I2_G6 VSS cap_cmim w=1.65u l=1.65u
 XC_I2_G6_VSS_10 I2_G6 VSS cap_cmim w=1.65u l=1.65u
 XC_I2_G6_VSS_11 I2_G6 VSS cap_cmim w=1.65u l=1.65u
+XC_I2_G6_VSS_12 I2_G6 VSS cap_cmim w=1.65u l=1.65u
+XC_I2_G6_VSS_13 I2_G6 VSS cap_cmim w=1.65u l=1.65u
 * I2_Y1
 XC_I2_Y1_R_0 I2_Y1 R cap_cmim w=1.65u l=1.65u
 XC_I2_Y1_R_h I2_Y1 R cap_cmim w=1.15u l=1.15u
@@ -112,6 +118,8 @@ XC_I2_Y1_VSS_4 I2_Y1 VSS cap_cmim w=1.65u l=1.65u
 XC_I2_Y1_VSS_5 I2_Y1 VSS cap_cmim w=1.65u l=1.65u
 XC_I2_Y1_VSS_6 I2_Y1 VSS cap_cmim w=1.65u l=1.65u
 XC_I2_Y1_VSS_7 I2_Y1 VSS cap_cmim w=1.65u l=1.65u
+XC_I2_Y1_VSS_8 I2_Y1 VSS cap_cmim w=1.65u l=1.65u
+XC_I2_Y1_VSS_h I2_Y1 VSS cap_cmim w=1.15u l=1.15u
 * I2_Y0
 XC_I2_Y0_R_h I2_Y0 R cap_cmim w=1.15u l=1.15u
 XC_I2_Y0_Q_G2_0 I2_Y0 Q_G2 cap_cmim w=1.65u l=1.65u
@@ -127,4 +135,5 @@ XC_I2_Y0_VSS_3 I2_Y0 VSS cap_cmim w=1.65u l=1.65u
 XC_I2_Y0_VSS_4 I2_Y0 VSS cap_cmim w=1.65u l=1.65u
 XC_I2_Y0_VSS_5 I2_Y0 VSS cap_cmim w=1.65u l=1.65u
 XC_I2_Y0_VSS_6 I2_Y0 VSS cap_cmim w=1.65u l=1.65u
+XC_I2_Y0_VSS_h I2_Y0 VSS cap_cmim w=1.15u l=1.15u
 .ends cnt73

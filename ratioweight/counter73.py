@@ -5,8 +5,8 @@ I2 networks hold the negative weights on the layer-1 gates' Q ("A Compact (m,n) 
 Counter Circuit Based on Self-Timed Threshold Logic" (Celinski et al.), sections 3 and 4).
 Every capacitor comes from minnick.capacitor_table in units of one Cu for the whole counter
 (design review T4); each I2 also carries BALLAST_UNITS on VSS, which stands in for the gate
-capacitance of the four input pairs that I1 carries and it does not, so that C(I2) = C(I1)
-(review S2). The layout (pcells/cnt73.py), the schematic test and the benches read this
+capacitance of the four input pairs and the wiring that I1 carries and it does not, so that
+C(I2) = C(I1) (review S2). The layout (pcells/cnt73.py), the schematic test and the benches read this
 module; cells/cnt73.spice is written from it and tests/test_cnt73.py compares the two.
 """
 
@@ -15,11 +15,12 @@ from . import minnick
 M = 7
 COUNTER = minnick.counter(M)
 
-# Units of Cu on VSS added to every I2 network and to I1 (a half unit is the smallest MIM).
-# Chosen from the layer-1 run on one shared I1 with the tail switched at the sense enable
-# (doc/s1_layer1.md: 6.5 units on each I2 brought C(I2) to C(I1)); cnt73's own extracted
-# netlist measures C(I1) and each C(I2) again (tests/test_cnt73_nodes.py).
-BALLAST_UNITS = {"I1": 0.0, "2+": 6.5, "4+": 6.5, "6+": 6.5, "y1": 6.5, "y0": 6.5}
+# Units of Cu on VSS added to each I2 network (a half unit is the smallest MIM): they bring
+# each C(I2) to C(I1), whose seven units carry besides the gate capacitance of the five input
+# pairs and the longest wiring. Set from cnt73's extracted netlist by scripts/cnt73_trim.py
+# (C(I1) less C(I2), each node stepped together with the others, mean of typ and slow at two
+# depths); tests/test_cnt73_nodes.py holds the result within 3 %.
+BALLAST_UNITS = {"I1": 0.0, "2+": 8.5, "4+": 8.5, "6+": 8.5, "y1": 8.0, "y0": 7.0}
 
 # Instance and net names of each gate in cells/cnt73.spice; the extracted netlist names an
 # inner net of instance xg2 as xg2_sa.

@@ -87,11 +87,15 @@ def table_of_networks():
 
 
 def test_networks_count_right_on_every_vector():
-    """minnick's check of the networks in units (T4: one unit for every capnet), with I1's
-    share of the pairs' gate capacitance standing in as the I2 ballast: every vector decides
-    every gate the right way."""
-    pairs = {"I1": c73.node_units("I2_G2") - c73.node_units("I1")}
-    assert minnick.check_table(c73.COUNTER, table_of_networks(), 1.0, pairs) > 0
+    """minnick's check of the networks in units (T4: one unit for every capnet), each node
+    brought to the same capacitance by what its ballast stands for (I1's pairs and wiring,
+    measured on the extracted cnt73 by scripts/cnt73_trim.py): every vector decides every gate
+    the right way."""
+    units = {node: c73.node_units(node) for node in c73.networks()}
+    top = max(units.values())
+    names = {"I1": "I1", **{v: f"I2:{k}" for k, v in c73.I2_NET.items()}}
+    rest = {names[n]: top - u for n, u in units.items()}
+    assert minnick.check_table(c73.COUNTER, table_of_networks(), 1.0, rest) > 0
 
 
 def test_networks_without_i1s_share_count_wrong():
@@ -101,12 +105,12 @@ def test_networks_without_i1s_share_count_wrong():
         minnick.check_table(c73.COUNTER, table_of_networks(), 1.0)
 
 
-def test_every_node_carries_the_same_units():
-    """C(I2) = C(I1) in MIM: every I2 network holds the same units; I1 holds fewer by the four
-    pairs' gate capacitance that BALLAST_UNITS stands for."""
-    units = {node: c73.node_units(node) for node in c73.networks()}
-    assert len({u for n, u in units.items() if n != "I1"}) == 1
-    assert units["I1"] == 7.0
+def test_every_i2_is_ballasted_over_the_table():
+    """Every I2 network holds the table's seven units and its ballast on VSS; I1 the seven
+    inputs alone (its pairs and wiring are its ballast)."""
+    for gate, node in c73.I2_NET.items():
+        assert c73.node_units(node) == 7.0 + c73.BALLAST_UNITS[gate]
+    assert c73.node_units("I1") == 7.0 + c73.BALLAST_UNITS["I1"] == 7.0
 
 
 # --- the model -----------------------------------------------------------------------------
