@@ -117,11 +117,11 @@ CELLS = {
         "three_state": {},
     } for t in (2, 4, 6)},
     # The shared-capacitor (7,3) counter (ratioweight/counter73.py, cells/cnt73.spice): a block
-    # of the leaf cells above and six capnet networks; no Liberty yet. 93 sites x 5 rows is the
-    # least bounding box at which the router joins every net (doc/cells.md).
+    # of the leaf cells above and six capnet networks; no Liberty yet. 136 sites x 3 rows is the
+    # least bounding box that holds the leaves and the capnets (doc/cells.md).
     "cnt73": {
         "pcell": "cnt73",
-        "params": {"sites": "93", "rows": "5"},
+        "params": {"sites": "136", "rows": "3"},
         "ports": {p: "INOUT" if p in ("VDD", "VSS") else "OUTPUT" if p.startswith("Y") else "INPUT"
                   for p in counter73.PORTS},
         "row": False,

@@ -8,12 +8,15 @@ layer-1 sense amplifiers on I1 (the one named by counter73.I1_RESET resets I1 to
 (EN, ENB from the layer-1 outputs), the layer-2 sense amplifiers, and three plate drivers as
 output buffers with R on VSS. The six capacitor networks are counter73.networks().
 
-Layout: the leaves in template rows (odd rows flipped), the six capnets over them on
-Metal5/TopMetal1 in shelves, each net's units split into plate columns of at most the shelf's
-MIM count, the sheets TM1.b apart and TM1.b / 2 inside the outline. The wiring is
-sttl_gate's router (Metal2, Metal3 trunks, Metal4 to the plates and T landings); I1 and
-every I2 carry a label on their Metal3 trunk. The floorplan is the least rows x sites
-(by the outline's area) where the leaves fit the rows and the capnets their footprint.
+Layout: the leaves in template rows (odd rows flipped, each row STAGGER_SITES right of the
+one below), the six capnets over them on Metal5/TopMetal1 in shelves: one Metal5 plate a
+plate net, its MIMs in columns of at most the shelf's count, the sheets TM1.b apart and
+TM1.b / 2 inside the outline, each I2's T landing over its sense amplifier and I1's plates
+over the drivers. The wiring is sttl_gate's router (Metal2, Metal3 trunks, Metal4 to the
+plates and T landings, and Metal4 joins between trunks); the sense amplifiers' I1, I2 and RB
+pins first get Metal3 pads of their own. I1 and every I2 carry a label on their Metal3
+trunk. The floorplan is the least bounding box of all layers (extent) where the leaves fit
+the rows and the capnets the footprint.
 """
 
 import itertools
@@ -45,7 +48,7 @@ EDGE_SITES = 1
 # N+ well tap (NW.e of the kit, 0.24 um) once NWell ends at the outline; its contacts keep
 # Cnt.c inside the Activ.
 TAP_INSET = 0.24
-ROUTE_TRIES = 40                    # routing orders tried before a floorplan is given up
+ROUTE_TRIES = 40                    # routing orders tried before the drawing fails
 MAX_ROWS = 12
 MAX_SITES = 160
 MAX_SHELVES = 3
@@ -319,7 +322,7 @@ def floorplan(kinds: dict, table: dict, networks: dict, sites: int = 0, rows: in
 
 def order(nets) -> list[str]:
     """The routing order: the sense amplifiers' crowded pins (RB, the I2 nodes, I1) first, the
-    inputs and plate nets, the enables, the supplies, then the rest by name."""
+    inputs and plate nets, R, the supplies, the enables, then the rest by name."""
     first = (["RB"] + [counter73.I2_NET[g] for g in _layer(1) + _layer(2)] + ["I1"]
              + [f"X{k}" for k in range(counter73.M)] + [f"P{k}" for k in range(counter73.M)]
              + ["R", "VSS", "VDD", "ES", "ESB", "EN", "ENB"])

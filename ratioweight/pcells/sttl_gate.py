@@ -424,7 +424,10 @@ class Router:
     """Routes each net as one Metal3 trunk with a riser to each terminal (Metal2 below, Metal4
     above), trying trunk heights and via columns nearest first until every shape keeps its
     space; else as a tree of such trunks, one a terminal. A port with one pin goes straight
-    along Metal2 where it can. A net that finds no route raises RouteError with its name."""
+    along Metal2 where it can. With JOINS (a block of several rows) the tree also joins a
+    terminal to the net's drawn Metal3 by a Metal4 riser, and a pin may rise on Metal4 (_grow,
+    _branches). SHIELDED: which trunks get a VSS line beside them. A net that finds no route
+    raises RouteError with its name."""
 
     def __init__(self, wiring: Wiring, height: int, shielded=None, joins=False):
         self.wiring, self.height = wiring, height
@@ -591,7 +594,6 @@ class Router:
             else:
                 return False
         return True
-
 
     def _anchor(self, net: str, near) -> Terminal:
         """The Metal3 that NET has drawn as a terminal of kind "trunk": Via3 centres along each

@@ -66,6 +66,13 @@ hand-written in cells/models/.
 
     ratioweight.create_cell(ly, "sttl_gate", {"weights": "1,1,1,1,1,1,1", "threshold": "4"})
 
+cnt73 (PCell cnt73, ports X0..X6 E Y0 Y1 Y2) is the shared-capacitor (7,3) counter as one
+block: the leaf cells and nets of cells/cnt73.spice in template rows, the six capnet networks
+of ratioweight/counter73.py over them, LEF CLASS BLOCK; parameters sites and rows ("0": the
+least bounding box that holds it). It has no Liberty or Verilog model yet.
+
+    ratioweight.create_cell(ly, "cnt73", {"sites": "136", "rows": "3"})
+
 LEF abstracts (`python -m ratioweight.lef`, `make lef`) carry the kit's antenna statements,
 measured on the layout: `ANTENNAGATEAREA` (GatPoly over Activ on the pin's net, under
 `ANTENNAMODEL OXIDE1`) and `ANTENNADIFFAREA` (Activ outside GatPoly on the net), in um2,
