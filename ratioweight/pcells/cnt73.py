@@ -320,12 +320,20 @@ def floorplan(kinds: dict, table: dict, networks: dict, sites: int = 0, rows: in
 
 # ---------------------------------------------------------------- routing order
 
+# The nets that route_all brought to the front, in the order it ended with, at the catalogue's
+# floorplan (136 sites x 3 rows): from this order the first try there routes every net. At
+# another floorplan route_all moves the nets that fail to the front as ever.
+FOUND_FIRST = ("Q_Y1", "Q_G4", "Q_G6", "QB_G4", "I2_Y0", "QB_G2", "ENB", "I1", "ES", "ESB",
+               "I2_Y1", "Q_G2", "QB_G6")
+
+
 def order(nets) -> list[str]:
-    """The routing order: the sense amplifiers' crowded pins (RB, the I2 nodes, I1) first, the
-    inputs and plate nets, R, the supplies, the enables, then the rest by name."""
-    first = (["RB"] + [counter73.I2_NET[g] for g in _layer(1) + _layer(2)] + ["I1"]
-             + [f"X{k}" for k in range(counter73.M)] + [f"P{k}" for k in range(counter73.M)]
+    """The routing order: FOUND_FIRST, then the sense amplifiers' crowded pins (RB, the I2
+    nodes, I1), the inputs and plate nets, R, the supplies, the enables, then the rest by name."""
+    first = (list(FOUND_FIRST) + ["RB"] + [counter73.I2_NET[g] for g in _layer(1) + _layer(2)]
+             + ["I1"] + [f"X{k}" for k in range(counter73.M)] + [f"P{k}" for k in range(counter73.M)]
              + ["R", "VSS", "VDD", "ES", "ESB", "EN", "ENB"])
+    first = list(dict.fromkeys(first))
     return [n for n in first if n in nets] + sorted(set(nets) - set(first))
 
 
