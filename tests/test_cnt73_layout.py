@@ -90,6 +90,25 @@ def test_bad_units_are_refused(network, message):
         cnt73.plates(network)
 
 
+@pytest.mark.parametrize("text", ["", None, "-1", "a", "3.5", "1 2"])
+def test_bad_sites_or_rows_are_refused_before_drawing(text):
+    import ratioweight
+
+    layout = db.Layout()
+    for name in ("sites", "rows"):
+        with pytest.raises(ValueError, match=f"{name} .* is not a whole number"):
+            ratioweight.create_cell(layout, "cnt73", {name: text})
+    assert layout.cells() == 0
+    assert cnt73.parse_count("rows", " 3 ") == 3 and cnt73.parse_count("sites", "0") == 0
+
+
+def test_routing_order_holds_every_net_once():
+    nets = {n for _, _, pins in cnt73.leaves().values() for n in pins.values()} | set(counter73.networks())
+    got = cnt73.order(nets)
+    assert sorted(got) == sorted(nets) and len(got) == len(set(got))
+    assert cnt73.order({"Y0", "Q_Y1", "RB"}) == ["Q_Y1", "RB", "Y0"]
+
+
 # ---------------------------------------------------------------- capnets and rows by hand
 
 # Two networks of one unit: each capnet 2.85 + 1.18 (tap) = 4.03 um wide, 2.85 tall, its sheet
