@@ -393,6 +393,18 @@ def escape(wiring: gate.Wiring, terms: dict, height: int, pcell_of: dict) -> gat
 
 # ---------------------------------------------------------------- drawing
 
+def label_trunks(work: db.Cell, routes: dict, nets) -> None:
+    """A label on the longest Metal3 trunk of each of NETS (the summing nodes), as its name;
+    the sense amplifiers' pads and lifted pins are Metal3 too, but short."""
+    for net in nets:
+        trunks = [box for name, box in routes.get(net, ()) if name == "Metal3"]
+        if not trunks:
+            raise CounterError(f"cnt73: the summing node {net} has no Metal3 trunk to label")
+        trunk = max(trunks, key=lambda b: (b.width(), -b.bottom, -b.left))
+        work.shapes(work.layout().layer(*tech.LAYERS["Metal3"])).insert(
+            db.Text(net, db.Trans(trunk.center().x, trunk.center().y)))
+
+
 def draw_rows(work: db.Cell, sites: int, rows: int) -> None:
     """The template's row frame in ROWS rows of SITES (odd rows flipped), its NWell and pSD cut
     at the outline's sides and its tap strips TAP_INSET inside them, with the contacts that
@@ -466,7 +478,7 @@ def draw(cell: db.Cell, sites: int = 0, rows: int = 0) -> gate.Drawn:
         router.routes.setdefault(net, [])[:0] = shapes
     gate.draw_routes(work, router)
     gate.draw_pins(work, SIGNALS, terms, rows, width, height)
-    gate.label_trunks(work, router, list(networks))
+    label_trunks(work, router.routes, list(networks))
     rect(work, "prBoundary", 0, 0, width, height)
     _copy_all(cell, work)
     return gate.Drawn(width=width, height=height, sites=sites, rows=rows, places=places,
