@@ -8,12 +8,15 @@ layer-1 sense amplifiers on I1 (the one named by counter73.I1_RESET resets I1 to
 (EN, ENB from the layer-1 outputs), the layer-2 sense amplifiers, and three plate drivers as
 output buffers with R on VSS. The six capacitor networks are counter73.networks().
 
-Layout: the leaves in template rows (odd rows flipped), the six capnets over them on
-Metal5/TopMetal1 in shelves, each net's units split into plate columns of at most the shelf's
-MIM count, the sheets TM1.b apart and TM1.b / 2 inside the outline. The wiring is
-sttl_gate's router (Metal2, Metal3 trunks, Metal4 to the plates and T landings); I1 and
-every I2 carry a label on their Metal3 trunk. The floorplan is the least rows x sites
-(by the outline's area) where the leaves fit the rows and the capnets their footprint.
+Layout: the leaves in template rows (odd rows flipped, each row STAGGER_SITES right of the
+one below), the six capnets over them on Metal5/TopMetal1 in shelves: one Metal5 plate a
+plate net, its MIMs in columns of at most the shelf's count, the sheets TM1.b apart and
+TM1.b / 2 inside the outline, each I2's T landing over its sense amplifier and I1's plates
+over the drivers. The wiring is sttl_gate's router (Metal2, Metal3 trunks, Metal4 to the
+plates and T landings, and Metal4 joins between trunks); the sense amplifiers' I1, I2 and RB
+pins first get Metal3 pads of their own. I1 and every I2 carry a label on their Metal3
+trunk. The floorplan is the least bounding box of all layers (extent) where the leaves fit
+the rows and the capnets the footprint.
 """
 
 import itertools
@@ -45,7 +48,7 @@ EDGE_SITES = 1
 # N+ well tap (NW.e of the kit, 0.24 um) once NWell ends at the outline; its contacts keep
 # Cnt.c inside the Activ.
 TAP_INSET = 0.24
-ROUTE_TRIES = 40                    # routing orders tried before a floorplan is given up
+ROUTE_TRIES = 40                    # routing orders tried before the drawing fails
 MAX_ROWS = 12
 MAX_SITES = 160
 MAX_SHELVES = 3
@@ -318,12 +321,20 @@ def floorplan(kinds: dict, table: dict, networks: dict, sites: int = 0, rows: in
 
 # ---------------------------------------------------------------- routing order
 
+# The nets that route_all brought to the front, in the order it ended with, at the catalogue's
+# floorplan (136 sites x 3 rows): from this order the first try there routes every net. At
+# another floorplan route_all moves the nets that fail to the front as ever.
+FOUND_FIRST = ("Q_Y1", "Q_G4", "Q_G6", "QB_G4", "I2_Y0", "QB_G2", "ENB", "I1", "ES", "ESB",
+               "I2_Y1", "Q_G2", "QB_G6")
+
+
 def order(nets) -> list[str]:
-    """The routing order: the sense amplifiers' crowded pins (RB, the I2 nodes, I1) first, the
-    inputs and plate nets, the enables, the supplies, then the rest by name."""
-    first = (["RB"] + [counter73.I2_NET[g] for g in _layer(1) + _layer(2)] + ["I1"]
-             + [f"X{k}" for k in range(counter73.M)] + [f"P{k}" for k in range(counter73.M)]
+    """The routing order: FOUND_FIRST, then the sense amplifiers' crowded pins (RB, the I2
+    nodes, I1), the inputs and plate nets, R, the supplies, the enables, then the rest by name."""
+    first = (list(FOUND_FIRST) + ["RB"] + [counter73.I2_NET[g] for g in _layer(1) + _layer(2)]
+             + ["I1"] + [f"X{k}" for k in range(counter73.M)] + [f"P{k}" for k in range(counter73.M)]
              + ["R", "VSS", "VDD", "ES", "ESB", "EN", "ENB"])
+    first = list(dict.fromkeys(first))
     return [n for n in first if n in nets] + sorted(set(nets) - set(first))
 
 
@@ -382,6 +393,18 @@ def escape(wiring: gate.Wiring, terms: dict, height: int, pcell_of: dict) -> gat
 
 
 # ---------------------------------------------------------------- drawing
+
+def label_trunks(work: db.Cell, routes: dict, nets) -> None:
+    """A label on the longest Metal3 trunk of each of NETS (the summing nodes), as its name;
+    the sense amplifiers' pads and lifted pins are Metal3 too, but short."""
+    for net in nets:
+        trunks = [box for name, box in routes.get(net, ()) if name == "Metal3"]
+        if not trunks:
+            raise CounterError(f"cnt73: the summing node {net} has no Metal3 trunk to label")
+        trunk = max(trunks, key=lambda b: (b.width(), -b.bottom, -b.left))
+        work.shapes(work.layout().layer(*tech.LAYERS["Metal3"])).insert(
+            db.Text(net, db.Trans(trunk.center().x, trunk.center().y)))
+
 
 def draw_rows(work: db.Cell, sites: int, rows: int) -> None:
     """The template's row frame in ROWS rows of SITES (odd rows flipped), its NWell and pSD cut
@@ -456,7 +479,7 @@ def draw(cell: db.Cell, sites: int = 0, rows: int = 0) -> gate.Drawn:
         router.routes.setdefault(net, [])[:0] = shapes
     gate.draw_routes(work, router)
     gate.draw_pins(work, SIGNALS, terms, rows, width, height)
-    gate.label_trunks(work, router, list(networks))
+    label_trunks(work, router.routes, list(networks))
     rect(work, "prBoundary", 0, 0, width, height)
     _copy_all(cell, work)
     return gate.Drawn(width=width, height=height, sites=sites, rows=rows, places=places,

@@ -66,7 +66,8 @@ hand-written in cells/models/.
 
     ratioweight.create_cell(ly, "sttl_gate", {"weights": "1,1,1,1,1,1,1", "threshold": "4"})
 
-cnt73 (PCell cnt73, no parameters) is the shared-capacitor (7,3) counter: ports X0..X6, E,
+cnt73 (PCell cnt73; parameters sites and rows, "0" for the least outline that holds it) is
+the shared-capacitor (7,3) counter: ports X0..X6, E,
 Y0, Y1, Y2 (Y2 Y1 Y0 = the number of ones on X0..X6, sampled as E falls; all 1 while E is
 high), a LEF CLASS BLOCK on the row grid with pins on Metal2 at its edge. Its circuit, nets
 and capacitor networks are in ratioweight/counter73.py and cells/cnt73.spice; its model is
@@ -74,7 +75,7 @@ cells/models/cnt73.v. The bench cnt73_vectors judges it on all 128 vectors at ty
 it does not count right yet, and its area is over the binding row: signoff/pending gives the
 figures, doc/study.md part 3 where they come from. It has no Liberty yet.
 
-    ratioweight.create_cell(ly, "cnt73", {})
+    ratioweight.create_cell(ly, "cnt73", {"sites": "0", "rows": "3"})
 
 LEF abstracts (`python -m ratioweight.lef`, `make lef`) carry the kit's antenna statements,
 measured on the layout: `ANTENNAGATEAREA` (GatPoly over Activ on the pin's net, under
