@@ -117,12 +117,12 @@ CELLS = {
         "three_state": {},
     } for t in (2, 4, 6)},
     # The shared-capacitor (7,3) counter (ratioweight/counter73.py, cells/cnt73.spice): a block
-    # of the leaf cells above and six capnet networks; no Liberty yet. 101 sites x 5 rows is the
-    # least outline that holds its leaves and capnets (pcells/cnt73.floorplan, 4 to 7 rows),
-    # and the router joins every net there.
+    # of the leaf cells above and six capnet networks; no Liberty yet. 97 sites x 5 rows is the
+    # least width at 5 rows that holds its leaves and capnets (pcells/cnt73.floorplan), and the
+    # router joins every net there; 145 sites x 3 rows would be a smaller outline, not yet routed.
     "cnt73": {
         "pcell": "cnt73",
-        "params": {"sites": "101", "rows": "5"},
+        "params": {"sites": "97", "rows": "5"},
         "ports": {p: "INOUT" if p in ("VDD", "VSS") else "OUTPUT" if p.startswith("Y") else "INPUT"
                   for p in counter73.PORTS},
         "row": False,
