@@ -3,7 +3,7 @@ Design review: findings and what holds them
 
 The plan's design review found R1 to R10 in its first round, S1 to S5 in its second (the
 STTL gate) and T1 to T4 in its third (cnt73); a second reading of the plan and the
-specification found C1 to C4, and the parts built since found W1 to W15. Each row
+specification found C1 to C4, and the parts built since found W1 to W20. Each row
 gives the failing case, its severity, the fix (or the reason for none) and the test or run
 that holds the fix, with its status: *in place* (the test or run exists and passes now) or
 *open* (it arrives with the part named, and the part's row stands on ``signoff/pending``).
@@ -38,9 +38,10 @@ First round (R)
        sense enable alone.
      - cnt73_vectors at typ and slow; a test counting reset switches per summing node in the
        extracted netlist (each gate with sttl_gate, then cnt73).
-     - in place in sttl_sense (tests/test_sttl_sense.py) and in gate2p, gate4p and gate6p as
-       extracted: one PMOS switch on each summing node, all of one size, gated by RB
-       (tests/test_gate_checks.py); open: cnt73 (``brief:cnt73``)
+     - in place in sttl_sense (tests/test_sttl_sense.py), in gate2p, gate4p and gate6p as
+       extracted (tests/test_gate_checks.py) and in cnt73 as extracted: one PMOS switch on
+       I1 and on each of the five I2 nodes, all 0.6 x 0.13 um, gated by RB
+       (tests/test_cnt73_nodes.py); cnt73_vectors runs at typ and slow
    * - R2
      - The deepest decision is y0 at v = 0 (I1 = VDD - 7U), not gate 2+ at 5.5U. With U near
        100 mV the pair sits at 0.3 to 0.4 V at 1.08 V, 125 C: y0 slow or wrong at the slow
@@ -68,7 +69,9 @@ First round (R)
        arithmetic), test_drawn_footprint_is_the_budget; doc/study.md section 5 (the
        counter's networks at 1.65 um: 255 um2 with gate-capacitance trims, 1.51 of the bar);
        spec row cnt73_area.
-     - in place for capnet; open: cnt73 (``ratioweight:spec:cnt73_area``)
+     - in place for capnet; cnt73 is drawn: its five sense amplifiers alone take 453.6 um2,
+       and the row stays open at its measured area (``ratioweight:spec:cnt73_area``;
+       doc/study.md part 3)
    * - R4
      - ``w=0.74u`` reached sg13g2::sg13_lv_nmos_draw as a string ("can't use non-numeric
        string"); Magic's w is per finger while SG13_dev's is the total.
@@ -121,7 +124,7 @@ First round (R)
      - The slowest vector per output chosen once per corner; 5 x 5 delay tables on that
        vector; scalar setup and hold; a 10-minute budget of its own.
      - cnt73's characterisation time in doc/budget.md; sign-off's arcs.
-     - open: cnt73 characterisation (``brief:cnt73``)
+     - open: cnt73 characterisation (``brief:cnt73_liberty``)
    * - R9
      - ``precharge = "E"`` lets inputs rise during evaluation; an input rising after layer 1
        latched reaches layer 2 alone (v from 1 to 2 gives 011, neither 001 nor 010).
@@ -132,7 +135,8 @@ First round (R)
        sttl_gate first, then cnt73).
      - in place for gate 2+: benches/layer1_cases.py at slow (a move after the decision
        changes no output until E rises, a move before the sense enable gives the new answer,
-       the hold in doc/study.md part 2); open: cnt73, between its two layers (``brief:cnt73``)
+       the hold in doc/study.md part 2); open: cnt73, between its two layers, measured with
+       its Liberty's setup and hold (``brief:cnt73_liberty``)
    * - R10
      - The platform's MACRO_PLACE_HALO of 40 um with cut rows stops the followpins short of
        cnt73, whose only supply is its Metal1 rails: routed LVS fails.
@@ -172,10 +176,11 @@ Second round: the STTL gate (S)
        128 vectors at typ and slow; then cnt73_vectors.
      - open: measured on the schematics at slow (doc/s1_layer1.md, scripts/s1_layer1.py),
        the tail on RB, as gate2p, gate4p and gate6p are drawn, gives 58 wrong vectors on the
-       shared I1, the tail switched at the sense enable 7 (6+ at v = 6); layer1_shared on the
-       extracted cells fails with the drawn wiring; the gates move to EB = !ES (sttl_phase
-       with an ESB output) and 6+'s gap is closed with cnt73
-       (``ratioweight:spec:layer1_shared_wrong``, ``ratioweight:spec:layer1_shared_margin``)
+       shared I1, the tail switched at the sense enable 7 (6+ at v = 6); cnt73 switches its
+       tails at the sense enable (EB = ESB for layer 1, ENB for layer 2), and the pairs'
+       draw on I1 remains its largest error (W18); cnt73_vectors holds it, layer1_shared's
+       rows gave way to cnt73's own (``ratioweight:spec:cnt73_function``,
+       ``ratioweight:spec:cnt73_margin``)
    * - S2
      - Gate 6+ with C(I1) = 30.1 fF: a scaled threshold asks 0.54 fF, under the smallest MIM;
        at v = 5 (false) I1 - I2 goes from -37 mV at the enable to +23 mV 100 ps later and the
@@ -186,9 +191,10 @@ Second round: the STTL gate (S)
      - A test: C(I1) and C(I2) of each gate from the extracted netlist agree within 3%;
        capcount (benches/capcount.py, tests/test_capcount.py; it counts capnet until cnt73
        exists); tests/test_minnick.py: a node one unit short of I1 makes the counter wrong.
-     - in place: minnick.py's table trims every I2 to C(I1), capcount, and
-       tests/test_gate_checks.py on gate2p, gate4p and gate6p as extracted (typ and slow, at
-       both critical common modes); open: cnt73 (``ratioweight:spec:cnt73_capacitors``)
+     - in place: minnick.py's table trims every I2 to C(I1), capcount (cnt73: 21 devices
+       against the bar of 22), and tests/test_gate_checks.py on gate2p, gate4p and gate6p as
+       extracted (typ and slow, at both critical common modes); open: cnt73's y1 and y0 about
+       5 % off C(I1) (W17, ``brief:cnt73_s2``)
    * - S3
      - margin_mv read at the enable edge: trimmed 6+ at v = 6 reads +34.7 mV there and +25 mV
        at 100 ps; a 27.5 mV row passes on 34.7, and S2's wrong vector reads a healthy 37 mV.
@@ -199,7 +205,7 @@ Second round: the STTL gate (S)
        values in both orders, 0.1 mV under the row, a garbled log).
      - in place: gate_vectors and layer1_shared print it, tests/test_sttl_vectors.py holds
        the picker; the rows stand open at their measured figures
-       (``ratioweight:spec:gate_vectors_margin``, ``ratioweight:spec:layer1_shared_margin``)
+       (``ratioweight:spec:gate_vectors_margin``, ``ratioweight:spec:cnt73_margin``)
    * - S4
      - At v = 6 (slow) the pair is in strong inversion and the loads' offsets come back to the
        input: 15 mV on mirror M2 alone flips the answer. Mirrors about 25 mV, latch 19 mV,
@@ -249,8 +255,11 @@ Third round: cnt73 (T)
      - Sign-off's faults check: capnet_unit_moved (one unit from P1 to P0 in the catalogue's
        weights and in cells/capnet.spice) passes lvs and fails spec:capnet_coupling; the two
        counter faults come with cnt73.
-     - in place for capnet; open: cnt73's faults (``brief:fault_unit_moved``,
-       ``brief:fault_enable_chain``)
+     - in place for capnet; cnt73's two faults (tests/faults/cnt73_unit_moved.patch,
+       cnt73_enable_chain.patch) change layout and schematic together and pass LVS, and
+       cnt73_vectors refuses build/extracted (tests/test_cnt73.py); open: neither can be
+       caught while cnt73_function fails without it (W19,
+       ``ratioweight:faults:cnt73_unit_moved``, ``ratioweight:faults:cnt73_enable_chain``)
    * - T2
      - en_margin's bracket, falling back to bisection, takes 18 to 54 passes of about 2.8
        core-minutes: 25 to 76 minutes on 2 cores for one bench.
@@ -259,7 +268,8 @@ Third round: cnt73 (T)
        confirming pass and one bracket pass 5 ps further: three passes a corner.
      - doc/budget.md with the measured pass time and the bench's ``minutes``; en_margin's
        pass count in its log.
-     - open: en_margin (``brief:en_margin``)
+     - open: en_margin (``brief:en_margin``); one cnt73_vectors pass of the extracted cnt73
+       is timed in doc/budget.md
    * - T3
      - The bracket judged right outputs of a simulation without mismatch: y1 at v = 2 is right
        once 4+'s Q has fallen 0.875 of its step, but a right decision with an offset budget
@@ -280,7 +290,11 @@ Third round: cnt73 (T)
        whose half is a 1.15 um MIM); tests/test_minnick.py: check_table at any unit and
        ballast, and a node left unequal fails; doc/study.md section 2 (40.2 fF of ballast a
        node at slow); later a test that every capnet of cnt73 has the one unit.
-     - in place for capnet and the table; open: cnt73 (``brief:cnt73``)
+     - in place for capnet, the table and cnt73: every MIM of the extracted cnt73 is the
+       1.65 um unit or its half (tests/test_cnt73_nodes.py), and minnick's check passes on the
+       networks with each node brought to one capacitance (tests/test_cnt73.py); open: the
+       check on the drawn capacitances over the measured node capacitances, a listed miss
+       with S2 (``brief:cnt73_s2``)
 
 Cases from a second reading of the plan (C)
 -------------------------------------------
@@ -305,7 +319,9 @@ simulated for them yet.
      - critical
      - Y0..Y2 buffered from the internal Q that drives capacitors and completion.
      - cnt73_vectors and en_margin with every output at its Liberty maximum load.
-     - open: cnt73 (``brief:case_y_load``)
+     - in place for cnt73_vectors: Y0..Y2 come from buffers (sttl_drv with R on VSS) on the
+       gates' Q (tests/test_cnt73.py), each Y at counter73.MAX_LOAD_PF, 20 fF, in every run;
+       open: en_margin at that load (``brief:case_y_load``)
    * - C2
      - en_margin against one common enable time hides a fast vector whose own enable
        arrives early: its margin can be under 25 ps while the slowest vector's reads 100 ps.
@@ -496,4 +512,56 @@ Weaknesses found after the first landing (W)
        slow lies within 0.05 mV of the 5 ps run, in a seventh of the time.
      - gate_vectors and layer1_shared in every whole sign-off run (a stopped ngspice run fails
        the bench).
+     - in place
+   * - W16
+     - Extracted cnt73 at slow: ES, loaded by three sense amplifiers and its wiring, rose about
+       2 ns after E, so the layer-1 outputs and the completion EN held their decision into the
+       precharge; layer 2 stayed enabled while the resets closed and Y0, Y1 ended the
+       precharge low on most vectors.
+     - major
+     - Layer 1's sense enable ESE = ES | E (one more sttl_drv): it falls after ES and rises
+       with E, so layer 1 and EN return to precharge as E rises; ESB = !ESE.
+     - cnt73_vectors: every output bit must be 1 at the end of the precharge.
+     - in place
+   * - W17
+     - The I2 ballast taken from layer1_shared (6.5 units) left every C(I2) of the extracted
+       cnt73 3.4 to 4.4 units under C(I1), whose wiring spans all five sense amplifiers. A new
+       ballast moves the capnets and with them each I2's wiring by up to about 4 units, so one
+       measurement does not settle it.
+     - major
+     - The ballast of each I2 set from the extracted netlist by scripts/cnt73_trim.py, the
+       drawing and the measurement repeated until layer 1's nodes came within half a unit:
+       2+, 4+, 6+ within 0.4 units of C(I1); y1 1.0 and y0 1.1 units off (5 %).
+     - tests/test_cnt73_nodes.py: every C(I2) within 3 % of C(I1) at typ and slow (a listed
+       miss while y1 and y0 are off).
+     - open (``brief:cnt73_s2``)
+   * - W18
+     - cnt73's decisions are biased: on the schematic at slow 93 of 384 output bits are wrong,
+       extracted more. The five input pairs on the shared I1 draw charge from it when their
+       tails turn on (31 to 99 mV with three tails), each I2 only from its own pair; I1
+       steps less per unit than the I2 nodes; I1 has not settled at the end of a 3 ns
+       precharge (doc/cnt73_bias.md, its budget by cause).
+     - critical
+     - Candidates measured on the schematic (doc/cnt73_bias.md, scripts/cnt73_bias.py):
+       layer 2 on an input network of its own, each layer's latches released after its
+       tails, and trims: 0 wrong bits at slow and typ on all 128 vectors. The trims were
+       chosen on those same runs; nothing of it is drawn or extracted yet.
+     - cnt73_vectors (spec cnt73_function, cnt73_margin, cnt73_margin_typ).
+     - open (``ratioweight:spec:cnt73_function``, ``ratioweight:spec:cnt73_margin``)
+   * - W19
+     - Sign-off counts a fault as caught only when its check passes without it; while
+       cnt73_function fails on the clean counter, neither counter fault can be caught. The
+       moved unit's plate columns also do not fit the clean outline of 97 sites.
+     - major
+     - Both faults stay in the run and on ``signoff/pending`` until cnt73 counts right; the
+       moved unit's patch sets 99 sites in the catalogue with the layout and schematic.
+     - Sign-off's faults check (cnt73_unit_moved passes LVS at 99 sites, 496 devices).
+     - open (``ratioweight:faults:cnt73_unit_moved``, ``ratioweight:faults:cnt73_enable_chain``)
+   * - W20
+     - cnt73_vectors at a 50 ps largest step took 316 s a corner on one core (extracted, slow);
+       with the two counter faults at both corners, six such runs in a whole sign-off run.
+     - minor
+     - A 100 ps largest step: every gate's least margin within 0.5 mV of the 50 ps run, 185
+       wrong bits against 184 (one vector at a tie), in 216 s.
+     - The comparison in benches/cnt73_vectors.py (TMAX_PS), extracted cnt73 of 0ee790b.
      - in place

@@ -51,7 +51,8 @@ WRONG_LINES = 6                 # wrong verdicts printed for each variant
 GATES = tuple(g.name for g in c73.COUNTER.gates)            # 2+ 4+ 6+ y1 y0
 LAYER1 = tuple(g.name for g in c73.COUNTER.layer1())
 INST = c73.INSTANCE
-# The decisions the budget splits (gate, vector): the brief's five wrong or near-wrong cases.
+# The decisions the budget splits (gate, vector): the five wrong or near-wrong cases of the
+# 128-vector schematic run at slow.
 CASES = (("2+", 0b0000001), ("6+", 0b0111111), ("y1", 0b0000011), ("y0", 0b0000001),
          ("y0", 0b0000111))
 TAIL_NS = 0.6                   # a tail's turn-on: its common source settles within this, ns

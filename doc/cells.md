@@ -191,35 +191,38 @@ offset asks (doc/study.md part 2; signoff/pending).
 ## cnt73
 
 The shared-capacitor (7,3) counter as one block (PCell cnt73, ratioweight/pcells/cnt73.py):
-the leaves and nets of cells/cnt73.spice, named from ratioweight/counter73.py (sttl_phase,
-sttl_en1 as ESB = NAND(ES, ES), seven plate drivers, five sense amplifiers, sttl_en3, three
-sttl_drv as output buffers with R on VSS), and the six capacitor networks of
-counter73.networks() (I1 7 units, each I2 13.5 units; 72 unit MIMs of 1.65 um and 5 halves of
-1.15 um). Each network is one capnet with one Metal5 plate a plate net, its MIMs in columns of
-at most the shelf's count (capnet's parameter column); the capnets stand in shelves over the
-rows, their TopMetal1 sheets TM1.b (1.64 um) apart and 0.82 um inside the outline, each I2's
-T landing over its sense amplifier's I2 pin and I1's plates over the drivers. The sense
-amplifiers' I1, I2 and RB pins lie between its Metal2 lines, so each is lifted onto a Metal3
-pad and reached on Metal4; each row starts 5 sites right of the one below (2.40 um), so that
-those pads stand in different Metal4 columns. The row frame's NWell, pSD and taps end at the
-sides; only the edge rails' halves and their taps lie past the outline, below and above (the
-top row's NWell, 0.39 um, where the top rail is VDD). Ports X0..X6, E, Y0..Y2 on Metal2 at
-the edges; I1 and I2_G2 .. I2_Y0 labelled on their Metal3 trunks; LEF CLASS BLOCK.
+the leaves and nets of cells/cnt73.spice, named from ratioweight/counter73.py (sttl_phase;
+sttl_drv as ESE = ES | E, layer 1's sense enable; sttl_en1 as ESB = NAND(ESE, ESE); seven plate
+drivers; five sense amplifiers; sttl_en3; three sttl_drv as output buffers with R on VSS), and
+the six capacitor networks of counter73.networks(): I1 7 units, each I2 the table's 7 units and
+its ballast on VSS (8.5 units on 2+, 4+ and 6+, 8 on y1, 7 on y0, set from the extracted netlist
+by scripts/cnt73_trim.py; 81 units in all, cap_cmim of 1.65 um and halves of 1.15 um). Each
+network is one capnet with one Metal5 plate a plate net, its MIMs in columns of at most the
+shelf's count (capnet's parameter column); the capnets stand in shelves over the rows, their
+TopMetal1 sheets TM1.b (1.64 um) apart and 0.82 um inside the outline. The sense amplifiers'
+I1, I2 and RB pins lie between its Metal2 lines, so each is lifted onto a Metal3 pad and
+reached on Metal4; each row starts 5 sites right of the one below (2.40 um), so that those
+pads stand in different Metal4 columns. The row frame's NWell, pSD and taps end at the sides;
+only the edge rails' halves and their taps lie past the outline, below and above. Ports X0..X6,
+E, Y0..Y2 on Metal2 at the edges; I1 and I2_G2 .. I2_Y0 labelled on their Metal3 trunks; LEF
+CLASS BLOCK.
 
-The floorplan is the least bounding box of whole sites and rows that holds the leaves and
-the capnets (cnt73.floorplan), 136 sites x 3 rows; the router found an order that joins every
-net there. Figures from `signoff run signoff/ratioweight.toml --only drc,lvs,pex,lef,original`
-on each commit (drc, lvs, pex, lef and original passed on each):
+The floorplan (catalogue parameters sites and rows) is 97 sites x 5 rows, the least width at 5
+rows that holds the leaves and capnets (cnt73.floorplan); 145 sites x 3 rows would be a smaller
+outline and has not been routed. The versions, each clean in sign-off's drc, lvs, pex, lef and
+original (`signoff run signoff/ratioweight.toml --only drc,lvs,pex,lef,original` on each commit,
+the last row from the whole run of the commit named):
 
-| commit | floorplan | outline um | outline um2 | sign-off area um2 | transistors | cap_cmim | wiring fF (pex) |
-|---|---|---|---|---|---|---|---|
-| 3e67f18 | 157 x 3 rows, one MIM column a plate | 75.36 x 11.34 | 854.58 | 906.29 | 404 | 77 | 438.93 |
-| a1af8e9 | 93 x 5 rows | 44.64 x 18.90 | 843.70 | 870.93 | 404 | 77 | 331.13 |
-| e10013b | 136 x 3 rows | 65.28 x 11.34 | 740.28 | 780.10 | 404 | 77 | 397.89 |
+| commit | floorplan | ballast on the I2 nodes | outline um | sign-off area um2 | wiring fF (pex) |
+|---|---|---|---|---|---|
+| 3e67f18 | 157 x 3 rows, one MIM column a plate | 6.5 each | 75.36 x 11.34 | 906.29 | 438.93 |
+| a1af8e9 | 93 x 5 rows | 6.5 each | 44.64 x 18.90 | 870.93 | 331.13 |
+| e10013b | 136 x 3 rows | 6.5 each | 65.28 x 11.34 | 780.10 | 397.89 |
+| {RUN} | 97 x 5 rows, ESE | 8.5, 8.5, 8.5, 8, 7 | 46.56 x 18.90 | {AREA} | {WIRING} |
 
-The capnets bind the area: at 3 rows no narrower block holds their shelves (135 sites does
-not), while the leaves (330 sites) would fit 3 rows of 124 sites with their gaps, stagger and
-free end sites. Sign-off's bar cnt73_area is 168.63 um2 (signoff/pending).
+The measured ballast (design review W17) made the networks 6.5 units larger than e10013b's,
+and 136 x 3 no longer holds them. Sign-off's bar cnt73_area is 168.63 um2; the five sense
+amplifiers alone take 453.6 um2 of rows (signoff/pending, doc/study.md part 3).
 
 ## Liberty
 

@@ -1,6 +1,7 @@
 # cnt73: why the sense decisions are biased (schematic, slow)
 
-On the schematic of cnt73 (cells/cnt73.spice and its leaves) in cnt73_vectors' deck this
+On the schematic of cnt73 as it stood at commit c3550db (cells/cnt73.spice and its leaves, each
+I2 with 6.5 units of ballast) in cnt73_vectors' deck this
 measures how I1 - I2 is made up at the decisions that the schematic run gets wrong, which cause
 each part has, and which changes of wiring, ballast, enable timing or device sizes remove it.
 Every figure comes from `scripts/cnt73_bias.py` (each table names its command). No cell,
@@ -10,7 +11,7 @@ schematic or network of the library was changed.
 
 - The corners' model headers are copies of sign-off's `header.spice` from
   `build/signoff/s73slow/spec/cnt73_vectors/slow/` and `build/signoff/s73typ/spec/cnt73_vectors/typ/`
-  of /work/main: `build/hdr/slow.spice` (mos_ss, cap_wcs, 125 C, VDD 1.08 V) and `build/hdr/typ.spice` (mos_tt, cap_typ,
+  of `signoff sim`: `build/hdr/slow.spice` (mos_ss, cap_wcs, 125 C, VDD 1.08 V) and `build/hdr/typ.spice` (mos_tt, cap_typ,
   25 C, VDD 1.2 V).
 - Each run is benches/cnt73_vectors.py's deck (10 ns cycle, 3 ns precharge, 50 ps edges, 20 fF
   on each Y, 5 ps samples) on a copy of the schematic that the script writes, with inner nets
@@ -20,7 +21,7 @@ schematic or network of the library was changed.
   crossing of VDD/2 until |SA - SB| reaches VDD/2, with s = +1 on the true side.
 - The short list is scripts/cnt73_probe.py's ten vectors (0000000, 0000001, 0000011, 0000111,
   0001111, 0011111, 0111111, 1111111, 0000101, 0101010), after a warm-up of all ones. On it the
-  as-drawn schematic gives the brief's cases within 2.4 mV of the 128-vector run: 2+ at v = 1
+  as-drawn schematic gives the five failing cases within 2.4 mV of the 128-vector run: 2+ at v = 1
   -15.7 mV here and -18.1 mV over 128; 6+ at v = 6 -16.5 / -16.9; y1 at v = 2 -3.8 / -3.8;
   y0 at v = 1 -115.1 / -115.1.
 - ngspice-45, one thread a run, at most three runs at once. The commands, from the clone's root
@@ -381,7 +382,7 @@ every network's units (74.5 as drawn); U is the bench's unit of the copy.
 | bylayer | 65 | 83.3 | 6 | 0 / +7.4 | 1 / -19.0 | 1 / -46.4 | 1 / -243.0 | 4 / -154.4 |
 | unshared | 70 | 120.0 | 3 | 0 / +45.7 | 0 / +45.5 | 0 / +42.0 | 2 / +43.2 | 2 / +40.0 |
 
-The brief's cases (the bench's margin, mV):
+The five failing cases (the bench's margin, mV):
 
 | variant | 2+ at 0000001 | 6+ at 0111111 | y1 at 0000011 | y0 at 0000001 | y0 at 0000111 |
 |---|---|---|---|---|---|
