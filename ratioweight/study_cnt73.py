@@ -28,13 +28,10 @@ class CounterStudyError(Exception):
 def bench_figures(signoff_dir: Path, bench: str, corner: str, names) -> dict:
     """NAMES from BENCH's command.log at CORNER (a bench without corners: its only folder)."""
     folder = Path(signoff_dir) / "spec" / bench
-    log = folder / corner / "command.log"
+    found = sorted(folder.glob("*/command.log"))
+    log = folder / corner / "command.log" if corner else (found[0] if found else folder / "command.log")
     if not log.is_file():
-        found = sorted(folder.glob("*/command.log"))
-        if corner is None and found:
-            log = found[0]
-        else:
-            raise CounterStudyError(f"{log}: missing; run `signoff run signoff/ratioweight.toml` first")
+        raise CounterStudyError(f"{log}: missing; run `signoff run signoff/ratioweight.toml` first")
     try:
         values = printed_figures(log.read_text())
     except BenchError as err:

@@ -47,9 +47,26 @@ gate_vectors, layer1_shared and layer1_cases, the last at slow alone), arcs 304 
 5 ps one gate's 129 cycles took about 480 s a corner on a loaded 8-core host, at 50 ps 65 s,
 with every class margin within 0.05 mV.
 
-The counter's benches (cnt73_vectors, en_margin and its faults) are not in this run; the
-plan's estimate of about 15 cnt73-sized passes stands to be measured against the time left,
-about 24 minutes.
+## The counter's share (whole run of c267c8b, 8 cores)
+
+`signoff run signoff/ratioweight.toml` whole on commit c267c8b, on this 8-core host with other
+work on it: 14 min 3 s wall, 49.1 CPU-minutes (user), `SIGNOFF FAIL` only on rows that now
+stand on signoff/pending (the kitmap73 row and the goal were mended after it). The groups, each
+wall time (they run side by side): logic 203 s, spec 319 s, faults 522 s, arcs 64 s, abutment
+38 s, the drawn checks under 15 s each.
+
+- One cnt73_vectors pass (all 128 vectors of the extracted cnt73, 10 ns a vector, one ngspice
+  thread) took 216 s at slow on an idle core at a 100 ps largest step (316 s at 50 ps; review
+  T2 wanted it timed as soon as cnt73 was extracted). A whole run makes six: two corners of
+  cnt73_vectors and two of each counter fault, each fault after a build of cnt73's GDS alone
+  (26 s to about 100 s, by how many routing orders the router tries).
+- layer1_shared no longer runs in a whole sign-off run (no row reads it since cnt73_vectors
+  judges the counter); it took about 850 CPU-seconds.
+- The plan's estimate of 2.8 core-minutes a pass holds at about 3.6; en_margin (three passes a
+  corner) is still to come, about 22 core-minutes more at that figure.
+
+On 2 cores the same run is about 49.1 / 1.9 = 26 minutes, by the cores the run of b9e99bb kept
+busy (48 CPU-minutes in 1522 s); the clean-clone `.ci/run` below measures it.
 
 The run before, of commit 1d1435e (three cells, no STTL cell), took 407 s: pytest 116 s
 with 794 tests, signoff 88 s.

@@ -218,7 +218,7 @@ the last row from the whole run of the commit named):
 | 3e67f18 | 157 x 3 rows, one MIM column a plate | 6.5 each | 75.36 x 11.34 | 906.29 | 438.93 |
 | a1af8e9 | 93 x 5 rows | 6.5 each | 44.64 x 18.90 | 870.93 | 331.13 |
 | e10013b | 136 x 3 rows | 6.5 each | 65.28 x 11.34 | 780.10 | 397.89 |
-| {RUN} | 97 x 5 rows, ESE | 8.5, 8.5, 8.5, 8, 7 | 46.56 x 18.90 | {AREA} | {WIRING} |
+| c267c8b (whole run) | 97 x 5 rows, ESE | 8.5, 8.5, 8.5, 8, 7 | 46.56 x 18.90 | 908.39 | 330.50 |
 
 The measured ballast (design review W17) made the networks 6.5 units larger than e10013b's,
 and 136 x 3 no longer holds them. Sign-off's bar cnt73_area is 168.63 um2; the five sense
