@@ -13,7 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import counter73, tech, template
+from . import catalogue, counter73, tech, template
 from .benchio import BenchError, printed_figures
 from .pcells import capnet
 
@@ -53,8 +53,9 @@ def bbox_area(gds: Path) -> tuple[float, float, float]:
 
 
 def floorplan():
-    """(sites, rows, {leaf kind: sites}, {node: (units on signals, ballast units, w, h)}) of the
-    floorplan that pcells/cnt73.py draws."""
+    """(sites, rows, {leaf kind: sites}, {node: (units on signals, ballast units, w, h)}, the
+    fewest sites at those rows that hold the leaves alone) of the floorplan that pcells/cnt73.py
+    draws at the catalogue's sites and rows."""
     from .pcells import cnt73 as pc
     from .pcells.sttl_gate import Leaf
 
@@ -68,7 +69,11 @@ def floorplan():
             variants[key] = Leaf(scratch, pcell, (pcell, params, nets))
         kinds[name] = variants[key]
     networks = counter73.networks()
-    sites, rows, _, spots = pc.floorplan(kinds, table, networks)
+    params = catalogue.CELLS["cnt73"]["params"]
+    sites, rows, _, spots = pc.floorplan(kinds, table, networks, int(params["sites"]),
+                                         int(params["rows"]))
+    widths = [kinds[name].sites for name in table]
+    leaves_only = next(s for s in range(max(widths), sites + 1) if pc._fits_rows(widths, s, rows))
     leaf_sites = {}
     for name, (pcell, params, _) in table.items():
         kind = pcell + ("" if not params else "(" + ",".join(f"{v}" for v in params.values()) + ")")
@@ -77,14 +82,14 @@ def floorplan():
     for node, plates in networks.items():
         gate = next((g for g, n in counter73.I2_NET.items() if n == node), "I1")
         ballast = counter73.BALLAST_UNITS[gate]
-        plan = capnet.plan(tuple(w for w, _ in pc.plates(plates, spots[node][0])), pc.UNIT, pc.TAP)
+        plan = pc._plan(plates, spots[node][0])
         nets[node] = (sum(plates.values()) - ballast, ballast, *plan["size"])
-    return sites, rows, leaf_sites, nets
+    return sites, rows, leaf_sites, nets, leaves_only
 
 
 def render(drawn, plan, figures, run: str) -> str:
     width, height, area = drawn
-    sites, rows, leaf_sites, nets = plan
+    sites, rows, leaf_sites, nets, leaves_only = plan
     row_area = template.SITE_W * template.ROW_H
     outline = template.width(sites) * rows * template.ROW_H
     leaves = sum(leaf_sites.values()) * row_area
@@ -137,8 +142,9 @@ def render(drawn, plan, figures, run: str) -> str:
         f"{cap_area / outline * 100:.0f} % of the outline, of which the ballast is "
         f"{ballast / (signal + ballast) * 100:.0f} %. The rows' leaves take "
         f"{leaves:.1f} um2 ({leaves / outline * 100:.0f} %), five sense amplifiers of 50 sites "
-        f"each {5 * 50 * row_area:.1f} um2 of it: the rows, not the capacitors, set the "
-        "footprint, and the bar of 168.63 um2 is under the five sense amplifiers alone.",
+        f"each {5 * 50 * row_area:.1f} um2 of it. At {rows} rows the leaves alone fit "
+        f"{leaves_only} sites; the capnets' shelves take {sites}. The five sense amplifiers "
+        f"alone are {5 * 50 * row_area / 168.63:.1f} times the bar of 168.63 um2.",
         "",
         "### The counter on every vector",
         "",

@@ -62,7 +62,7 @@ def test_render_from_made_up_figures():
     figures = {"cnt73_vectors": per_corner, "capcount": {"devices": 21.0, "units": 77.0},
                "kitmap73": {"area_um2": 168.6258, "cells": 14.0}}
     plan = (97, 5, {"sttl_sense(i2)": 200, "sttl_drv": 55},
-            {"I1": (7.0, 0.0, 20.0, 3.0), "I2_G2": (7.0, 8.5, 10.0, 6.0)})
+            {"I1": (7.0, 0.0, 20.0, 3.0), "I2_G2": (7.0, 8.5, 10.0, 6.0)}, 74)
     text = sc.render((46.56, 19.51, 908.39), plan, figures, "abc1234")
     assert "cnt73 is 97 sites x 5 rows" in text
     assert "908.4 um2" in text and "5.39 times the kit's counter" in text
@@ -70,4 +70,5 @@ def test_render_from_made_up_figures():
     assert "| I2_G2 | 7 | 8.5 | 10.00 x 6.00 | 60.0 |" in text
     assert "| slow | 87 | 52.0 |" in text
     assert "capcount: 21 MIM devices" in text
+    assert "the leaves alone fit 74 sites; the capnets' shelves take 97" in text
     assert "`signoff run` of abc1234" in text
