@@ -291,10 +291,9 @@ Third round: cnt73 (T)
        ballast, and a node left unequal fails; doc/study.md section 2 (40.2 fF of ballast a
        node at slow); later a test that every capnet of cnt73 has the one unit.
      - in place for capnet, the table and cnt73: every MIM of the extracted cnt73 is the
-       1.65 um unit or its half (tests/test_cnt73_nodes.py), and minnick's check passes on the
-       networks with each node brought to one capacitance (tests/test_cnt73.py); open: the
-       check on the drawn capacitances over the measured node capacitances, a listed miss
-       with S2 (``brief:cnt73_s2``)
+       1.65 um unit or its half, and minnick's check passes on its drawn capacitances over the
+       node capacitances measured at slow (tests/test_cnt73_nodes.py); on the networks with
+       each node brought to one capacitance (tests/test_cnt73.py)
 
 Cases from a second reading of the plan (C)
 -------------------------------------------

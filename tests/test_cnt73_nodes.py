@@ -24,7 +24,7 @@ VDD = {"typ": 1.2, "slow": 1.08}
 # measured at the deepest decision's common mode, VDD - 6.75 U, and at VDD - 3.5 U.
 UNIT_V = {"typ": 0.063, "slow": 0.0586}
 DEPTHS = (3.5, 6.75)
-# S2 is not met by the drawn cnt73 (signoff/pending, brief:cnt73_s2): kept as a listed miss.
+# S2 is not met by the drawn cnt73's y1 and y0 (signoff/pending, brief:cnt73_s2): a listed miss.
 S2_MISS = "cnt73's C(I2) against C(I1) is a listed miss (signoff/pending: brief:cnt73_s2)"
 
 
@@ -95,7 +95,6 @@ def drawn_table():
     return tuple(minnick.Capacitor(n, p, ff / mim_ff(DEFAULT_UNIT), ff) for (n, p), ff in table.items())
 
 
-@pytest.mark.xfail(strict=True, reason=S2_MISS)
 def test_minnick_check_on_the_drawn_capacitances(tmp_path):
     """Each weight as drawn, over each node's measured capacitance at slow (the rest of the
     node's capacitance, pairs and wiring, as its parasitic): every vector decides right."""
