@@ -2,7 +2,7 @@
 by simulation, each node stepped together with the others from its common mode with E high (the
 sense amplifiers in precharge, their tails off, as while the plates step), at typ and slow and at
 two depths; and for each I2 the ballast in halves of a unit that brings it nearest to C(I1), on
-the mean of the four measurements. counter73.BALLAST_UNITS is set from its output by hand.
+the mean of the four measurements; counter73.BALLAST_UNITS takes the ballast it prints.
 
     python3 scripts/cnt73_trim.py [NETLIST]      default: build/extracted/cnt73.spice
 """
@@ -36,6 +36,12 @@ def measure(netlist: str, folder: Path) -> dict:
     return out
 
 
+def ballast_after(now: float, short_units: float) -> float:
+    """The ballast in halves of a unit, at least 0, that adds SHORT_UNITS (C(I1) - C(I2) in
+    units, negative where I2 is over) to NOW."""
+    return max(0, round((now + short_units) * 2)) / 2
+
+
 def main(argv=None) -> int:
     args = sys.argv[1:] if argv is None else argv
     path = Path(args[0]) if args else ROOT / "build" / "extracted" / "cnt73.spice"
@@ -47,9 +53,8 @@ def main(argv=None) -> int:
     for node in NODES[1:]:
         short = sum(c["I1"] - c[node] for c in caps.values()) / len(caps) / unit
         now = c73.BALLAST_UNITS[gate_of[node]]
-        halves = round((now + short) * 2)
         print(f"{gate_of[node]}: C(I1) - C({node}) = {short:+.2f} units on average; ballast "
-              f"{now:g} -> {max(0, halves) / 2:g} units")
+              f"{now:g} -> {ballast_after(now, short):g} units")
     return 0
 
 
