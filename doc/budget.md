@@ -23,29 +23,29 @@ more cells are added.
 
 ## Last measured split
 
-Run: `.ci/run` on a clean clone of commit b9e99bb with shared/ beside it, `taskset -c 0,1`
-(2 of the host's 8 cores), empty environment but PATH, PDK_ROOT and PYTHON_EXE; times from
-`build/ci-times.txt` and the log's `time` lines. Twelve cells in the library (mux2_x1,
-ebufn_x2, capnet, the six STTL leaf cells and gate2p, gate4p, gate6p) and the colbus block.
-Exit 0, `SIGNOFF OPEN`, in 2146 s (35 min 46 s) of the 60-minute limit.
+Run: `.ci/run` on a clean clone of commit 2f87874 with shared/ beside it, `taskset -c 0,1`
+(2 of the host's 8 cores), empty environment but PATH, PDK_ROOT and PYTHON_EXE; times from the
+log's stage lines. Thirteen cells in the library (mux2_x1, ebufn_x2, capnet, the six STTL leaf
+cells, gate2p, gate4p, gate6p and cnt73) and the colbus block. Exit 0, `SIGNOFF OPEN`, in
+2313 s (38 min 33 s) of the 60-minute limit.
 
 | stage | what runs | time | cores |
 |---|---|---|---|
-| install | tool checks, `make deps` | 14 s | 2 |
-| cells | `make cells`: make_cell.py per cell, device report | 55 s | 2 |
-| lef | `make lef` | 11 s | 2 |
-| lib | `make lib`: `signoff extract`, characterisation of mux2_x1 and ebufn_x2 at typ and slow (the STTL cells have no Liberty), Liberty, Verilog | 68 s | 2 |
-| block | `make block`: Yosys, OpenROAD-flow-scripts with NUM_CORES 2, OpenSTA at typ and slow | 102 s | 2 |
-| pytest | `python3 -m pytest -q tests`, 1153 tests (in `make test`) | 359 s | 2 |
-| signoff | `signoff run signoff/ratioweight.toml`, whole, faults included (in `make test`) | 1522 s | 2 |
-| total | `.ci/run`, wall | 2146 s | 2 |
+| install | tool checks, `make deps` | 11 s | 2 |
+| cells | `make cells`: make_cell.py per cell (cnt73 routed at 97 x 5), device report | 45 s | 2 |
+| lef | `make lef` | 7 s | 2 |
+| lib | `make lib`: `signoff extract`, characterisation of mux2_x1 and ebufn_x2 at typ and slow, Liberty, Verilog | 43 s | 2 |
+| block | `make block`: Yosys, OpenROAD-flow-scripts with NUM_CORES 2, OpenSTA at typ and slow | 67 s | 2 |
+| pytest | `python3 -m pytest -q tests`, 1297 passed and 2 listed misses (in `make test`) | 404 s | 2 |
+| signoff | `signoff run signoff/ratioweight.toml`, whole, faults included (in `make test`) | 1725 s | 2 |
+| total | `.ci/run`, wall | 2313 s | 2 |
 
-Inside sign-off's 1522 s (its groups run side by side, so they overlap): logic 958 s (the
-gates' cycles about their thresholds at typ and slow), spec 1224 s (the benches
-gate_vectors, layer1_shared and layer1_cases, the last at slow alone), arcs 304 s, faults
-296 s. gate_vectors and layer1_shared run at a 50 ps largest time step (review row W15): at
-5 ps one gate's 129 cycles took about 480 s a corner on a loaded 8-core host, at 50 ps 65 s,
-with every class margin within 0.05 mV.
+Inside sign-off's 1725 s (its groups run side by side, so they overlap): logic 600 s (the
+gates' cycles and cnt73's bench), spec 766 s (gate_vectors, cnt73_vectors, layer1_cases,
+kitmap73 and the rest), faults 958 s (five faults; each counter fault remakes cnt73's GDS and
+runs cnt73_vectors at both corners), arcs 332 s, routed 267 s.
+
+The run of b9e99bb (twelve cells, no cnt73) took 2146 s: pytest 359 s, signoff 1522 s.
 
 ## The counter's share (whole run of c267c8b, 8 cores)
 

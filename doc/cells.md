@@ -196,7 +196,7 @@ sttl_drv as ESE = ES | E, layer 1's sense enable; sttl_en1 as ESB = NAND(ESE, ES
 drivers; five sense amplifiers; sttl_en3; three sttl_drv as output buffers with R on VSS), and
 the six capacitor networks of counter73.networks(): I1 7 units, each I2 the table's 7 units and
 its ballast on VSS (8.5 units on 2+, 4+ and 6+, 8 on y1, 7 on y0, set from the extracted netlist
-by scripts/cnt73_trim.py; 81 units in all, cap_cmim of 1.65 um and halves of 1.15 um). Each
+by scripts/cnt73_trim.py; 82.5 units in all, 86 cap_cmim of 1.65 um or 1.15 um for a half). Each
 network is one capnet with one Metal5 plate a plate net, its MIMs in columns of at most the
 shelf's count (capnet's parameter column); the capnets stand in shelves over the rows, their
 TopMetal1 sheets TM1.b (1.64 um) apart and 0.82 um inside the outline. The sense amplifiers'
