@@ -11,6 +11,7 @@ module; cells/cnt73.spice is written from it and tests/test_cnt73.py compares th
 """
 
 from . import minnick
+from .pcells.capnet import DEFAULT_UNIT, half_side
 
 M = 7
 COUNTER = minnick.counter(M)
@@ -84,3 +85,21 @@ def networks() -> dict:
 def node_units(node: str) -> float:
     """The MIM units on one summing node."""
     return sum(networks()[node].values())
+
+
+def capacitor_lines(networks: dict) -> list:
+    """The cap_cmim instances of NETWORKS ({node: {plate net: units}}) as cells/cnt73.spice
+    writes them, top plate first: whole units of capnet's unit, a half as one MIM of its half
+    side. A weight that is no whole number of halves fails."""
+    lines = []
+    for node, plates in networks.items():
+        for net, units in plates.items():
+            if units < 0 or abs(units * 2 - round(units * 2)) > 1e-9:
+                raise ValueError(f"counter73: {node} {net}: {units} units is no whole number of halves")
+            whole, half = int(units), units - int(units)
+            lines += [f"XC_{node}_{net}_{k} {node} {net} cap_cmim w={DEFAULT_UNIT:g}u "
+                      f"l={DEFAULT_UNIT:g}u" for k in range(whole)]
+            if half:
+                side = half_side(DEFAULT_UNIT)
+                lines.append(f"XC_{node}_{net}_h {node} {net} cap_cmim w={side:g}u l={side:g}u")
+    return lines

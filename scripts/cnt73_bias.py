@@ -38,7 +38,6 @@ import cnt73_vectors as cv  # noqa: E402
 from ratioweight import counter73 as c73  # noqa: E402
 from ratioweight import sttl_vectors as sv  # noqa: E402
 from ratioweight.benchio import run_ngspice, subckt_ports  # noqa: E402
-from ratioweight.pcells.capnet import DEFAULT_UNIT, half_side  # noqa: E402
 
 LEAVES = ("sttl_phase", "sttl_en1", "sttl_en3", "sttl_drv", "sttl_sense", "sttl_sense_i2")
 SENSE = ("sttl_sense", "sttl_sense_i2")
@@ -65,23 +64,6 @@ EXTRA = (["rb", "r", "es", "esb", "enb", "i2_y1", "q_y0", "qb_y0"]
 
 
 # --- the schematic and its copies --------------------------------------------------------
-
-def mim_lines(networks: dict) -> list:
-    """cap_cmim instances of each summing node's plates, as cells/cnt73.spice writes them: whole
-    units of DEFAULT_UNIT, a half as one MIM of half_side."""
-    lines = []
-    for node, plates in networks.items():
-        for net, units in plates.items():
-            if units < 0 or abs(units * 2 - round(units * 2)) > 1e-9:
-                raise ValueError(f"{node} {net}: {units} units is no whole number of halves")
-            whole, half = int(units), units - int(units)
-            lines += [f"XC_{node}_{net}_{k} {node} {net} cap_cmim w={DEFAULT_UNIT:g}u "
-                      f"l={DEFAULT_UNIT:g}u" for k in range(whole)]
-            if half:
-                side = half_side(DEFAULT_UNIT)
-                lines.append(f"XC_{node}_{net}_h {node} {net} cap_cmim w={side:g}u l={side:g}u")
-    return lines
-
 
 @dataclass
 class Variant:
@@ -152,7 +134,7 @@ def netlist(variant: Variant, vdd: float) -> str:
     if missing:
         raise ValueError(f"{variant.name}: no instance pin {sorted(missing)}")
     body = [line.replace("{vdd}", f"{vdd:g}") for line in variant.body]
-    text = "\n".join(out + body + mim_lines(nets)) + "\n.ends cnt73\n"
+    text = "\n".join(out + body + c73.capacitor_lines(nets)) + "\n.ends cnt73\n"
     for text_of_leaf in leaves.values():
         text += text_of_leaf
     return text

@@ -14,7 +14,6 @@ Prints the bench's lines and the run's time. Nothing here is part of sign-off.
 """
 
 import argparse
-import re
 import sys
 import time
 from pathlib import Path
@@ -26,24 +25,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import cnt73_vectors as cv  # noqa: E402
 from ratioweight import counter73 as c73  # noqa: E402
 from ratioweight.benchio import subckt_ports  # noqa: E402
-from ratioweight.pcells.capnet import DEFAULT_UNIT, half_side  # noqa: E402
 
 LEAVES = ("sttl_phase", "sttl_en1", "sttl_en3", "sttl_drv", "sttl_sense", "sttl_sense_i2")
 SHORT = (0, 1, 3, 7, 15, 31, 63, 127, 5, 42)
 VDD = {"typ": 1.2, "slow": 1.08}
-
-
-def capacitor_lines(networks: dict) -> list:
-    lines = []
-    for node, plates in networks.items():
-        for net, units in plates.items():
-            whole, half = int(units), units - int(units)
-            lines += [f"XC_{node}_{net}_{k} {node} {net} cap_cmim w={DEFAULT_UNIT:g}u "
-                      f"l={DEFAULT_UNIT:g}u" for k in range(whole)]
-            if half:
-                side = half_side(DEFAULT_UNIT)
-                lines.append(f"XC_{node}_{net}_h {node} {net} cap_cmim w={side:g}u l={side:g}u")
-    return lines
 
 
 def with_dummies(fingers: int) -> str:
@@ -53,7 +38,7 @@ def with_dummies(fingers: int) -> str:
     try:
         for k in c73.BALLAST_UNITS:
             c73.BALLAST_UNITS[k] = 0.0
-        caps = capacitor_lines(c73.networks())
+        caps = c73.capacitor_lines(c73.networks())
     finally:
         c73.BALLAST_UNITS.update(saved)
     src = (ROOT / "cells" / "cnt73.spice").read_text()

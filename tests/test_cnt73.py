@@ -242,3 +242,12 @@ def test_bench_refuses_the_clean_extraction(tmp_path):
 def test_bench_takes_no_arguments(capsys):
     assert cv.main(["build/extracted/cnt73.spice"]) == 2
     assert "no arguments" in capsys.readouterr().err
+
+
+def test_capacitor_lines_are_the_schematics():
+    """counter73.capacitor_lines writes cells/cnt73.spice's cap_cmim lines, in its order; a
+    weight that is no whole number of halves fails."""
+    drawn = [" ".join(w) for w in schematic_lines() if "cap_cmim" in w]
+    assert c73.capacitor_lines(c73.networks()) == drawn
+    with pytest.raises(ValueError, match="halves"):
+        c73.capacitor_lines({"I1": {"P0": 1.25}})
