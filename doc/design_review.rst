@@ -3,7 +3,7 @@ Design review: findings and what holds them
 
 The plan's design review found R1 to R10 in its first round, S1 to S5 in its second (the
 STTL gate) and T1 to T4 in its third (cnt73); a second reading of the plan and the
-specification found C1 to C4, and the parts built since found W1 to W20. Each row
+specification found C1 to C4, and the parts built since found W1 to W21. Each row
 gives the failing case, its severity, the fix (or the reason for none) and the test or run
 that holds the fix, with its status: *in place* (the test or run exists and passes now) or
 *open* (it arrives with the part named, and the part's row stands on ``signoff/pending``).
@@ -563,4 +563,11 @@ Weaknesses found after the first landing (W)
      - A 100 ps largest step: every gate's least margin within 0.5 mV of the 50 ps run, 185
        wrong bits against 184 (one vector at a tie), in 216 s.
      - The comparison in benches/cnt73_vectors.py (TMAX_PS), extracted cnt73 of 0ee790b.
+     - in place
+   * - W21
+     - doc/study.md's 901 ps hold (layer1_cases' gate 2+) read as gate2p's, whose decision a
+       later move at slow still changes; E's timing was undocumented.
+     - major
+     - The study names the hold's bench; doc/cells.md gives E's timing.
+     - tests/test_study_gate.py
      - in place

@@ -203,11 +203,24 @@ def render(per_corner: dict, offsets_by_corner: dict, hand: dict, run: str,
     for e in errors:
         lines.append(f"- failed: {e}")
     if "hold_ps" in got:
-        lines += ["", f"The hold: an input that moves up to {got['hold_ps']:.0f} ps after E falls (through",
-                  "VDD/2) can still change gate 2+'s decision; inputs must stay still from before E falls",
-                  "until then. A move after the decision changes no output until E rises."]
+        lines += [""] + hold_lines(got["hold_ps"])
     lines.append("")
     return "\n".join(lines)
+
+
+def hold_lines(hold_ps: float) -> list[str]:
+    """The words under layer1_cases' figures on its hold (review R9), HOLD_PS its hold_ps: whose
+    gate the figure is, and that it is not the gate2p block's."""
+    return [
+        f"The hold: on layer1_cases' gate 2+ an input that moves up to {hold_ps:.0f} ps after E falls",
+        "(through VDD/2) can still change the decision, and a move after the decision changes no",
+        "output until E rises. That gate 2+ is the bench's own: its leaf cells (sttl_phase, seven",
+        "sttl_drv, capnet, sttl_sense, sttl_en1) wired by the bench, I1 ballasted to the shared",
+        "layer-1 deck's C(I1) so that U is cnt73's, E and every input driven by ideal ramps. The",
+        "figure is not the gate2p block's hold: on gate2p at slow an input that moves later than",
+        f"{hold_ps:.0f} ps after E falls can still change the decision. No bench here measures gate2p's",
+        "own hold, so this study gives none.",
+    ]
 
 
 NEAR_V = 0.030      # a budget point this near a measured common mode stands for it

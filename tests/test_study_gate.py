@@ -110,3 +110,21 @@ def test_committed_study_holds_u_within_10_percent_of_the_hand_calculation():
     hit = re.search(r"measured ([\d.]+) mV \(([+-][\d.]+) %\)", text)
     assert hit, "doc/study.md has no hand calculation of U"
     assert abs(float(hit.group(2))) <= 10.0
+
+
+def test_committed_study_says_whose_hold_it_gives():
+    """Review W21: the words under layer1_cases' hold in doc/study.md part 2 are the generator's
+    for the figure in its table, and they deny the figure to the gate2p block."""
+    import re
+    from pathlib import Path
+    text = (Path(__file__).resolve().parents[1] / "doc" / "study.md").read_text()
+    hit = re.search(r"^\| hold_ps \| ([\d.]+) \|$", text, re.M)
+    assert hit, "doc/study.md has no hold_ps row"
+    words = "\n".join(sg.hold_lines(float(hit.group(1))))
+    assert words in text
+    assert "not the gate2p block's hold" in words
+
+
+def test_hold_words_round_the_figure():
+    words = "\n".join(sg.hold_lines(900.6))
+    assert "up to 901 ps after E falls" in words and "later than\n901 ps" in words

@@ -143,4 +143,4 @@ Variables, each with its default at the top of the Makefile: `PYTHON`, `KLAYOUT`
 
 `doc/design_review.rst` is the design review's table: each finding's failing case,
 severity, fix and the test or run that holds it (R1 to R10, S1 to S5, T1 to T4, C1 to C4,
-W1 to W20).
+W1 to W21).

@@ -173,10 +173,11 @@ each carry 11.5 units (unit 1.65 um, the half 1.15 um): I1 seven input units and
 on VSS, I2 the threshold t = 7 - T + 1/2 on R and the rest on VSS, so the nodes carry equal
 MIM. Two template rows (79 sites), the capnets at the block's bottom and top edges on
 Metal5/TopMetal1 over the rows, VSS shield lines beside the I1 and I2 trunks. Ports X0..X6,
-E, Q, QB, EN on Metal2 at the edges; LEF CLASS BLOCK. Figures from the whole `signoff run` of
-commit 5df2d10 (drc, lvs, pex, lef, original and logic at typ and slow passed): the outline,
-sign-off's area (the box of every layer), transistors and MIMs as extracted, and the wiring
-capacitance of the extraction.
+E, Q, QB, EN on Metal2 at the edges; LEF CLASS BLOCK. E must stay high until EN has risen
+and low until EN has fallen; gate_vectors holds E high 2 ns and low 3 ns with 2 fF on Q, QB
+and EN, at typ and slow. Figures from the whole `signoff run` of commit 5df2d10 (drc, lvs,
+pex, lef, original and logic at typ and slow passed): the outline, sign-off's area (the box of
+every layer), transistors and MIMs as extracted, and the wiring capacitance of the extraction.
 
 | cell | outline um | outline um2 | sign-off area um2 | transistors | cap_cmim | wiring fF (pex) |
 |---|---|---|---|---|---|---|

@@ -364,9 +364,14 @@ sense amplifiers switch their tails (review S1).
 | hold_fall_ps | 642.2 |
 | hold_ps | 900.6 |
 
-The hold: an input that moves up to 901 ps after E falls (through
-VDD/2) can still change gate 2+'s decision; inputs must stay still from before E falls
-until then. A move after the decision changes no output until E rises.
+The hold: on layer1_cases' gate 2+ an input that moves up to 901 ps after E falls
+(through VDD/2) can still change the decision, and a move after the decision changes no
+output until E rises. That gate 2+ is the bench's own: its leaf cells (sttl_phase, seven
+sttl_drv, capnet, sttl_sense, sttl_en1) wired by the bench, I1 ballasted to the shared
+layer-1 deck's C(I1) so that U is cnt73's, E and every input driven by ideal ramps. The
+figure is not the gate2p block's hold: on gate2p at slow an input that moves later than
+901 ps after E falls can still change the decision. No bench here measures gate2p's
+own hold, so this study gives none.
 
 ## Part 3: cnt73 as drawn
 
