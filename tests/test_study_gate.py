@@ -2,10 +2,14 @@
 nearest budget point in both orders, the critical common modes by hand, and its failures."""
 
 import json
+import re
+from pathlib import Path
 
 import pytest
 
 from ratioweight import study_gate as sg
+
+STUDY = Path(__file__).resolve().parents[1] / "doc" / "study.md"   # the committed study
 
 LOG = "\n".join(
     [f"# gate2p: class v = {v}: least margin {30 + v:.3f} mV at {format((1 << v) - 1, '07b')}, "
@@ -104,9 +108,7 @@ def test_budget_points_simulated_only_where_none_is_near(tmp_path, monkeypatch):
 
 def test_committed_study_holds_u_within_10_percent_of_the_hand_calculation():
     """Review R2: the hand calculation of U in doc/study.md part 2 against the simulated step."""
-    import re
-    from pathlib import Path
-    text = (Path(__file__).resolve().parents[1] / "doc" / "study.md").read_text()
+    text = STUDY.read_text()
     hit = re.search(r"measured ([\d.]+) mV \(([+-][\d.]+) %\)", text)
     assert hit, "doc/study.md has no hand calculation of U"
     assert abs(float(hit.group(2))) <= 10.0
@@ -115,9 +117,7 @@ def test_committed_study_holds_u_within_10_percent_of_the_hand_calculation():
 def test_committed_study_says_whose_hold_it_gives():
     """Review W21: the words under layer1_cases' hold in doc/study.md part 2 are the generator's
     for the figure in its table, and they deny the figure to the gate2p block."""
-    import re
-    from pathlib import Path
-    text = (Path(__file__).resolve().parents[1] / "doc" / "study.md").read_text()
+    text = STUDY.read_text()
     hit = re.search(r"^\| hold_ps \| ([\d.]+) \|$", text, re.M)
     assert hit, "doc/study.md has no hold_ps row"
     words = "\n".join(sg.hold_lines(float(hit.group(1))))

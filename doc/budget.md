@@ -26,7 +26,8 @@ more cells are added.
 Run: `.ci/run` on a clean clone of commit 790f207 (the cells, benches and configuration of
 2f87874; documents and one test changed), with shared/ beside it, `taskset -c 0,1` (2 of the
 host's 8 cores), empty environment but PATH, PDK_ROOT and PYTHON_EXE. Exit 0, `SIGNOFF OPEN`,
-in 4600 s (76 min 40 s), the sum of its stage lines: 17 minutes over the 60-minute limit (signoff/pending, brief:ci_time).
+in 4600 s (76 min 40 s), the sum of its stage lines: 17 minutes over the 60-minute limit
+(signoff/pending, brief:ci_time).
 
 | stage | time | 2f87874 |
 |---|---|---|
@@ -42,8 +43,8 @@ Inside sign-off's 3634 s (groups overlap): logic 866 s, spec 1348 s, faults 2284
 429 s, routed 48 s. Every stage took 1.3 to 2.1 times its time in the run of 2f87874 below, with
 the same code. One cnt73_vectors pass (the deck of this run, extracted cnt73 at slow, ngspice
 alone on an idle core, `taskset -c 5`) took 340 s against the 216 s of the same pass measured
-earlier (below), so this host runs a single simulation about 1.6 times slower; sign-off's
-groups sharing the two cores account for the rest. The faults group, with each counter fault
+earlier (below), so this host runs a single simulation about 1.6 times slower; why sign-off
+as a whole took 2.1 times was not measured apart. The faults group, with each counter fault
 remaking cnt73 and running cnt73_vectors at both corners, is the costliest stage.
 
 ## The split of 2f87874
